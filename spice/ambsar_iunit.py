@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+"""Writes spice/ambsar_iunit.spice: the unit-current mirror with its trim, and the bias lines.
+
+The trim mirror is 160 reference units against 16 output units of one geometry; identical instances keep the
+ratio exact across the kit's width and length bins, so the array is typed out here rather than by hand.
+"""
+import pathlib
+import sys
+
+UNIT_N = "sky130_fd_pr__nfet_01v8"
+UNIT_P = "sky130_fd_pr__pfet_01v8_lvt"
+
+
+def junctions(width):
+    diffusion = 0.29
+    area = round(diffusion * width, 4)
+    perimeter = round(2 * (width + diffusion), 4)
+    squares = round(diffusion / width, 4)
+    return f"ad={area} as={area} pd={perimeter} ps={perimeter} nrd={squares} nrs={squares}"
+
+
+def device(name, drain, gate, source, bulk, model, width, length):
+    return f"{name} {drain} {gate} {source} {bulk} {model} w={width} l={length} {junctions(width)}"
+
+
+def unit(name, drain, source):
+    return device(name, drain, "iref", source, "vss", UNIT_N, 2, 8)
+
+
+def netlist():
+    out = [".subckt ambsar_iunit vdda vss iref itr trim0 trim1 trim2 trim3 trim4 vbn vcasn", ""]
+
+    out.append("* reference: iref through ten cascodes into 160 units of 12.5 nA, gates on iref")
+    for i in range(10):
+        out.append(device(f"xrc{i}", "iref", "vcasn", "gr", "vss", UNIT_N, 0.5, 8))
+    for i in range(160):
+        out.append(unit(f"xr{i}", "gr", "vss"))
+    out.append("")
+
+    out.append("* itr = 12.5 nA x (15 + t/16): base of 15 units and bit 4 a unit")
+    for i in range(15):
+        out.append(unit(f"xo{i}", "ns", "vss"))
+    out.append(unit("xt4", "ts4", "vss"))
+    out.append("* bits 0-3 from one unit split in sixteenths by a second mirror of parallel units;")
+    out.append("* series stacks of units ran 10-23 % strong in the kit's models")
+    out.append(unit("xf", "nfm", "vss"))
+    out.append(device("xfc", "nf", "vcasn", "nfm", "vss", UNIT_N, 0.5, 8))
+    out.append("* long standard pmos: lvt at l = 8 copied 10 % strong across 0.9 v of drain difference")
+    out.append(device("xpf", "nf", "nf", "vdda", "vdda", "sky130_fd_pr__pfet_01v8", 1, 20))
+    out.append(device("xps", "gs", "nf", "vdda", "vdda", "sky130_fd_pr__pfet_01v8", 1, 20))
+    for i in range(16):
+        out.append(device(f"xsd{i}", "gs", "gs", "vss", "vss", UNIT_N, 2, 8))
+    for bit in range(4):
+        for i in range(2 ** bit):
+            out.append(device(f"xt{bit}_{i}", f"ts{bit}", "gs", "vss", "vss", UNIT_N, 2, 8))
+    out.append("* trim switches")
+    for bit in range(5):
+        out.append(device(f"xs{bit}", "ns", f"trim{bit}", f"ts{bit}", "vss", UNIT_N, 0.42, 0.5))
+    out.append("* one cascode unit, a tenth of the reference's ten")
+    out.append(device("xoc", "itr", "vcasn", "ns", "vss", UNIT_N, 0.5, 8))
+    out.append("")
+
+    out.append("* start-up and bias: an uncascoded copy of 16 units runs before vcasn exists")
+    for i in range(16):
+        out.append(unit(f"xk{i}", "np", "vss"))
+    out.append("* lvt diode at 200 nA, ten-unit copies of 2 uA for vbn and vcasn")
+    out.append(device("xpd", "np", "np", "vdda", "vdda", UNIT_P, 1, 4))
+    for i in range(10):
+        out.append(device(f"xpb{i}", "vbn", "np", "vdda", "vdda", UNIT_P, 1, 4))
+    for i in range(10):
+        out.append(device(f"xpc{i}", "vcasn", "np", "vdda", "vdda", UNIT_P, 1, 4))
+    out.append("")
+
+    out.append("* bias unit diode: vbn at its gate, 2 uA")
+    out.append(device("xbc", "vbn", "vcasn", "nbm", "vss", UNIT_N, 2, 1))
+    out.append(device("xbd", "nbm", "vbn", "vss", "vss", UNIT_N, 2, 4))
+    out.append("* cascode gate: a weak diode at 2 uA leaves the bias unit 0.25 V of drain")
+    out.append(device("xbk", "vcasn", "vcasn", "vss", "vss", UNIT_N, 0.5, 4))
+    out.append(".ends ambsar_iunit")
+    return "\n".join(out) + "\n"
+
+
+if __name__ == "__main__":
+    target = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else pathlib.Path(__file__).with_suffix(".spice"))
+    target.write_text("* written by spice/ambsar_iunit.py; edit that script, not this file\n" + netlist())
