@@ -33,47 +33,17 @@ ccmpr cmpr 0 10f
 .control
 set worst = 180
 set pmreset = 180
-* reset on, balanced and overdriven; released, the bound at each net current
-foreach case 1 2 3 4 5 6 7 8 9 10 11
-  if $case le 3
-    set rston = 1
-  else
-    set rston = 0
-  end
+set pmsink = 180
+set pmsource = 180
+* reset loop, balanced and overdriven; the bound released, sinking (pmos follower
+* on) and sourcing (nmos follower on)
+set rl = ( 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 )
+set cl = ( 0 51.2e-6 20e-6 -20e-6 -51.2e-6 51.2e-6 35e-6 20e-6 10e-6 5e-6 2e-6 1e-6 0.3e-6 -0.3e-6 -1e-6 -5e-6 -20e-6 -35e-6 -51.2e-6 )
+let case = 1
+while case le 19
+  set rston = $rl[$&case]
+  set cur = $cl[$&case]
   alterparam rston = $rston
-  if $case eq 1
-    set cur = 0
-  end
-  if $case eq 2
-    set cur = 51.2e-6
-  end
-  if $case eq 3
-    set cur = -51.2e-6
-  end
-  if $case eq 4
-    set cur = 51.2e-6
-  end
-  if $case eq 5
-    set cur = 20e-6
-  end
-  if $case eq 6
-    set cur = 5e-6
-  end
-  if $case eq 7
-    set cur = 1e-6
-  end
-  if $case eq 8
-    set cur = -1e-6
-  end
-  if $case eq 9
-    set cur = -5e-6
-  end
-  if $case eq 10
-    set cur = -20e-6
-  end
-  if $case eq 11
-    set cur = -51.2e-6
-  end
   alterparam inet = $cur
   alterparam vac = 1
   alterparam iac = 0
@@ -106,18 +76,31 @@ foreach case 1 2 3 4 5 6 7 8 9 10 11
     let fu = 0
     let pm = 180
   end
-  echo "loop $case inet $cur rst $rston x $vx closed_diff_mv $dx dc_gain_db $&tdc fu_hz $&fu pm_deg $&pm"
+  echo "loop $&case inet $cur rst $rston x $vx closed_diff_mv $dx dc_gain_db $&tdc fu_hz $&fu pm_deg $&pm"
   if pm lt $worst
     set worst = "$&pm"
   end
-  if $case le 3
+  if $rston gt 0.5
     if pm lt $pmreset
       set pmreset = "$&pm"
     end
+  else
+    if $cur gt 0
+      if pm lt $pmsink
+        set pmsink = "$&pm"
+      end
+    else
+      if pm lt $pmsource
+        set pmsource = "$&pm"
+      end
+    end
   end
   destroy $pv
+  let case = case + 1
 end
 echo "pm_reset_deg = $pmreset"
+echo "pm_bound_sink_deg = $pmsink"
+echo "pm_bound_source_deg = $pmsource"
 echo "pm_deg = $worst"
 .endc
 .end

@@ -11,18 +11,19 @@ vrstn rstnd 0 pulse(0 {vddd} 124.5n 1n 1n 124n 250n)
 rrst rstd rst 200
 rrstn rstnd rstn 200
 
-* net current into x, a new value at each rising clock edge: balanced, -0.5, +0.5,
-* +overdrive, -0.5, -overdrive, +0.5 LSB about the flip point; then two cycles whose
-* current reverses at reset release, so that the chain must flip after release
+* net current into x, a new value 0.5 ns after each rising clock edge, with 2 ns edges
+* (the t/h hand-over and the dac's make-before-break reach x through its cascodes):
+* balanced, -0.5, +0.5, +overdrive, -0.5, -overdrive, +0.5 lsb about the flip point;
+* then two cycles whose current reverses at reset release, so that the chain must flip
 inet 0 x pwl(0 {flip}
-+ 249.5n {flip} 250.5n {flip-lsb/2}
-+ 499.5n {flip-lsb/2} 500.5n {flip+lsb/2}
-+ 749.5n {flip+lsb/2} 750.5n {iod}
-+ 999.5n {iod} 1000.5n {flip-lsb/2}
-+ 1249.5n {flip-lsb/2} 1250.5n {-iod}
-+ 1499.5n {-iod} 1500.5n {flip+lsb/2}
-+ 1749.5n {flip+lsb/2} 1750.5n {flip-lsb/2} 1874.5n {flip-lsb/2} 1875.5n {flip+lsb/2}
-+ 1999.5n {flip+lsb/2} 2000.5n {flip+lsb/2} 2124.5n {flip+lsb/2} 2125.5n {flip-lsb/2})
++ 250.5n {flip} 252.5n {flip-lsb/2}
++ 500.5n {flip-lsb/2} 502.5n {flip+lsb/2}
++ 750.5n {flip+lsb/2} 752.5n {iod}
++ 1000.5n {iod} 1002.5n {flip-lsb/2}
++ 1250.5n {flip-lsb/2} 1252.5n {-iod}
++ 1500.5n {-iod} 1502.5n {flip+lsb/2}
++ 1750.5n {flip+lsb/2} 1752.5n {flip-lsb/2} 1875n {flip-lsb/2} 1877n {flip+lsb/2}
++ 2000.5n {flip+lsb/2} 2002.5n {flip+lsb/2} 2125n {flip+lsb/2} 2127n {flip-lsb/2})
 rsrc vdda x 20meg
 rsnk x 0 20meg
 
@@ -108,12 +109,32 @@ while cycle lt 9
   let cycle = cycle + 1
 end
 let flip_lsb = $flip/200n
+
+* excursion of x from v_m: its peak, and settled at the end of each reset and of each integration
 let up = xmax - vm
 let down = vm - xmin
-let swing = 1e3*(up*(up ge down) + down*(down gt up))
+let peak = 1e3*(up*(up ge down) + down*(down gt up))
+let settled = 0
+let cycle = 1
+while cycle lt 9
+  let tr = 250n*cycle + 120n
+  let ti = 250n*cycle + 245n
+  meas tran xr find v(x) at=$&tr
+  meas tran xi find v(x) at=$&ti
+  let dr = 1e3*abs(xr - vm)
+  let di = 1e3*abs(xi - vm)
+  if dr gt settled
+    let settled = dr
+  end
+  if di gt settled
+    let settled = di
+  end
+  let cycle = cycle + 1
+end
 echo "vm_v = $&vm"
 echo "flip_lsb = $&flip_lsb"
-echo "x_swing_mv = $&swing"
+echo "x_peak_mv = $&peak"
+echo "x_settled_mv = $&settled"
 echo "resolve_reversed_ns = $&worstrev"
 echo "resolve_ns = $&worst"
 .endc

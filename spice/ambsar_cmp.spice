@@ -20,9 +20,17 @@ xsn x rst y vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.
 xsp x rstn y vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 
 * input bound: 51.2 ua at slow within the gate swing of yp
-xfn vdda yp x vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+xfn vdda yp x vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414
 * own well on x: no body effect
-xfp vss yp x x sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
+xfp vss yp x x sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.0207 nrs=0.0207
+
+* replicas of the followers, a quarter and an eighth: where a follower conducts, its
+* replica loads the first inverter's output, but only above the x pole, since at dc
+* its gate-source voltage is set by the net current alone
+xdp y yp x x sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.0829 nrs=0.0829
+xdn yp yp x vss sky130_fd_pr__nfet_01v8_lvt w=0.88 l=0.35 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 nrd=0.3295 nrs=0.3295
+* lead zero at gm_f/cc, about 70 ff
+xcc yp x sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * gain chain, stage 2 ratioed as the first inverter
 xn2 z2 y vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
