@@ -9,7 +9,7 @@ import subprocess
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _VALUE = re.compile(rf"^\s*(\S+)\s*=\s*({_NUMBER})\s*$")
-_ERRORS = ("error", "fatal", "failed", "timestep too small", "singular matrix", "gmin stepping", "source stepping")
+_ERRORS = ("error", "fatal", "failed", "timestep too small", "singular matrix", "without convergence")
 
 
 class SimulationError(RuntimeError):
@@ -44,7 +44,12 @@ class Session:
         self.log.write(f"> {text}\n{output}")
         self.log.flush()
         if check:
+            # a transient stopped at its breakpoint while the event-driven logic was mid-step reports
+            # 'too many iterations'; the breakpoint's own line tells the two apart
+            paused = any("condition met" in line for line in lines)
             for line in lines:
+                if paused and "without convergence" in line:
+                    continue
                 lowered = line.lower()
                 if any(word in lowered for word in _ERRORS) and "@@" not in line:
                     raise SimulationError(f"{text}: {line.strip()}")

@@ -1,0 +1,132 @@
+"""Command benches: codes and fullscale on the whole macro, cmp on the analog core with forced codes.
+
+    python3 -m ambsar.bench codes|fullscale|cmp     (run by signoff, from the project's root)
+"""
+import pathlib
+import sys
+
+from . import LSB, T255_IDEAL
+from .converter import TRIM_TEMP, TRIM_VDD, Converter, environment
+from .decision import Decisions, flip_point
+from .ngspice import SimulationError
+from .transfer import find_transition, gain_error_lsb, worst_code_error
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+
+# 16 inputs at (k + 0.5) LSB: both ends, the 17-LSB ladder, and codes either side of the three major carries
+CODES_INPUTS = [0, 17, 34, 61, 66, 85, 102, 125, 130, 153, 170, 189, 194, 221, 238, 255]
+TRIM_FRAMES = 12
+SEARCH_STEPS = 7
+SEARCH_SPAN = 3 * LSB
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def trimmed(converter, env):
+    """Trim at the row's process, 1.8 V and 27 C; returns the word and the frames it used."""
+    converter.start(TRIM_VDD, TRIM_VDD, TRIM_TEMP, TRIM_FRAMES + 2 * SEARCH_STEPS + 4, 16, T255_IDEAL)
+    word, conversions = converter.search_trim()
+    show("trim_word", word)
+    show("trim_conversions", len(conversions))
+    return word
+
+
+def t255(converter, word):
+    """The 255th transition by bisection on the input, at the present supply and temperature."""
+    def reaches(current):
+        return converter.convert(current, word) == 255
+
+    return find_transition(reaches, T255_IDEAL - SEARCH_SPAN, T255_IDEAL + SEARCH_SPAN, SEARCH_STEPS)
+
+
+def codes(env):
+    converter = Converter(ROOT, env)
+    try:
+        measure_codes(converter, env)
+    finally:
+        converter.close()
+
+
+def fullscale(env):
+    converter = Converter(ROOT, env)
+    try:
+        measure_fullscale(converter, env)
+    finally:
+        converter.close()
+
+
+FLIP_STEPS = 8
+MISSED = 1e3
+
+
+def cmp(env):
+    """Flip point and resolution time at codes 1, 127 and 254, each also after an overdriven cycle."""
+    decisions = Decisions(ROOT, env)
+    try:
+        times = []
+        for code in (1, 127, 254):
+            flip = flip_point(decisions, code, FLIP_STEPS)
+            show(f"flip_{code}_lsb", (flip - (code + 0.5) * LSB) / LSB)
+            overdrive = code + 64 if code + 64 < 256 else code - 64
+            for sign, expected in ((1, 1), (-1, 0)):
+                current = flip + 0.5 * sign * LSB
+                for name, codes in (("", [code]), ("_after_overdrive", [overdrive, code])):
+                    time = decisions.resolve(current, codes, expected)
+                    value = MISSED if time is None else time * 1e9
+                    label = "plus" if sign > 0 else "minus"
+                    show(f"resolve_{code}_{label}{name}_ns", value)
+                    times.append(value)
+        show("resolve_ns", max(times))
+    finally:
+        decisions.close()
+
+
+def measure_codes(converter, env):
+    word = trimmed(converter, env)
+    inputs = [(k + 0.5) * LSB for k in CODES_INPUTS]
+    converter.start(env["vdd"], env["vddd"], env["temp"], len(inputs) + 2, word, T255_IDEAL)
+    converter.convert(T255_IDEAL)
+    results = [converter.convert(current) for current in inputs]
+    for k, code in zip(CODES_INPUTS, results):
+        print(f"code_{k} = {code}")
+    show("err_lsb", worst_code_error(inputs, results))
+
+    begin = converter.track_time(1)
+    end = converter.track_time(len(inputs) + 1)
+    idd = -(converter.average("i(vdda)", begin, end) + converter.average("i(vddd)", begin, end))
+    show("idd_ua", idd * 1e6)
+    show("x_max_v", converter.extreme("max", "v(xdut.xcore.x)", begin, end))
+    show("x_min_v", converter.extreme("min", "v(xdut.xcore.x)", begin, end))
+
+
+def measure_fullscale(converter, env):
+    word = trimmed(converter, env)
+    at_trim = t255(converter, word)
+    show("residual_lsb", gain_error_lsb(at_trim))
+    converter.start(env["vdd"], env["vddd"], env["temp"], SEARCH_STEPS + 4, word, T255_IDEAL)
+    converter.convert(T255_IDEAL)
+    at_row = t255(converter, word)
+    show("t255_ua", at_row * 1e6)
+    show("t255_trim_ua", at_trim * 1e6)
+    show("gain_err_lsb", gain_error_lsb(at_row))
+
+
+BENCHES = {"codes": codes, "fullscale": fullscale, "cmp": cmp}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m ambsar.bench {'|'.join(BENCHES)}")
+    env = environment()
+    try:
+        BENCHES[argv[1]](env)
+    except (SimulationError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
