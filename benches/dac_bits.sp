@@ -1,0 +1,184 @@
+dac bits: bit currents, superposition, ratio error, headroom, supply
+
+vdda vdda 0 {vdd}
+vbias vbias 0 {vdd}
+
+* bias stand-in
+ibias vbias vbn 2u
+xbc vbn vcasn nbm 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xbd nbm vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+icas vbias vcasn 2u
+xbk vcasn vcasn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+
+* iunit stand-in
+iitr itr 0 200n
+ritr itr 0 1g
+
+* bit controls, all parked to dump
+vt0 b0 0 0
+vt1 b1 0 0
+vt2 b2 0 0
+vt3 b3 0 0
+vt4 b4 0 0
+vt5 b5 0 0
+vt6 b6 0 0
+vt7 b7 0 0
+vd0 b0n 0 {vdd}
+vd1 b1n 0 {vdd}
+vd2 b2n 0 {vdd}
+vd3 b3n 0 {vdd}
+vd4 b4n 0 {vdd}
+vd5 b5n 0 {vdd}
+vd6 b6n 0 {vdd}
+vd7 b7n 0 {vdd}
+
+* summing node held by the bench
+vx x 0 0.8
+
+xdut vdda 0 itr vbn vcasn b0 b1 b2 b3 b4 b5 b6 b7 b0n b1n b2n b3n b4n b5n b6n b7n x dump ambsar_dac
+
+.control
+let vd = 0
+let best = 10
+let mm = 0
+op
+let const.vd = v(vdda)
+setplot const
+
+* levels: 0, each bit alone, 127, 128, 255
+let codes = vector(12)
+let codes[0] = 0
+let j = 0
+while j < 8
+  let codes[j+1] = 2^j
+  let j = j + 1
+end
+let codes[9] = 127
+let codes[10] = 128
+let codes[11] = 255
+
+* x at 0.8 v, 0.55 v and vdda - 0.6 v
+let xlev = vector(3)
+let xlev[0] = 0.8
+let xlev[1] = 0.55
+let xlev[2] = vd - 0.6
+let lev = vector(36)
+let marg = vector(3)
+set margname0 = none
+set margname1 = none
+set margname2 = none
+
+let ix = 0
+while ix < 3
+  let vxv = xlev[ix]
+  alter vx dc = vxv
+  let k = 0
+  while k < 12
+    let c = codes[k]
+    let j = 0
+    while j < 8
+      let bit = floor(c/2^j) - 2*floor(c/2^(j+1))
+      let von = bit*vd
+      let voff = (1 - bit)*vd
+      alter vt$&j dc = von
+      alter vd$&j dc = voff
+      let j = j + 1
+    end
+    op
+    let const.lev[12*ix + k] = -i(vx)
+
+    * headroom at code 0 and 255: drain-side device of every stack kind, bits 0 and 7
+    if (c = 0) | (c = 255)
+      let const.best = 10
+      foreach d xcore.xr0.xb.msky130_fd_pr__pfet_01v8 xcore.xp0.xb.msky130_fd_pr__pfet_01v8 xcore.xp7.x1.x1.x1.x1.x1.xb.msky130_fd_pr__pfet_01v8 xcore.xrc.msky130_fd_pr__pfet_01v8_lvt xcore.xpc0.msky130_fd_pr__pfet_01v8_lvt xcore.xpc7.msky130_fd_pr__pfet_01v8_lvt xcore.xsm.msky130_fd_pr__pfet_01v8 xfol.xf.msky130_fd_pr__nfet_01v8_lvt xfol.xfs1.msky130_fd_pr__nfet_01v8 xcore.xpbd.msky130_fd_pr__nfet_01v8 xcore.xd0.xa.msky130_fd_pr__nfet_01v8 xcore.xo0.xa.msky130_fd_pr__nfet_01v8 xcore.xd7.xa.msky130_fd_pr__nfet_01v8 xcore.xo7a.xa.msky130_fd_pr__nfet_01v8 xcore.xdc0.msky130_fd_pr__nfet_01v8 xcore.xoc0.msky130_fd_pr__nfet_01v8 xcore.xdc7.msky130_fd_pr__nfet_01v8 xcore.xoc7.msky130_fd_pr__nfet_01v8 xcore.xdf.msky130_fd_pr__nfet_01v8
+        let const.mm = abs(@m.xdut.{$d}[vds]) - @m.xdut.{$d}[vdsat]
+        if const.mm < const.best
+          let const.best = const.mm
+          set bname = $d
+        end
+      end
+      if const.best < const.marg[ix]
+        let const.marg[ix] = const.best
+        set margname$&ix = $bname
+      end
+      if k = 0
+        let const.marg[ix] = const.best
+        set margname$&ix = $bname
+      end
+    end
+    setplot const
+    let k = k + 1
+  end
+  let ix = ix + 1
+end
+
+setplot const
+let lsb = lev[11]/255
+let i_fs = lev[11]
+let i_fs_055 = lev[35-12]
+let i_fs_top = lev[35]
+echo "i_fs = $&i_fs"
+echo "i_fs_x055 = $&i_fs_055"
+echo "i_fs_xtop = $&i_fs_top"
+let err_fs_x_lsb = max(abs(i_fs_055 - i_fs), abs(i_fs_top - i_fs))/lsb
+echo "fs_change_over_x_lsb = $&err_fs_x_lsb"
+
+* bit currents, each as the difference with that bit on and off
+let ib = vector(8)
+let j = 0
+while j < 8
+  let ib[j] = lev[j+1] - lev[0]
+  let val = ib[j]
+  echo "i_b$&j = $&val"
+  let j = j + 1
+end
+let i_off = lev[0]
+echo "i_off = $&i_off"
+
+* ratio error against 2^x i_b0, in lsb of i_fs/255
+let j = 1
+let worst = 0
+while j < 8
+  let e = abs(ib[j] - 2^j*ib[0])/lsb
+  echo "ratio_err_lsb_b$&j = $&e"
+  let j = j + 1
+end
+
+* superposition: level minus the sum of its bit currents
+let s127 = lev[0] + ib[0] + ib[1] + ib[2] + ib[3] + ib[4] + ib[5] + ib[6]
+let s128 = lev[0] + ib[7]
+let s255 = s127 + ib[7]
+let sup127 = abs(lev[9] - s127)/lsb
+let sup128 = abs(lev[10] - s128)/lsb
+let sup255 = abs(lev[11] - s255)/lsb
+echo "superpos_127_lsb = $&sup127"
+echo "superpos_128_lsb = $&sup128"
+echo "superpos_255_lsb = $&sup255"
+let dnl_mid = abs(lev[10] - lev[9] - lsb)/lsb
+echo "dnl_mid_lsb = $&dnl_mid"
+
+* headroom, worst device at each x level
+let m0 = marg[0]
+let m1 = marg[1]
+let m2 = marg[2]
+echo "headroom_x080_v = $&m0"
+echo "headroom_x055_v = $&m1"
+echo "headroom_xtop_v = $&m2"
+echo "tightest at x = 0.8 v: $margname0, at 0.55 v: $margname1, at vdda - 0.6 v: $margname2"
+let hmin = vecmin(marg)
+echo "headroom_min_v = $&hmin"
+
+* supply at code 0 (all dumped, most current), from a short transient
+let j = 0
+while j < 8
+  alter vt$&j dc = 0
+  alter vd$&j dc = vd
+  let j = j + 1
+end
+alter vx dc = 0.8
+tran 1n 400n
+meas tran iddm avg i(vdda) from=200n to=400n
+let idd = -iddm
+echo "idd_code0 = $&idd"
+.endc
+.end
