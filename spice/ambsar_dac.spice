@@ -71,7 +71,7 @@ xfs2 g1 vsn vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps
 .subckt ambsar_dac_core vdda vss itr vbn vcasn b0 b1 b2 b3 b4 b5 b6 b7 b0n b1n b2n b3n b4n b5n b6n b7n x dump g1 vsn
 
 * pmos cascode bias: standard diode over lvt cascodes leaves the units about vtp - vtp_lvt
-xpb vcp vcp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xpb vcp vcp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
 xpbd vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 
 * stage 1 reference, its gate line driven by the follower
@@ -79,10 +79,13 @@ xr0 vdda g1 r0 ambsar_dac_pu
 xrc itr vcp r0 vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
 * follower sink bias, weak inversion: g1 sits near 0.3 v at ss, below a bias unit's compliance
-xsm vsn vcp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xsm vsn vcp vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 xsn vsn vsn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
 * loop compensation
 xcc itr vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+
+* holds vcasn against the kick of the output cascodes when a bit is steered
+xcv vcasn vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * stage 1 branches, k1 = 1 2 4 8 8 16 16 32
 xp0 vdda g1 s0 ambsar_dac_pu
