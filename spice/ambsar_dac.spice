@@ -71,7 +71,7 @@ xfs2 g1 vsn vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps
 .subckt ambsar_dac_core vdda vss itr vbn vcasn b0 b1 b2 b3 b4 b5 b6 b7 b0n b1n b2n b3n b4n b5n b6n b7n x dump g1 vsn
 
 * pmos cascode bias: standard diode over lvt cascodes leaves the units about vtp - vtp_lvt
-xpb vcp vcp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
+xpb vcp vcp vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812
 xpbd vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 
 * stage 1 reference, its gate line driven by the follower
@@ -79,7 +79,7 @@ xr0 vdda g1 r0 ambsar_dac_pu
 xrc itr vcp r0 vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
 * follower sink bias, weak inversion: g1 sits near 0.3 v at ss, below a bias unit's compliance
-xsm vsn vcp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xsm vsn vcp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xsn vsn vsn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
 * loop compensation
 xcc itr vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
