@@ -1,0 +1,111 @@
+ambsar_th track loop gain, broken at the memory gate, and sampled noise
+
+.param ifs=0 iinp={51.2u*ifs} vac=1 iac=0 anz=0
+
+vdda vdda 0 {vdd}
+vss vss 0 0
+
+* bias stand-in
+ibias vdda vbn 2u
+xbc vbn vcasn nbm vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xbd nbm vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+icas vdda vcasn 2u
+xbk vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+
+iin iin vss {iinp}
+rsrc iin vss 20meg
+csrc iin vss 0.5p
+
+vx xs vss dc 0.8 ac {anz}
+rx xs x 2k
+cx x vss 0.3p
+
+vsmp smp vss {vdd}
+vsmpn smpn vss 0
+vtrk trk vss {vdd}
+vtrkn trkn vss 0
+vhld hld vss 0
+vhldn hldn vss {vdd}
+
+* the cell in track, its loop opened between the gate switch (gs) and the memory gate (g);
+* vi and ii inject in turn, and the return ratio of the memory's gm follows from both runs
+.include spice/ambsar_th.spice
+xcore vdda vss iin x vbn vcasn trk trkn hld hldn g m ambsar_th_core
+xgate vdda vss m gs smp smpn ambsar_th_gate
+vi gs g dc 0 ac {vac}
+ii vss g dc 0 ac {iac}
+
+.control
+set num_threads=1
+set pmw = 180
+set fuw = 1e12
+foreach ib 0 1
+  alterparam ifs = $ib
+  set nm = zero
+  if $ib = 1
+    set nm = fs
+  end
+  alterparam vac = 1
+  alterparam iac = 0
+  reset
+  ac dec 40 1k 10g
+  let vb1 = v(g)
+  let i1 = i(vi)
+  set p1 = "$curplot"
+  alterparam vac = 0
+  alterparam iac = 1
+  reset
+  ac dec 40 1k 10g
+  let vb2 = v(g)
+  let tl = {$p1}.vb1/({$p1}.i1*vb2 - {$p1}.vb1*{$p1}.vb1) - 1
+  let tmag = mag(tl)
+  let tph = 180/pi*cph(tl)
+  meas ac fu when tmag=1 fall=1
+  meas ac phu find tph at=$&fu
+  let pm = 180 + phu
+  let fumhz = fu/1e6
+  let t0 = tmag[0]
+  echo "loop_dc_gain_$nm = $&t0"
+  echo "pm_deg_$nm = $&pm"
+  echo "ugf_mhz_$nm = $&fumhz"
+  let w = min(pm, $pmw)
+  set pmw = "$&w"
+  let w = min(fumhz, $fuw)
+  set fuw = "$&w"
+end
+echo "pm_deg = $pmw"
+echo "ugf_mhz = $fuw"
+
+* noise held on the gate in track at full scale, referred to the held current by the
+* memory's gm (gate step for one lsb of input)
+alterparam vac = 0
+alterparam iac = 0
+alterparam ifs = 1
+reset
+op
+let g0 = v(g)
+set g0s = "$&g0"
+alterparam ifs = 1.00390625
+reset
+op
+let gm = 200e-9/abs($g0s - v(g))
+set gms = "$&gm"
+
+alterparam anz = 1
+reset
+noise v(g) vx dec 20 1k 10g
+let vn = onoise_total
+let inoise = $gms*vn
+let inoise_lsb = inoise/200e-9
+let gm_us = $gms*1e6
+let vn_uv = vn*1e6
+echo "gm_us = $&gm_us"
+echo "gate_noise_uv = $&vn_uv"
+echo "noise_lsb_rms = $&inoise_lsb"
+noise v(g) vx dec 20 100k 10g
+let vn = onoise_total
+let inoise_lsb = $gms*vn/200e-9
+echo "noise_above_100k_lsb_rms = $&inoise_lsb"
+.endc
+
+.end
