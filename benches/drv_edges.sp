@@ -28,7 +28,7 @@ tran 0.05n 2u
 let hv = v(vddd)[0]/2
 let lo = v(vddd)[0]*0.1
 let hi = v(vddd)[0]*0.9
-* track to hold at 600 ns: smp falls, then hld rises, then trk falls
+* track to hold at 600 ns: smp falls, then hld rises as trk falls
 meas tran t_smp_fall when v(smp)=hv fall=1 from=500n
 meas tran t_hld_rise when v(hld)=hv rise=1 from=500n
 meas tran t_trk_fall when v(trk)=hv fall=1 from=500n
@@ -38,6 +38,9 @@ meas tran t_hld_fall when v(hld)=hv fall=1 from=1000n
 meas tran t_smp_rise when v(smp)=hv rise=1 from=1000n
 let gap_smp_hld_ns = (t_hld_rise - t_smp_fall)*1e9
 let gap_hld_trk_ns = (t_trk_fall - t_hld_rise)*1e9
+meas tran t_trk_off when v(trk)=lo fall=1 from=500n
+meas tran t_hld_on when v(hld)=lo rise=1 from=500n
+let overlap_drain_ns = (t_trk_off - t_hld_on)*1e9
 let gap_trk_hld_ns = (t_hld_fall - t_trk_rise)*1e9
 let gap_hld_smp_ns = (t_smp_rise - t_hld_fall)*1e9
 * make before break on the msb at 700 ns and 950 ns
@@ -51,11 +54,12 @@ meas tran b7_rise_s trig v(b7) val=lo rise=1 targ v(b7) val=hi rise=1
 meas tran smp_fall_s trig v(smp) val=hi fall=1 targ v(smp) val=lo fall=1
 meas tran rst_rise_s trig v(rst) val=lo rise=1 targ v(rst) val=hi rise=1
 meas tran rstn_fall_s trig v(rstn) val=hi fall=1 targ v(rstn) val=lo fall=1
-meas tran rst_skew_s trig v(rst) val=hv rise=2 targ v(rstn) val=hv fall=2
+meas tran t_rst_rise when v(rst)=hv rise=1 from=280n
+meas tran t_rstn_fall when v(rstn)=hv fall=1 from=280n
 let edge_ns = max(max(b7_rise_s, smp_fall_s), max(rst_rise_s, rstn_fall_s))*1e9
-let rst_skew_ns = abs(rst_skew_s)*1e9
+let rst_skew_ns = abs(t_rstn_fall - t_rst_rise)*1e9
 meas tran iavg avg i(vddd) from=0 to=2u
 let idd_ua = -iavg*1e6
-print gap_smp_hld_ns gap_hld_trk_ns gap_trk_hld_ns gap_hld_smp_ns overlap_on_ns overlap_off_ns edge_ns rst_skew_ns idd_ua
+print gap_smp_hld_ns gap_hld_trk_ns overlap_drain_ns gap_trk_hld_ns gap_hld_smp_ns overlap_on_ns overlap_off_ns edge_ns rst_skew_ns idd_ua
 .endc
 .end

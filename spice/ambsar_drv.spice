@@ -43,18 +43,21 @@ xr3 vddd vss r1 r2 ambsar_drv_inv
 xr4 vddd vss r2 r3 ambsar_drv_inv
 xr5 vddd vss r3 rstn ambsar_drv_inv wn=1 wp=2
 
-* track and hold phases: d1 and d2 are trkl delayed by one and two steps
-xt1 vddd vss trkl d1 ambsar_drv_delay
-xt2 vddd vss d1 d2 ambsar_drv_delay
+* track and hold phases: d1 and d2 are trkl delayed by one and two steps of about 2.5 ns
+xt1 vddd vss trkl t1 ambsar_drv_delay
+xt2 vddd vss t1 d1 ambsar_drv_delay
+xt3 vddd vss d1 t3 ambsar_drv_delay
+xt4 vddd vss t3 d2 ambsar_drv_delay
 * smp = trkl and d2: the gate switch opens first and closes last
 xsa vddd vss trkl d2 smpa ambsar_drv_nand
 xsb vddd vss smpa smp ambsar_drv_inv wn=1 wp=2
 xsc vddd vss smp smpn ambsar_drv_inv wn=1 wp=2
-* trk = trkl or d2: the drain reaches the input first and leaves it last
-xka vddd vss trkl d2 trka ambsar_drv_nor
+* trk = trkl or d1: the drain leaves the input as it reaches x, one step after the gate switch opens;
+* an overlap there shorts the input to x
+xka vddd vss trkl d1 trka ambsar_drv_nor
 xkb vddd vss trka trk ambsar_drv_inv wn=1 wp=2
 xkc vddd vss trk trkn ambsar_drv_inv wn=1 wp=2
-* hld = not d1: between the two
+* hld = not d1: on the hold edge with trk, and a step after trk on the track edge
 xha vddd vss d1 h1 ambsar_drv_inv
 xhb vddd vss h1 h2 ambsar_drv_inv
 xhc vddd vss h2 hld ambsar_drv_inv wn=1 wp=2
