@@ -40,8 +40,7 @@ xbn2 vdd vss an1 bn ambsar_drv_inv wn=1 wp=2
 xr1 vddd vss rstl r1 ambsar_drv_inv
 xr2 vddd vss r1 rst ambsar_drv_inv wn=1 wp=2
 xr3 vddd vss r1 r2 ambsar_drv_inv
-xr4 vddd vss r2 r3 ambsar_drv_inv
-xr5 vddd vss r3 rstn ambsar_drv_inv wn=1 wp=2
+xr4 vddd vss r2 rstn ambsar_drv_inv wn=1 wp=2
 
 * track and hold phases: d1 and d2 are trkl delayed by one and two steps of about 2.5 ns
 xt1 vddd vss trkl t1 ambsar_drv_delay
