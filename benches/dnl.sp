@@ -1,0 +1,117 @@
+ambsar dnl: the dac's bit currents after trim, with the unit-current mirror
+* iunit first, then the dac: the mismatch draws follow netlist order, as in the model bench
+vdda vdda 0 {vdd}
+iref vdda iref 2u
+rref vdda iref 1g
+vt0 trim0 0 0
+vt1 trim1 0 0
+vt2 trim2 0 0
+vt3 trim3 0 0
+vt4 trim4 0 {vdd}
+xiunit vdda 0 iref itr trim0 trim1 trim2 trim3 trim4 vbn vcasn ambsar_iunit
+xdac vdda 0 itr vbn vcasn b0 b1 b2 b3 b4 b5 b6 b7 b0n b1n b2n b3n b4n b5n b6n b7n x dump ambsar_dac
+* x held near the comparator's switching point
+vx x 0 {0.5*vdd}
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
+vb4 b4 0 0
+vb5 b5 0 0
+vb6 b6 0 0
+vb7 b7 0 0
+vn0 b0n 0 {vdd}
+vn1 b1n 0 {vdd}
+vn2 b2n 0 {vdd}
+vn3 b3n 0 {vdd}
+vn4 b4n 0 {vdd}
+vn5 b5n 0 {vdd}
+vn6 b6n 0 {vdd}
+vn7 b7n 0 {vdd}
+.control
+* vectors made before the first analysis live in the const plot and outlast each op
+let vd = 0
+let level = 0
+let trim_word = 16
+let lev = vector(12)
+let code = 255
+let step = 0
+op
+let const.vd = v(vdda)
+setplot const
+
+* code 255 at word 16, then the word that puts it nearest 51.0 uA, then the bit currents
+while step < 13
+  if step = 1
+    let word = floor(16 + 256*(51.0e-6/lev[0] - 1) + 0.5)
+    if word lt 0
+      let word = 0
+    end
+    if word gt 31
+      let word = 31
+    end
+    let const.trim_word = word
+    let j = 0
+    while j < 5
+      let tv = (floor(word/2^j) - 2*floor(word/2^(j+1)))*vd
+      alter vt$&j dc = tv
+      let j = j + 1
+    end
+  end
+  if step = 1
+    let code = 255
+  end
+  if step = 2
+    let code = 0
+  end
+  if step gt 2
+    let code = 2^(step - 3)
+  end
+  if step = 11
+    let code = 127
+  end
+  if step = 12
+    let code = 128
+  end
+  let j = 0
+  while j < 8
+    let bit = floor(code/2^j) - 2*floor(code/2^(j+1))
+    let von = bit*vd
+    let voff = (1 - bit)*vd
+    alter vb$&j dc = von
+    alter vn$&j dc = voff
+    let j = j + 1
+  end
+  op
+  let const.level = -i(vx)
+  setplot const
+  if step = 0
+    let lev[0] = level
+  end
+  if step gt 0
+    let lev[step - 1] = level
+  end
+  let step = step + 1
+end
+
+* lev: 0 code 255, 1 code 0, 2..9 bits 0..7 alone, 10 code 127, 11 code 128
+let i_fs = lev[0]
+let i_zero = lev[1]
+let i_b0 = lev[2] - lev[1]
+let i_b1 = lev[3] - lev[1]
+let i_b2 = lev[4] - lev[1]
+let i_b3 = lev[5] - lev[1]
+let i_b4 = lev[6] - lev[1]
+let i_b5 = lev[7] - lev[1]
+let i_b6 = lev[8] - lev[1]
+let i_b7 = lev[9] - lev[1]
+let sum127 = i_b0 + i_b1 + i_b2 + i_b3 + i_b4 + i_b5 + i_b6 + lev[1]
+let sum255 = sum127 + i_b7
+let sup127 = abs(lev[10] - sum127)/200e-9
+let sup128 = abs(lev[11] - (i_b7 + lev[1]))/200e-9
+let sup255 = abs(lev[0] - sum255)/200e-9
+let superposition_lsb = max(max(sup127, sup128), sup255)
+let residual_lsb = abs(i_fs - 51.0e-6)/200e-9
+print trim_word i_fs i_zero i_b0 i_b1 i_b2 i_b3 i_b4 i_b5 i_b6 i_b7 superposition_lsb residual_lsb
+.endc
+.end
