@@ -1,6 +1,6 @@
 """Command benches: codes and fullscale on the whole macro, cmp on the analog core with forced codes.
 
-    python3 -m ambsar.bench codes|fullscale|cmp     (run by signoff, from the project's root)
+    python3 -m ambsar.bench codes|fullscale|cmp|excursion     (run by signoff, from the project's root)
 """
 import pathlib
 import sys
@@ -15,7 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 
 # 16 inputs at (k + 0.5) LSB: both ends, the 17-LSB ladder, and codes either side of the three major carries
 CODES_INPUTS = [0, 17, 34, 61, 66, 85, 102, 125, 130, 153, 170, 189, 194, 221, 238, 255]
-TRIM_FRAMES = 12
+TRIM_FRAMES = 16
 SEARCH_STEPS = 7
 SEARCH_SPAN = 3 * LSB
 
@@ -113,7 +113,43 @@ def measure_fullscale(converter, env):
     show("gain_err_lsb", gain_error_lsb(at_row))
 
 
-BENCHES = {"codes": codes, "fullscale": fullscale, "cmp": cmp}
+MSB_LINE = "v(xdut.xcore.xdac.xcore.n7)"
+
+
+def excursion(env):
+    """x's excursion in each decision, and the MSB's stage-2 gate line, for inputs either side of mid-scale."""
+    converter = Converter(ROOT, env, probes=[MSB_LINE])
+    inputs = [128.5 * LSB, 136.5 * LSB]
+    try:
+        converter.start(env["vdd"], env["vddd"], env["temp"], len(inputs) + 2, 16, T255_IDEAL)
+        converter.convert(T255_IDEAL)
+        codes = [converter.convert(current) for current in inputs]
+        worst_x = worst_line = 0.0
+        for frame, (current, code) in enumerate(zip(inputs, codes), start=1):
+            show(f"code_{current / LSB:.1f}".replace(".", "p"), code)
+            line_start = converter.value_at(MSB_LINE, converter.edge(1 + 10 * frame) - 1e-9)
+            for decision in range(8):
+                edge = converter.edge(1 + decision + 10 * frame)
+                release = edge + converter.period / 2
+                rest = converter.value_at("v(xdut.xcore.x)", release - 1e-9)
+                high = converter.extreme("max", "v(xdut.xcore.x)", release, edge + converter.period)
+                low = converter.extreme("min", "v(xdut.xcore.x)", release, edge + converter.period)
+                line_high = converter.extreme("max", MSB_LINE, edge, edge + converter.period)
+                line_low = converter.extreme("min", MSB_LINE, edge, edge + converter.period)
+                swing = 1e3 * max(high - rest, rest - low)
+                line = 1e3 * max(line_high - line_start, line_start - line_low)
+                label = f"{current / LSB:.1f}".replace(".", "p")
+                show(f"x_swing_mv_{label}_b{7 - decision}", swing)
+                show(f"msb_line_mv_{label}_b{7 - decision}", line)
+                worst_x = max(worst_x, swing)
+                worst_line = max(worst_line, line)
+        show("x_swing_mv", worst_x)
+        show("msb_line_mv", worst_line)
+    finally:
+        converter.close()
+
+
+BENCHES = {"codes": codes, "fullscale": fullscale, "cmp": cmp, "excursion": excursion}
 
 
 def main(argv):

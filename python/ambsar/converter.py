@@ -13,7 +13,9 @@ from .trim import STEP, trim
 FRAME = 10
 TRIM_VDD = 1.8
 TRIM_TEMP = 27
-SETTLE_FRAMES = 1
+# the dac settles from a trim write with about 1 us (dac_settle): two frames leave under 0.05 LSB of a
+# 7-word step
+SETTLE_FRAMES = 2
 EDGE = 5e-9
 
 
@@ -212,6 +214,13 @@ coutv valid 0 10f
             if line.strip().startswith("ambsar_ext"):
                 return float(line.split("=")[1].split()[0])
         raise SimulationError(f"no {kind} of {expression}")
+
+    def value_at(self, expression, time):
+        output = self.session.command(f"meas tran ambsar_at find {expression} at={time:.6e}")
+        for line in output.splitlines():
+            if line.strip().startswith("ambsar_at"):
+                return float(line.split("=")[1].split()[0])
+        raise SimulationError(f"no value of {expression} at {time}")
 
     def close(self):
         self.session.close()

@@ -47,8 +47,12 @@ class Session:
             # a transient stopped at its breakpoint while the event-driven logic was mid-step reports
             # 'too many iterations'; the breakpoint's own line tells the two apart
             paused = any("condition met" in line for line in lines)
+            # one way of stepping to the operating point may fail before another completes it
+            stepped = any("stepping completed" in line for line in lines)
             for line in lines:
                 if paused and "without convergence" in line:
+                    continue
+                if stepped and "stepping failed" in line:
                     continue
                 lowered = line.lower()
                 if any(word in lowered for word in _ERRORS) and "@@" not in line:
