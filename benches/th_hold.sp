@@ -1,7 +1,8 @@
 ambsar_th held current, pedestal, droop and output resistance
 
 .param lsb=200n tp=2.5u th=0.5u tfirst=1.5u
-.param xsel=0 vx={xsel == 0 ? 0.8 : (xsel == 1 ? 0.55 : vdd - 0.6)}
+* x's window: 0.62 V up to 1.0 V at 1.62 V and 1.16 V at 1.98 V
+.param xsel=0 vx={xsel == 0 ? 0.8 : (xsel == 1 ? 0.62 : 1.0 + 0.444*(vdd - 1.62))}
 .param s1={tfirst+tp-th} s2={s1+tp} s3={s2+tp} s4={s3+tp}
 
 vdda vdda 0 {vdd}
@@ -28,14 +29,14 @@ vx xs vss {vx}
 rx xs x 2k
 cx x vss 0.3p
 
-* phases: the gate switch opens 3 ns before the drain moves from the input to x; back to track,
-* the drain returns 2 ns before x is released and the gate switch closes last
-vsmp smp vss pulse({vdd} 0 {tfirst} 1n 1n {tp-th+3n} {tp})
-vsmpn smpn vss pulse(0 {vdd} {tfirst} 1n 1n {tp-th+3n} {tp})
-vhld hld vss pulse(0 {vdd} {tfirst+3n} 1n 1n {tp-th-2n} {tp})
-vhldn hldn vss pulse({vdd} 0 {tfirst+3n} 1n 1n {tp-th-2n} {tp})
-vtrk trk vss pulse({vdd} 0 {tfirst+3n} 1n 1n {tp-th-4n} {tp})
-vtrkn trkn vss pulse(0 {vdd} {tfirst+3n} 1n 1n {tp-th-4n} {tp})
+* phases as the drivers give them: the gate switch opens 2.4 ns before the drain moves from the
+* input to x on one edge; back to track, the drain moves on one edge and the gate switch closes 2 ns later
+vsmp smp vss pulse({vdd} 0 {tfirst} 1n 1n {tp-th+2.4n} {tp})
+vsmpn smpn vss pulse(0 {vdd} {tfirst} 1n 1n {tp-th+2.4n} {tp})
+vhld hld vss pulse(0 {vdd} {tfirst+2.4n} 1n 1n {tp-th-2.4n} {tp})
+vhldn hldn vss pulse({vdd} 0 {tfirst+2.4n} 1n 1n {tp-th-2.4n} {tp})
+vtrk trk vss pulse({vdd} 0 {tfirst+2.4n} 1n 1n {tp-th-2.4n} {tp})
+vtrkn trkn vss pulse(0 {vdd} {tfirst+2.4n} 1n 1n {tp-th-2.4n} {tp})
 
 xth vdda vss iin x vbn vcasn smp smpn trk trkn hld hldn ambsar_th
 

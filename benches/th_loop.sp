@@ -1,6 +1,6 @@
-ambsar_th track loop gain, broken at the memory gate, and sampled noise
+ambsar_th track and booster loop gains, each broken at one point, and sampled noise
 
-.param ifs=0 iinp={51.2u*ifs} vac=1 iac=0 anz=0
+.param ifs=0 iinp={51.2u*ifs} vac=1 iac=0 anz=0 bvac=0 biac=0 hold=0 ghv=1
 
 vdda vdda 0 {vdd}
 vss vss 0 0
@@ -20,20 +20,27 @@ vx xs vss dc 0.8 ac {anz}
 rx xs x 2k
 cx x vss 0.3p
 
-vsmp smp vss {vdd}
-vsmpn smpn vss 0
-vtrk trk vss {vdd}
-vtrkn trkn vss 0
-vhld hld vss 0
-vhldn hldn vss {vdd}
+vsmp smp vss {vdd*(1-hold)}
+vsmpn smpn vss {vdd*hold}
+vtrk trk vss {vdd*(1-hold)}
+vtrkn trkn vss {vdd*hold}
+vhld hld vss {vdd*hold}
+vhldn hldn vss {vdd*(1-hold)}
 
-* the cell in track, its loop opened between the gate switch (gs) and the memory gate (g);
-* vi and ii inject in turn, and the return ratio of the memory's gm follows from both runs
+* the cell with both loops opened: the track loop between the gate switch (gs) and the memory
+* gate (g), the booster loop between its output (vcpo) and the cascode gate (vcp); vi and ii
+* inject in turn, and each return ratio follows from both runs. In hold the gate is held by a
+* source at its track level.
 .include spice/ambsar_th.spice
-xcore vdda vss iin x vbn vcasn trk trkn hld hldn g m ambsar_th_core
+xcore vdda vss iin x vbn vcasn trk trkn hld hldn g m d1 vcp ambsar_th_core
 xgate vdda vss m gs smp smpn ambsar_th_gate
+xboost vdda vss d1 vcpo vbn vcasn ambsar_th_boost
 vi gs g dc 0 ac {vac}
 ii vss g dc 0 ac {iac}
+vbi vcpo vcp dc 0 ac {bvac}
+vgh gfix vss {ghv}
+rgh gfix g {hold > 0.5 ? 1 : 1e12}
+ibi vss vcp dc 0 ac {biac}
 
 .control
 set num_threads=1
@@ -76,10 +83,62 @@ end
 echo "pm_deg = $pmw"
 echo "ugf_mhz = $fuw"
 
+* booster loop, in track and in hold (gate held at its track level), at zero (0) and full scale (1)
+set bpmw = 180
+foreach ph 0 1
+  foreach ib 0 1
+    alterparam hold = 0
+    alterparam ifs = $ib
+    alterparam vac = 0
+    alterparam iac = 0
+    alterparam bvac = 0
+    alterparam biac = 0
+    reset
+    op
+    let gtr = v(g)
+    set gtrs = "$&gtr"
+    alterparam hold = $ph
+    alterparam ghv = $gtrs
+    alterparam bvac = 1
+    reset
+    ac dec 40 1k 10g
+    let vb1 = v(vcp)
+    let i1 = i(vbi)
+    set p1 = "$curplot"
+    alterparam bvac = 0
+    alterparam biac = 1
+    reset
+    ac dec 40 1k 10g
+    let vb2 = v(vcp)
+    let tl = {$p1}.vb1/({$p1}.i1*vb2 - {$p1}.vb1*{$p1}.vb1) - 1
+    let tmag = mag(tl)
+    let tph = 180/pi*cph(tl)
+    meas ac bfu when tmag=1 fall=1
+    meas ac bphu find tph at=$&bfu
+    let pm = 180 + bphu
+    let t0 = tmag[0]
+    let fumhz = bfu/1e6
+    set tag = track
+    if $ph = 1
+      set tag = hold
+    end
+    set tag = "$tag$ib"
+    echo "boost_dc_gain_$tag = $&t0"
+    echo "boost_pm_deg_$tag = $&pm"
+    echo "boost_ugf_mhz_$tag = $&fumhz"
+    let w = min(pm, $bpmw)
+    set bpmw = "$&w"
+  end
+end
+echo "boost_pm_deg = $bpmw"
+
 * noise held on the gate in track at full scale, referred to the held current by the
 * memory's gm (gate step for one lsb of input)
 alterparam vac = 0
 alterparam iac = 0
+alterparam bvac = 0
+alterparam biac = 0
+alterparam hold = 0
 alterparam ifs = 1
 reset
 op
