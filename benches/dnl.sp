@@ -33,6 +33,8 @@ vn7 b7n 0 {vdd}
 let vd = 0
 let level = 0
 let trim_word = 16
+let word = 16
+let guess = 16
 let lev = vector(12)
 let code = 255
 let step = 0
@@ -40,24 +42,63 @@ op
 let const.vd = v(vdda)
 setplot const
 
-* code 255 at word 16, then the word that puts it nearest 51.0 uA, then the bit currents
-while step < 13
-  if step = 1
-    let word = floor(16 + 256*(51.0e-6/lev[0] - 1) + 0.5)
-    if word lt 0
-      let word = 0
-    end
-    if word gt 31
-      let word = 31
-    end
-    let const.trim_word = word
-    let j = 0
-    while j < 5
-      let tv = (floor(word/2^j) - 2*floor(word/2^(j+1)))*vd
-      alter vt$&j dc = tv
-      let j = j + 1
-    end
+* code 255 at word 16; the word that the iunit's nominal step puts nearest 51.0 uA, then its neighbours, since
+* the trim bits' own mismatch moves a step by up to a third; the nearest of the three is kept
+let best = 16
+let bestres = 1
+let trial = 0
+while trial < 4
+  if trial = 0
+    let word = 16
   end
+  if trial = 1
+    let guess = floor(16 + 256*(51.0e-6/lev[0] - 1) + 0.5)
+    let word = guess - 1
+  end
+  if trial gt 1
+    let word = guess + trial - 2
+  end
+  if word lt 0
+    let word = 0
+  end
+  if word gt 31
+    let word = 31
+  end
+  let j = 0
+  while j < 5
+    let tv = (floor(word/2^j) - 2*floor(word/2^(j+1)))*vd
+    alter vt$&j dc = tv
+    let j = j + 1
+  end
+  let j = 0
+  while j < 8
+    alter vb$&j dc = vd
+    alter vn$&j dc = 0
+    let j = j + 1
+  end
+  op
+  let const.level = -i(vx)
+  setplot const
+  if trial = 0
+    let lev[0] = level
+  end
+  if abs(level - 51.0e-6) lt bestres
+    let bestres = abs(level - 51.0e-6)
+    let best = word
+  end
+  let trial = trial + 1
+end
+let trim_word = best
+let j = 0
+while j < 5
+  let tv = (floor(best/2^j) - 2*floor(best/2^(j+1)))*vd
+  alter vt$&j dc = tv
+  let j = j + 1
+end
+
+* the levels at the kept word: code 255, code 0, each bit alone, codes 127 and 128
+let step = 1
+while step < 13
   if step = 1
     let code = 255
   end
@@ -85,12 +126,7 @@ while step < 13
   op
   let const.level = -i(vx)
   setplot const
-  if step = 0
-    let lev[0] = level
-  end
-  if step gt 0
-    let lev[step - 1] = level
-  end
+  let lev[step - 1] = level
   let step = step + 1
 end
 
