@@ -33,3 +33,21 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# longer runs kept out of CI; their results and failures are recorded in docs/
+.PHONY: fullscale-draws crossings cpu-table
+
+fullscale-draws: all
+	$(SIGNOFF) sim $(CONFIG) fullscale --corner slow --samples 40 --out build/draws_slow
+	$(SIGNOFF) sim $(CONFIG) fullscale --corner fast --samples 40 --out build/draws_fast
+
+# the crossings that the three corners allow: ff at 1.62 V and 85 C, ff at 1.98 V and -40 C, ss at 85 C
+crossings: all
+	for bench in iunit_trim drv_edges cmp_resolve cmp_loop dac_bits dac_loop th_hold th_track th_loop; do \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner fast --at vdd=1.62 --out build/cross_ff_low_$$bench; \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner fast --at temp=-40 --out build/cross_ff_cold_$$bench; \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner slow --at temp=85 --out build/cross_ss_hot_$$bench; \
+	done
+
+cpu-table:
+	$(PYTHON) -m ambsar.cputable build/signoff/ambsar/spec > docs/cpu.md

@@ -6,7 +6,7 @@ is then reset to the row's supply and temperature for a second transient, both w
 import os
 import pathlib
 
-from . import LSB, T255_IDEAL
+from . import T255_IDEAL
 from .ngspice import Session, SimulationError
 from .trim import STEP, trim
 
@@ -54,8 +54,7 @@ class Converter:
         self.folder = env["folder"]
         deck = self.folder / "converter.sp"
         deck.write_text(self._deck())
-        self.session = Session(deck.name if deck.parent == pathlib.Path.cwd() else str(deck),
-                               self.folder / "converter.log")
+        self.session = Session(str(deck), self.folder / "converter.log")
         self.probes = list(probes)
 
     def _deck(self):
