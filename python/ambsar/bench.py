@@ -42,19 +42,13 @@ def t255(converter, word):
 
 
 def codes(env):
-    converter = Converter(ROOT, env)
-    try:
+    with Converter(ROOT, env) as converter:
         measure_codes(converter, env)
-    finally:
-        converter.close()
 
 
 def fullscale(env):
-    converter = Converter(ROOT, env)
-    try:
+    with Converter(ROOT, env) as converter:
         measure_fullscale(converter, env)
-    finally:
-        converter.close()
 
 
 FLIP_STEPS = 8
@@ -118,9 +112,8 @@ MSB_LINE = "v(xdut.xcore.xdac.xcore.n7)"
 
 def excursion(env):
     """x's excursion in each decision, and the MSB's stage-2 gate line, for inputs either side of mid-scale."""
-    converter = Converter(ROOT, env, probes=[MSB_LINE])
     inputs = [128.5 * LSB, 136.5 * LSB]
-    try:
+    with Converter(ROOT, env, probes=[MSB_LINE]) as converter:
         converter.start(env["vdd"], env["vddd"], env["temp"], len(inputs) + 2, 16, T255_IDEAL)
         converter.convert(T255_IDEAL)
         codes = [converter.convert(current) for current in inputs]
@@ -145,8 +138,6 @@ def excursion(env):
                 worst_line = max(worst_line, line)
         show("x_swing_mv", worst_x)
         show("msb_line_mv", worst_line)
-    finally:
-        converter.close()
 
 
 BENCHES = {"codes": codes, "fullscale": fullscale, "cmp": cmp, "excursion": excursion}

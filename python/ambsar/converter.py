@@ -223,3 +223,9 @@ coutv valid 0 10f
 
     def close(self):
         self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()

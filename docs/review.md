@@ -6,7 +6,7 @@ The cases S1 and S2 come from a second reading of the plan and the specification
 
 | id | failing case | severity | fix | test or run | result |
 |---|---|---|---|---|---|
-| R1 | An overdriven trial rails x; the DAC's stage-2 gate lines take a kick and the next decisions see a wrong MSB | high | x bounded by complementary followers from the first inverter back to x (ambsar_cmp) | excursion bench (codes at 128.5 and 136.5 LSB, x's excursion and the MSB gate line in each decision); cmp bench's overdriven cases | tt: codes 128 and 136, x within 14 mV of its reset level in every decision, MSB gate line within 0.012 mV; cmp at slow: overdriven cases resolve in 3-25 ns. The comparator's own bound misses its 100 mV budget on 51 uA steps during reset (cmp_resolve x_peak_mv 146 tt, 245 slow) |
+| R1 | An overdriven trial rails x; the DAC's stage-2 gate lines take a kick and the next decisions see a wrong MSB | high | x bounded by complementary followers from the first inverter back to x (ambsar_cmp) | excursion bench (codes at 128.5 and 136.5 LSB, x's excursion and the MSB gate line in each decision); cmp bench's overdriven cases | excursion at tt: codes 128 and 136, x within 11.5 mV of its reset level in every decision, the MSB gate line within 0.012 mV; cmp at slow: overdriven cases resolve in 3-25 ns. The comparator's own bound misses its 100 mV budget on 51 uA steps during reset (cmp_resolve x_peak_mv 146 tt, 245 slow) |
 | R2 | Standard PMOS thresholds leave no headroom at ss, 1.62 V, -40 C | high | NMOS follower on the stage-1 gate line, lvt memory, lvt PMOS in the first inverter, lvt switches | dac_bits margin of the tightest device; T/H operating points; comparator V_M at sf and fs | dac_bits: 0.114-0.122 V at tt, slow, fast and ff/1.62 V/85 C. T/H (scratch operating points, not a committed bench): memory at full scale 0.10 V tt, 0.12 V slow, 0.085 V ff/1.62 V/85 C; its cascode in track at zero input is in triode at ff (-0.09 V): open. V_M 0.72-1.06 V over sf/fs at both ends. The stack-margin print at tt -40 C and fs -40 C for the whole core is not yet a bench |
 | R3 | A gm/I rule can't meet the DNL budget; 40 draws at slow fail | high | matched units as series stacks of separate instances (stage 1: 2 x L 15 um, stage 2: 2 x L 20 um) | dnl bench, 40 draws at tt, slow and fast, printing each bit's current | see the results table in the README |
 | R4 | The comparator bench did not measure a half-LSB difference; vddd/2 timing ill-defined | medium | flip point by bisection, I* +- 0.5 LSB, bridge thresholds, failing value for a wrong or missing decision, overdriven cases | cmp bench (flip offsets flip_k_lsb, 12 resolve cases) | slow: resolve_ns 25.4 (row 200); flip points -0.89, -0.67, -0.27 LSB from (k + 0.5) LSB at word 16. The planted wrong-sense inverter is not built yet (pending) |
