@@ -28,7 +28,29 @@ is 32 rather than 128 and every unit can be long enough to match. Gain is trimme
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (no layout is drawn yet), from the CI run `signoff run
+signoff/ambsar.toml` on a clean clone (SIGNOFF OPEN: the rows not built yet are on the pending list). The trim word
+is searched at the row's process, 1.8 V and 27 C, then held at the row's supply and temperature.
+
+| row | limit | figure | where | view | status |
+|---|---|---|---|---|---|
+| dnl: DNL, worst of 40 draws at each corner | <= 0.9 LSB | 0.47 LSB (tt 0.41, slow 0.47, fast 0.37) | slow, draw 4 | schematic | met on the schematic; the extracted DAC is pending |
+| codes_tt: 16 inputs, typical | <= 1 LSB | 0 LSB | tt | schematic | met |
+| codes_all: 16 inputs, every corner at -40 and 85 C | <= 2 LSB | 1 LSB | fast, 85 C | schematic | met |
+| supply: vdda + vddd, 400 kS/s | <= 400 uA | 165 uA | tt | schematic | met |
+| comparator: half-LSB difference resolved | <= 200 ns | 23.5 ns | slow | schematic | met on the schematic; the extracted DAC is pending |
+| gain_fast: gain error from the searched T255 | <= 2 LSB | 0.12 LSB | fast | schematic | met |
+| loops: worst phase margin | >= 45 deg | 47.6 deg (DAC gate-line loop) | fast | schematic | met |
+| sndr: model, 40 draws | >= 45 dB | | | model | pending: the model is not built |
+| model_t255: model against transistors | <= 0.5 LSB | | | model | pending: the model is not built |
+| logic_bench, logic_reset, flow rows | | | | | pending: not built |
+| codes_800k (stretch) | <= 1 LSB | 1 LSB | tt, 8 MHz | schematic | met |
+| gain_all (stretch) | <= 1 LSB | 0.26 LSB (tt 0.21, fast 0.12) | slow | schematic | met |
+
+Supply current over the codes inputs: 143-200 uA over the corners. DNL is taken against the endpoint LSB, so the
+trim's gain does not enter it. The untrimmed comparator flip points lie -0.58 to -0.89 LSB from (k + 0.5) LSB at
+word 16 (cmp bench, slow). Block figures and the budgets still missed are in docs/design-notes.md and on the pending
+list; the review findings and their runs are in docs/review.md, and the CPU each bench takes is in docs/cpu.md.
 
 ## Getting started
 
