@@ -43,16 +43,35 @@ its cascode.
 ## Track-and-hold (ambsar_th)
 
 **Output resistance 0.2-1.4 Mohm.** With an L = 1 um memory and an L = 0.5 um cascode the memory sat in triode at
-full scale. Fix: L = 2 um for both; now 0.9-1.5 Mohm (th_hold), still short of the 25 Mohm budget.
+full scale. L = 2 um for both gave 0.9-1.5 Mohm (th_hold), still short of the 25 Mohm budget; the fixed cascode leaves too
+little drain voltage for more. Fix: a regulated cascode, a common-gate booster that holds the memory's drain about
+0.26 V below vdda in both phases; 39 Mohm at tt, 56 at slow, 31 at fast over x's measured window (th_hold).
 
 **A fixed cascode bias fails at ff.** It cannot keep the cascode saturated in track at zero input and the memory
 saturated at full scale (lvt |Vt| about 0.29 V there); held error 1.2 LSB at zero input. Fix: the cascode gate
 follows the memory gate at g - 0.3 V through a level-shifting follower.
 
+**Booster load and mirror in triode.** The booster's PMOS load (W 1, L 8 um) went into triode at ff/85 C and its
+NMOS mirror (W 1, L 4 um) at every corner; the stack's resistance fell to 6 Mohm at ff/1.62 V. Fix: load W 8 um,
+mirror W 4 um.
+
+**Booster loop at 34 deg.** The L = 4 um mirror put a pole at 12 MHz beside the 16 MHz unity gain. Fix: an L = 1 um
+mirror and 0.25 pF from the cascode gate to vdda; 78-83 deg (th_loop).
+
+**Booster at its rail at zero input, ff.** A 4 uA sense device raised the set point to 0.30 V. Fix: 2 uA, W 3 um.
+The memory's headroom at full scale and the cascode's in track at zero input still fight at ff/1.62 V/85 C (short by
+about 0.14 V): the cascode enters triode in track there, which gives 0.17 LSB of droop and 341 ns of settling at
+fast at low inputs (open, on the pending list).
+
 **Settling 274 ns.** A W = 256 um cascode put 3 pF on its gate, driven by a 2 uA follower. Fix: W = 128 um; 167 ns
 at tt (th_track).
 
-**Input node moved 60 mV in hold.** The replica dump had 2 units against J's 5. Fix: 5 units; 5 mV.
+**Input node moved 60 mV in hold.** The replica dump had 2 units against J's 5. Fix: as many units as J plus the
+booster's current; 3-5 mV.
+
+**Noise 0.17 LSB rms** (estimated from .noise; ngspice has no periodic noise analysis), half of it from the bias
+diode on vbn. Fix: 1.8 pF on vbn inside the block and a 4 pF hold capacitor; 0.14 LSB. Reaching 0.1 LSB needs about
+15 pF on the gate, which would take the zero-input settling to about 320 ns (open).
 
 **85-112 mV dip of iin at the hold edge.** A 2 ns make-before-break overlap of the drain switches shorted iin to x.
 Fix: both drain switches change on one edge, one driver step after the gate switch opens (ambsar_drv).
