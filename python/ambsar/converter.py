@@ -201,25 +201,13 @@ coutv valid 0 10f
         return word, conversions
 
     def average(self, expression, begin, end):
-        output = self.session.command(f"meas tran ambsar_avg avg {expression} from={begin:.6e} to={end:.6e}")
-        for line in output.splitlines():
-            if line.strip().startswith("ambsar_avg"):
-                return float(line.split("=")[1].split()[0])
-        raise SimulationError(f"no average of {expression}")
+        return self.session.measure(f"avg {expression} from={begin:.6e} to={end:.6e}")
 
     def extreme(self, kind, expression, begin, end):
-        output = self.session.command(f"meas tran ambsar_ext {kind} {expression} from={begin:.6e} to={end:.6e}")
-        for line in output.splitlines():
-            if line.strip().startswith("ambsar_ext"):
-                return float(line.split("=")[1].split()[0])
-        raise SimulationError(f"no {kind} of {expression}")
+        return self.session.measure(f"{kind} {expression} from={begin:.6e} to={end:.6e}")
 
     def value_at(self, expression, time):
-        output = self.session.command(f"meas tran ambsar_at find {expression} at={time:.6e}")
-        for line in output.splitlines():
-            if line.strip().startswith("ambsar_at"):
-                return float(line.split("=")[1].split()[0])
-        raise SimulationError(f"no value of {expression} at {time}")
+        return self.session.measure(f"find {expression} at={time:.6e}")
 
     def close(self):
         self.session.close()

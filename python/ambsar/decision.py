@@ -76,15 +76,8 @@ ccmp cmp 0 5f
         self.session.command(f"alter iin dc={current:.6e}")
         self.session.command(f"tran {t / 500:.4e} {end:.6e}")
         release = end - t / 2 + EDGE / 2
-        level = self.measure(f"find v(cmp) at={end - 1e-9:.6e}")
+        level = self.session.measure(f"find v(cmp) at={end - 1e-9:.6e}")
         return release, level
-
-    def measure(self, text):
-        output = self.session.command(f"meas tran ambsar_m {text}")
-        for line in output.splitlines():
-            if line.strip().startswith("ambsar_m") and "=" in line:
-                return float(line.split("=")[1].split()[0])
-        raise SimulationError(f"no measure: {text}")
 
     def decide(self, current, codes):
         """1 or 0 from the last cycle; an undecided output fails."""
@@ -104,7 +97,7 @@ ccmp cmp 0 5f
             return None
         edge = "rise" if expected else "fall"
         try:
-            crossing = self.measure(f"when v(cmp)={threshold:.4f} {edge}=last from={release:.6e}")
+            crossing = self.session.measure(f"when v(cmp)={threshold:.4f} {edge}=last from={release:.6e}")
         except SimulationError:
             return 0.0 if ((level >= threshold) if expected else (level <= threshold)) else None
         return max(0.0, crossing - release)

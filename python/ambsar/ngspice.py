@@ -70,6 +70,14 @@ class Session:
                 return float(match.group(2))
         raise SimulationError(f"no value for {expression}: {output.strip()!r}")
 
+    def measure(self, text):
+        """One transient measure, 'meas tran' followed by text, as a float; a failed measure fails here."""
+        output = self.command(f"meas tran ambsar_measure {text}")
+        for line in output.splitlines():
+            if line.strip().startswith("ambsar_measure") and "=" in line:
+                return float(line.split("=")[1].split()[0])
+        raise SimulationError(f"no measure: {text}")
+
     def run_to(self, time):
         """Runs the transient on to time (seconds) and stops there."""
         self.command("delete all")
