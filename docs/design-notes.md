@@ -102,7 +102,9 @@ cases.
 **rstn equal to rst.** The reset chain had an odd number of inverters on the rstn side, so the comparator's PMOS
 reset half stayed on while it should integrate. The converter still gave right codes at tt, because the weak switch
 made a resistive-feedback stage of the first inverter; the drivers' skew measure (drv_edges, rst_skew_ns 126 ns)
-showed it. Fix: one inverter fewer.
+showed it. At 8 MHz the same netlist missed by 9 LSB (codes_800k at tt, trim word 7); that miss was not taken
+apart further, since it went with the fix. Fix: one inverter fewer; codes_800k then gave 1 LSB (CI run,
+schematic).
 
 **The register came out of simulation unreset.** Verilator's model acts on the edge of the asynchronous reset, and
 rst_n was low from time zero, so the first conversion began in the wrong cycle. Fix in the benches: rst_n starts
