@@ -1,6 +1,6 @@
 """CPU table of a sign-off run: bench, runs, CPU minutes, longest run.
 
-    python3 -m ambsar.cputable build/signoff/ambsar/spec > docs/cpu.md
+    python3 -m ambsar.cputable build/signoff/ambsar/spec > doc/cpu.md
 
 Each run is one ngspice thread in its own folder, so its CPU time is taken as the span from the folder's first
 file to its last write.
