@@ -1,10 +1,11 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+VENV := build/venv
 CONFIG := signoff/ambsar.toml
 COSIM := build/cosim/ambsar_cosim.so
 RTL := rtl/ambsar_cosim.sv rtl/ambsar_ctrl.sv
 
-.PHONY: all cosim netlists test signoff typical clean
+.PHONY: all cosim netlists venv test signoff typical clean
 
 all: cosim netlists
 
@@ -22,8 +23,17 @@ spice/ambsar_iunit.spice: spice/ambsar_iunit.py
 
 netlists: spice/ambsar_iunit.spice
 
-test: all
-	$(PYTHON) -m pytest -q
+# the test packages live in a virtual environment of the project's own, so a fresh machine needs only python3
+$(VENV)/installed: pyproject.toml
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
+
+venv: $(VENV)/installed
+
+test: all venv
+	$(VENV)/bin/python -m pytest -q
 
 typical: all
 	$(SIGNOFF) sim $(CONFIG) codes --corner tt
@@ -34,7 +44,7 @@ signoff: all
 clean:
 	rm -rf build
 
-# longer runs kept out of CI; their results and failures are recorded in docs/
+# longer runs kept out of CI; their results and failures are recorded in doc/
 .PHONY: fullscale-draws crossings cpu-table
 
 fullscale-draws: all
@@ -50,4 +60,4 @@ crossings: all
 	done
 
 cpu-table:
-	$(PYTHON) -m ambsar.cputable build/signoff/ambsar/spec > docs/cpu.md
+	$(PYTHON) -m ambsar.cputable build/signoff/ambsar/spec > doc/cpu.md
