@@ -15,7 +15,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 
 # 16 inputs at (k + 0.5) LSB: both ends, the 17-LSB ladder, and codes either side of the three major carries
 CODES_INPUTS = [0, 17, 34, 61, 66, 85, 102, 125, 130, 153, 170, 189, 194, 221, 238, 255]
-TRIM_FRAMES = 16
 SEARCH_STEPS = 7
 SEARCH_SPAN = 3 * LSB
 
@@ -26,7 +25,8 @@ def show(name, value):
 
 def trimmed(converter, env):
     """Trim at the row's process, 1.8 V and 27 C; returns the word and the frames it used."""
-    converter.start(TRIM_VDD, TRIM_VDD, TRIM_TEMP, TRIM_FRAMES + 2 * SEARCH_STEPS + 4, 16, T255_IDEAL)
+    frames = converter.search_frames() + converter.settle_frames() + SEARCH_STEPS + 4
+    converter.start(TRIM_VDD, TRIM_VDD, TRIM_TEMP, frames, 16, T255_IDEAL)
     word, conversions = converter.search_trim()
     show("trim_word", word)
     show("trim_conversions", len(conversions))
@@ -35,8 +35,10 @@ def trimmed(converter, env):
 
 def t255(converter, word):
     """The 255th transition by bisection on the input, at the present supply and temperature."""
+    converter.use_word(word)
+
     def reaches(current):
-        return converter.convert(current, word) == 255
+        return converter.convert(current) == 255
 
     return find_transition(reaches, T255_IDEAL - SEARCH_SPAN, T255_IDEAL + SEARCH_SPAN, SEARCH_STEPS)
 

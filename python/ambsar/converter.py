@@ -3,6 +3,7 @@
 One ngspice process keeps one mismatch draw. The trim runs first at 1.8 V and 27 C in one transient; the circuit
 is then reset to the row's supply and temperature for a second transient, both with the same draw.
 """
+import math
 import os
 import pathlib
 
@@ -13,10 +14,12 @@ from .trim import STEP, trim
 FRAME = 10
 TRIM_VDD = 1.8
 TRIM_TEMP = 27
-# the dac settles from a trim write with about 1 us (dac_settle): two frames leave under 0.05 LSB of a
-# 7-word step
-SETTLE_FRAMES = 2
+# wait after a trim write: the dac's full-scale current comes within 0.05 LSB of its final value 16.6-16.8 us
+# after an 8-word step (trim_settle at slow, tt and fast, schematic), the search's largest
+SETTLE_TIME = 20e-6
+SEARCH_BITS = 5
 EDGE = 5e-9
+RESET_EDGE = 1e-9
 
 
 def environment():
@@ -80,8 +83,9 @@ cin iin 0 0.5p
 * clock and reset through 50 ohm
 vclk clks 0 pulse(0 {{vddd}} {period / 2:.6e} 0.5n 0.5n {period / 2 - 0.5e-9:.6e} {period:.6e})
 rclk clks clk 50
-* reset pulled low after 5 ns: the register's asynchronous reset acts on an edge in simulation
-vrst rsts 0 pwl(0 {{vddd}} 5n {{vddd}} 6n 0 {period / 4:.6e} 0 {period / 4 + 1e-9:.6e} {{vddd}})
+* reset pulled low after 5 ns: the register's asynchronous reset acts on an edge in simulation;
+* the search drives it again while a trim word settles
+vrst rsts 0 pwl(0 1 1 1)
 rrst rsts rst_n 50
 vt0 trim0 0 0
 vt1 trim1 0 0
@@ -119,10 +123,15 @@ coutv valid 0 10f
         self.stop = self.edge(FRAME * frames + 1)
         self.points = [(0.0, current)]
         self._send_input()
+        self.reset_points = [(0.0, 1.0), (5e-9, 1.0), (5e-9 + RESET_EDGE, 0.0),
+                             (self.period / 4, 0.0), (self.period / 4 + RESET_EDGE, 1.0)]
+        self._send_reset()
         saved = ["v(xdut.xcore.x)", "v(valid)", "i(vdda)", "i(vddd)"] + [f"v(dout{k})" for k in range(8)] + self.probes
         s.command("save " + " ".join(saved))
         s.run_to(self.result_time(0))
-        output = s.command(f"tran {self.period / 100:.4e} {self.stop:.6e}")
+        # the step is capped at a tenth of a clock: the edges of the clock and the logic set it during a
+        # conversion, and a settling wait in reset is static
+        output = s.command(f"tran {self.period / 100:.4e} {self.stop:.6e} 0 {self.period / 10:.4e}")
         if f"TEMP = {float(temp):.6f}" not in output:
             raise SimulationError(f"the transient did not run at {temp} C")
         self.output_start = output
@@ -147,6 +156,10 @@ coutv valid 0 10f
         self.points.append((begin + EDGE, current))
         self._send_input()
 
+    def _send_reset(self):
+        values = " ".join(f"{t:.9e} {level * self.vddd:.6e}" for t, level in self.reset_points)
+        self.session.command(f"alter @vrst[pwl] = [ {values} {self.stop + 1e-6:.9e} {self.vddd:.6e} ]")
+
     def _send_input(self):
         last = self.points[-1][1]
         values = " ".join(f"{t:.9e} {i:.6e}" for t, i in self.points + [(self.stop + 1e-6, last)])
@@ -165,11 +178,15 @@ coutv valid 0 10f
             code |= (level > 0.5 * self.vddd) << bit
         return code
 
-    def convert(self, current, word=None):
-        """One conversion of current in the next frame, with the word written at its track start."""
-        frame = self.frame
-        if word is not None and word != self.word:
+    def use_word(self, word):
+        """Writes word, and waits for it to settle, unless it is already the one in use."""
+        if word != self.word:
             self.set_word(word)
+            self.settle()
+
+    def convert(self, current):
+        """One conversion of current in the next frame."""
+        frame = self.frame
         if frame > 0:
             self.set_input(frame, current)
             self.session.run_to(self.result_time(frame))
@@ -180,18 +197,33 @@ coutv valid 0 10f
         self.frame += 1
         return code
 
-    def settle(self, current):
-        for _ in range(SETTLE_FRAMES):
-            self.convert(current)
+    def settle_frames(self):
+        """Whole frames that cover the settling wait at this clock."""
+        return math.ceil(SETTLE_TIME / (FRAME * self.period) - 1e-9)
+
+    def search_frames(self):
+        """Frames that one trim search takes: a written word, its wait and a conversion for each step."""
+        return (SEARCH_BITS + 1) * (self.settle_frames() + 1)
+
+    def settle(self):
+        """Holds the register in reset while a new trim word settles: the T/H tracks and every bit
+        is steered to the dump, as in a conversion's track phase. Reset falls in the last frame's output
+        cycle, after its code was read, and rises a quarter clock before the next frame's first edge."""
+        frames = self.settle_frames()
+        fall = self.edge(FRAME * self.frame - 1) + 0.45 * self.period
+        rise = self.edge(FRAME * (self.frame + frames) - 1) + 0.25 * self.period
+        if self.frame == 0:
+            raise ValueError("a word settles only after the first frame")
+        self.reset_points += [(fall, 1.0), (fall + RESET_EDGE, 0.0), (rise, 0.0), (rise + RESET_EDGE, 1.0)]
+        self._send_reset()
+        self.frame += frames
 
     def search_trim(self):
         """The trim procedure at the present supply and temperature: words tried and the word kept."""
         conversions = []
 
         def measure(word, current):
-            if word != self.word:
-                self.set_word(word)
-                self.settle(current)
+            self.use_word(word)
             code = self.convert(current)
             conversions.append((word, current, code))
             return code
