@@ -45,11 +45,20 @@ clean:
 	rm -rf build
 
 # longer runs kept out of CI; their results and failures are recorded in doc/
-.PHONY: fullscale-draws crossings cpu-table
+.PHONY: fullscale-draws codes-draws mismatch-report crossings cpu-table
+CORES ?= $(shell nproc)
 
+# mismatch over the whole converter (mismatch/draws.toml): 40 draws of fullscale and 8 of codes at slow and fast
 fullscale-draws: all
-	$(SIGNOFF) sim $(CONFIG) fullscale --corner slow --samples 40 --out build/draws_slow
-	$(SIGNOFF) sim $(CONFIG) fullscale --corner fast --samples 40 --out build/draws_fast
+	$(SIGNOFF) sim mismatch/draws.toml fullscale --corner slow -j $(CORES) --out build/draws_fullscale_slow
+	$(SIGNOFF) sim mismatch/draws.toml fullscale --corner fast -j $(CORES) --out build/draws_fullscale_fast
+
+codes-draws: all
+	$(SIGNOFF) sim mismatch/draws.toml codes --corner slow -j $(CORES) --out build/draws_codes_slow
+	$(SIGNOFF) sim mismatch/draws.toml codes --corner fast -j $(CORES) --out build/draws_codes_fast
+
+mismatch-report: venv
+	$(VENV)/bin/python -m ambsar.mismatch $(wildcard build/draws_*) > doc/mismatch.md
 
 # the crossings that the three corners allow: ff at 1.62 V and 85 C, ff at 1.98 V and -40 C, ss at 85 C
 crossings: all
