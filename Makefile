@@ -35,19 +35,28 @@ clean:
 	rm -rf build
 
 # longer runs kept out of CI; their results and failures are recorded in docs/
-.PHONY: fullscale-draws crossings cpu-table
+.PHONY: fullscale-draws crossings crossings-table cpu-table
 
 fullscale-draws: all
 	$(SIGNOFF) sim $(CONFIG) fullscale --corner slow --samples 40 --out build/draws_slow
 	$(SIGNOFF) sim $(CONFIG) fullscale --corner fast --samples 40 --out build/draws_fast
 
-# the crossings that the three corners allow: ff at 1.62 V and 85 C, ff at 1.98 V and -40 C, ss at 85 C
+# each block's shortest bench at the crossings of process, supply, temperature and passives that the three
+# sign-off corners leave out (crossings/sweep.toml), one run folder each; then the table in doc/crossings.md
+CROSSING_BENCHES := iunit_trim drv_edges cmp_resolve cmp_loop dac_bits dac_loop th_hold th_track th_loop
+CROSSING_CASES := ff_1v62_85 ff_1v98_m40 ss_1v98_85 sf_1v62_m40 sf_1v62_85 sf_1v98_85 fs_1v62_m40 fs_1v62_85 \
+	fs_1v98_85 tt_passives_high tt_passives_low tt_vdda_low tt_vddd_low
+CROSSING_JOBS ?= 3
+
 crossings: all
-	for bench in iunit_trim drv_edges cmp_resolve cmp_loop dac_bits dac_loop th_hold th_track th_loop; do \
-		$(SIGNOFF) sim $(CONFIG) $$bench --corner fast --at vdd=1.62 --out build/cross_ff_low_$$bench; \
-		$(SIGNOFF) sim $(CONFIG) $$bench --corner fast --at temp=-40 --out build/cross_ff_cold_$$bench; \
-		$(SIGNOFF) sim $(CONFIG) $$bench --corner slow --at temp=85 --out build/cross_ss_hot_$$bench; \
-	done
+	rm -rf build/crossings && mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do for case in $(CROSSING_CASES); do echo $$bench $$case; done; done | \
+		xargs -P $(CROSSING_JOBS) -L 1 sh -c '$(SIGNOFF) sim crossings/sweep.toml $$0 --corner $$1 -j 1 \
+			--out build/crossings/$$0/$$1 > build/crossings/$$0.$$1.log 2>&1 || true'
+	$(MAKE) crossings-table
+
+crossings-table:
+	PYTHONPATH=python $(PYTHON) -m ambsar.crossings build/crossings > doc/crossings.md
 
 cpu-table:
 	$(PYTHON) -m ambsar.cputable build/signoff/ambsar/spec > docs/cpu.md

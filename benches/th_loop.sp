@@ -34,7 +34,7 @@ vhldn hldn vss {vdd*(1-hold)}
 .include spice/ambsar_th.spice
 xcore vdda vss iin x vbn vcasn trk trkn hld hldn g m d1 vcp ambsar_th_core
 xgate vdda vss m gs smp smpn ambsar_th_gate
-xboost vdda vss d1 vcpo vbn vcasn ambsar_th_boost
+xboost vdda vss d1 vcpo g vbn vcasn ambsar_th_boost
 vi gs g dc 0 ac {vac}
 ii vss g dc 0 ac {iac}
 vbi vcpo vcp dc 0 ac {bvac}

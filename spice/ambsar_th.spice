@@ -1,27 +1,36 @@
 .subckt ambsar_th vdda vss iin x vbn vcasn smp smpn trk trkn hld hldn
 xcore vdda vss iin x vbn vcasn trk trkn hld hldn g m d1 vcp ambsar_th_core
 xgate vdda vss m g smp smpn ambsar_th_gate
-xboost vdda vss d1 vcp vbn vcasn ambsar_th_boost
+xboost vdda vss d1 vcp g vbn vcasn ambsar_th_boost
 .ends ambsar_th
 
 * the track loop closes through the gate switch and the booster loop through vcp;
 * the loop bench breaks each there
 .subckt ambsar_th_gate vdda vss m g smp smpn
-* gate switch and half-size dummy
-xsgn g smp m vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xsgp g smpn m vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-xdgn g smpn g vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xdgp g smp g vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* gate switch and dummy. The pmos is 0.5 um long, since at 0.35 um its leakage in hold
+* (4.8 nA at fs, 85 c) drooped the hold node by 1.5 lsb; 4 um wide for the track loop's
+* margin at ss, -40 c, where it carries the loop at zero input. Its dummy is a little over
+* half its width: an exact half left -0.25 lsb of pedestal at ff and fs, 1.98 v
+xsgn g smp m vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xsgp g smpn m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xdgn g smpn g vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xdgp g smp g vdda sky130_fd_pr__pfet_01v8_lvt w=2.1 l=0.5 ad=0.609 as=0.609 pd=4.78 ps=4.78 nrd=0.138095 nrs=0.138095
 .ends ambsar_th_gate
 
 .subckt ambsar_th_core vdda vss iin x vbn vcasn trk trkn hld hldn g m d1 vcp
 
-* memory wide for headroom at full scale; cascode short, its gain comes from the booster
-xmem d1 g vdda vdda sky130_fd_pr__pfet_01v8_lvt w=256 l=2 ad=74.24 as=74.24 pd=512.6 ps=512.6 nrd=0.001133 nrs=0.001133
-xcas m vcp d1 vdda sky130_fd_pr__pfet_01v8_lvt w=128 l=0.5 ad=37.12 as=37.12 pd=256.6 ps=256.6 nrd=0.002266 nrs=0.002266
+* memory 128/2 um: 0.28 v of v_sg at zero input at fs, 85 c, and 0.89 v at full scale at sf,
+* -40 c; cascode short and narrow, its gain comes from the booster, and its v_sg keeps the
+* booster's load out of triode at zero input
+xmem d1 g vdda vdda sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58 nrd=0.002266 nrs=0.002266
+xcas m vcp d1 vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.004531 nrs=0.004531
 
-* hold capacitor, about 4 pF; the memory's own gate adds about 3 pF
-xch g vdda sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* hold capacitor, 5 pf in four units (a drawn mim unit is at most 30 x 30 um); the memory's
+* own gate adds about 2 pf
+xch1 g vdda sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xch2 g vdda sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xch3 g vdda sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xch4 g vdda sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * standing bias j, 5 units: settling at zero input against output resistance in hold
 xjcj1 m vcasn nj1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
@@ -43,7 +52,7 @@ xshp m hldn x vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32
 
 * input dump in hold: a replica of the memory at j plus the booster's current,
 * so iin stays at its track level
-xrep r r vdda vdda sky130_fd_pr__pfet_01v8_lvt w=256 l=2 ad=74.24 as=74.24 pd=512.6 ps=512.6 nrd=0.001133 nrs=0.001133
+xrep r r vdda vdda sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58 nrd=0.002266 nrs=0.002266
 xjcr1 r vcasn nr1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xjdr1 nr1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xjcr2 r vcasn nr2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
@@ -64,28 +73,28 @@ xcb vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends ambsar_th_core
 
-* regulated cascode: a common-gate sense of d1 and an inverting mirror hold the
-* memory's drain at vdda - 0.26 V in both phases
-.subckt ambsar_th_boost vdda vss d1 vcp vbn vcasn
+* regulated cascode: a common-gate sense holds the memory's drain one sense v_sg above the
+* memory's gate. The memory's v_sd then follows its own v_sg (it sits at its saturation edge
+* at zero input at every corner) and the cascode takes the rest, in track as in hold, where
+* the gate does not move
+.subckt ambsar_th_boost vdda vss d1 vcp g vbn vcasn
 
-* target: narrow diode against the wide sense device, 2 uA each
-xref vr vr vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
-xjcr vr vcasn nr vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-xjdr nr vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-* sense device in its own well
-xsen nb vr d1 d1 sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
+* sense device in its own well, gate on the hold node; 2 uA in 32/1 um runs it well below
+* the memory's current density at zero input, and its shorter channel has the lower vt
+xsen nb g d1 d1 sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.009062 nrs=0.009062
 xmn1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 xmn2 nc nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 * short mirror keeps its pole far above the booster's unity gain
 xmc vcp vcasn nc vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
-* load, 2 uA from one unit; long and cascoded below, since its output conductance
-* sets how much the sense current moves with x
+* load, 2 uA from one unit; long and cascoded below, since its output conductance sets how
+* much the sense current moves with x. Wide enough to stay saturated in the 0.13 v left above
+* the cascode's gate at zero input at fs, 85 c
 xjcp vpb vcasn np vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xjdp np vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-xpd vpb vpb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
-xpl vcp vpb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
+xpd vpb vpb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.004531 nrs=0.004531
+xpl vcp vpb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.004531 nrs=0.004531
 
-* booster compensation
-xcc vcp vdda sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* booster compensation; small, since the booster must follow the gate in track
+xcc vcp vdda sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 .ends ambsar_th_boost
