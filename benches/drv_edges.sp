@@ -1,9 +1,9 @@
 ambsar_drv edges and phase order
 .param tclk=250n
-vddd vddd 0 {vdd}
-vtrk trkl 0 pulse(0 {vdd} 100n 1n 1n 500n 1u)
-vrst rstl 0 pulse(0 {vdd} 50n 1n 1n 125n 250n)
-vb7 b7l 0 pulse(0 {vdd} 700n 1n 1n 250n 1u)
+vddd vddd 0 {vddd}
+vtrk trkl 0 pulse(0 {vddd} 100n 1n 1n 500n 1u)
+vrst rstl 0 pulse(0 {vddd} 50n 1n 1n 125n 250n)
+vb7 b7l 0 pulse(0 {vddd} 700n 1n 1n 250n 1u)
 vb0 b0l 0 0
 vb1 b1l 0 0
 vb2 b2l 0 0

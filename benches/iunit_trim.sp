@@ -3,11 +3,11 @@ vdda vdda 0 {vdd}
 iref vdda iref 2u
 rref vdda iref 1g
 vword word 0 0
-btrim0 trim0 0 v = {vdd} * (floor(v(word) + 0.5) - 2*floor((v(word) + 0.5)/2))
-btrim1 trim1 0 v = {vdd} * (floor((v(word) + 0.5)/2) - 2*floor((v(word) + 0.5)/4))
-btrim2 trim2 0 v = {vdd} * (floor((v(word) + 0.5)/4) - 2*floor((v(word) + 0.5)/8))
-btrim3 trim3 0 v = {vdd} * (floor((v(word) + 0.5)/8) - 2*floor((v(word) + 0.5)/16))
-btrim4 trim4 0 v = {vdd} * (floor((v(word) + 0.5)/16) - 2*floor((v(word) + 0.5)/32))
+btrim0 trim0 0 v = {vddd} * (floor(v(word) + 0.5) - 2*floor((v(word) + 0.5)/2))
+btrim1 trim1 0 v = {vddd} * (floor((v(word) + 0.5)/2) - 2*floor((v(word) + 0.5)/4))
+btrim2 trim2 0 v = {vddd} * (floor((v(word) + 0.5)/4) - 2*floor((v(word) + 0.5)/8))
+btrim3 trim3 0 v = {vddd} * (floor((v(word) + 0.5)/8) - 2*floor((v(word) + 0.5)/16))
+btrim4 trim4 0 v = {vddd} * (floor((v(word) + 0.5)/16) - 2*floor((v(word) + 0.5)/32))
 vitr itr 0 1.0
 vbu bu 0 0.8
 xu vdda 0 iref itr trim0 trim1 trim2 trim3 trim4 vbn vcasn ambsar_iunit

@@ -20,12 +20,12 @@ vx xs vss dc 0.8 ac {anz}
 rx xs x 2k
 cx x vss 0.3p
 
-vsmp smp vss {vdd*(1-hold)}
-vsmpn smpn vss {vdd*hold}
-vtrk trk vss {vdd*(1-hold)}
-vtrkn trkn vss {vdd*hold}
-vhld hld vss {vdd*hold}
-vhldn hldn vss {vdd*(1-hold)}
+vsmp smp vss {vddd*(1-hold)}
+vsmpn smpn vss {vddd*hold}
+vtrk trk vss {vddd*(1-hold)}
+vtrkn trkn vss {vddd*hold}
+vhld hld vss {vddd*hold}
+vhldn hldn vss {vddd*(1-hold)}
 
 * the cell with both loops opened: the track loop between the gate switch (gs) and the memory
 * gate (g), the booster loop between its output (vcpo) and the cascode gate (vcp); vi and ii
@@ -46,6 +46,7 @@ ibi vss vcp dc 0 ac {biac}
 set num_threads=1
 set pmw = 180
 set fuw = 1e12
+set gw = 1e12
 foreach ib 0 1
   alterparam ifs = $ib
   set nm = zero
@@ -72,19 +73,25 @@ foreach ib 0 1
   let pm = 180 + phu
   let fumhz = fu/1e6
   let t0 = tmag[0]
-  echo "loop_dc_gain_$nm = $&t0"
-  echo "pm_deg_$nm = $&pm"
-  echo "ugf_mhz_$nm = $&fumhz"
+  echo "track_dc_gain_$nm = $&t0"
+  echo "track_pm_deg_$nm = $&pm"
+  echo "track_ugf_mhz_$nm = $&fumhz"
   let w = min(pm, $pmw)
   set pmw = "$&w"
   let w = min(fumhz, $fuw)
   set fuw = "$&w"
+  let w = min(t0, $gw)
+  set gw = "$&w"
 end
-echo "pm_deg = $pmw"
 echo "ugf_mhz = $fuw"
+echo "pm_deg_track = $pmw"
+echo "dc_gain_track = $gw"
+* the tracked current's gain error over full scale is 256/T lsb: 0.5 lsb, the converter's inl budget
+echo "min_gain_track = 512"
 
 * booster loop, in track and in hold (gate held at its track level), at zero (0) and full scale (1)
 set bpmw = 180
+set bgw = 1e12
 foreach ph 0 1
   foreach ib 0 1
     alterparam hold = 0
@@ -128,9 +135,19 @@ foreach ph 0 1
     echo "boost_ugf_mhz_$tag = $&fumhz"
     let w = min(pm, $bpmw)
     set bpmw = "$&w"
+    let w = min(t0, $bgw)
+    set bgw = "$&w"
   end
 end
 echo "boost_pm_deg = $bpmw"
+echo "pm_deg_boost = $bpmw"
+echo "dc_gain_boost = $bgw"
+* the output resistance is about the booster's gain times 0.3 mohm at zero input, where the gain is
+* least (0.48 mohm with the cascode's gate held, times 0.63 by the sense current's share): 25 mohm
+* needs 80
+echo "min_gain_boost = 80"
+let w = min($pmw, $bpmw)
+echo "pm_deg = $&w"
 
 * noise held on the gate in track at full scale, referred to the held current by the
 * memory's gm (gate step for one lsb of input)

@@ -23,12 +23,12 @@ rx xs x 2k
 cx x vss 0.3p
 
 * held in track
-vsmp smp vss {vdd}
+vsmp smp vss {vddd}
 vsmpn smpn vss 0
-vtrk trk vss {vdd}
+vtrk trk vss {vddd}
 vtrkn trkn vss 0
 vhld hld vss 0
-vhldn hldn vss {vdd}
+vhldn hldn vss {vddd}
 
 xth vdda vss iin x vbn vcasn smp smpn trk trkn hld hldn ambsar_th
 

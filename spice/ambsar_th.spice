@@ -20,10 +20,10 @@ xdgp g smp g vdda sky130_fd_pr__pfet_01v8_lvt w=2.1 l=0.5 ad=0.609 as=0.609 pd=4
 .subckt ambsar_th_core vdda vss iin x vbn vcasn trk trkn hld hldn g m d1 vcp
 
 * memory 128/2 um: 0.28 v of v_sg at zero input at fs, 85 c, and 0.89 v at full scale at sf,
-* -40 c; cascode short and narrow, its gain comes from the booster, and its v_sg keeps the
-* booster's load out of triode at zero input
+* -40 c. cascode narrow, so its v_sg keeps the booster's load out of triode at zero input;
+* 0.7 um long for its own gain, since the booster has least gain there (150 at fs, 85 c)
 xmem d1 g vdda vdda sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58 nrd=0.002266 nrs=0.002266
-xcas m vcp d1 vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.004531 nrs=0.004531
+xcas m vcp d1 vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=0.7 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.004531 nrs=0.004531
 
 * hold capacitor, 5 pf in four units (a drawn mim unit is at most 30 x 30 um); the memory's
 * own gate adds about 2 pf
