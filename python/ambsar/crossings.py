@@ -126,12 +126,12 @@ def _figure(value):
     return f"{value:.4g}"
 
 
-def table(root, cases=CASES):
+def table(root, cases=CASES, benches=tuple(BENCHES)):
     """The markdown table and whether every run could be read."""
     results = {}
     where = {}
     complete = True
-    for bench in BENCHES:
+    for bench in benches:
         for case in cases:
             folder = run_folder(root, bench, case)
             values, reason = read_run(folder, bench)
@@ -157,7 +157,7 @@ def table(root, cases=CASES):
     out += ["", "## Summary", "",
             "Each cell names the budgets that the bench misses at that case, or says that it meets them all.", "",
             "| bench | " + " | ".join(cases) + " |", "|---" * (len(cases) + 1) + "|"]
-    for bench in BENCHES:
+    for bench in benches:
         cells = []
         for case in cases:
             values, reason = results[bench, case]
@@ -169,7 +169,8 @@ def table(root, cases=CASES):
         out.append(f"| {bench} | " + " | ".join(cells) + " |")
 
     out += ["", "## Figures", ""]
-    for bench, (shown, budgets) in BENCHES.items():
+    for bench in benches:
+        shown, budgets = BENCHES[bench]
         out += [f"### {bench}", "", "Budgets: " + "; ".join(b.text() for b in budgets) + ".", "",
                 "| case | " + " | ".join(shown) + " | misses |", "|---" * (len(shown) + 2) + "|"]
         for case in cases:
