@@ -88,6 +88,16 @@ foreach xs 0 1 2
       set droopw = "$&w"
       let w = max(move, $movew)
       set movew = "$&w"
+      if $k = 1
+        let a = abs(err)
+        echo "held_error_zero_lsb = $&a"
+      end
+      if $k = 4
+        let a = abs(err)
+        echo "held_error_fs_lsb = $&a"
+        let a = abs(ped)
+        echo "pedestal_fs_lsb = $&a"
+      end
     end
     if $k = 4
       echo "held_minus_iin_lsb_2555_x$xs = $&err"

@@ -37,12 +37,12 @@ def netlist():
         out.append(unit(f"xr{i}", "gr", "vss"))
     out.append("")
 
-    out.append("* itr = 12.5 nA x (15 + t/16): base of 15 units and bit 4 a unit")
+    out.append("* itr = 12.5 nA x (15 + t/16): a base of 15 units")
     for i in range(15):
         out.append(unit(f"xo{i}", "ns", "vss"))
-    out.append(unit("xt4", "ts4", "vss"))
-    out.append("* bits 0-3 from one unit split in sixteenths by a second mirror of parallel units;")
-    out.append("* series stacks of units ran 10-23 % strong in the kit's models")
+    out.append("* every bit from one unit split in sixteenths by a second mirror of parallel units, bit 4 too:")
+    out.append("* series stacks of units ran 10-23 % strong in the kit's models, and the split's gain moves")
+    out.append("* 2-3 % over temperature, which a whole unit for bit 4 turned into the step at the carry")
     out.append(unit("xf", "nfm", "vss"))
     out.append(device("xfc", "nf", "vcasn", "nfm", "vss", UNIT_N, 0.5, 8))
     out.append("* long standard pmos: lvt at l = 8 copied 10 % strong across 0.9 v of drain difference")
@@ -50,7 +50,7 @@ def netlist():
     out.append(device("xps", "gs", "nf", "vdda", "vdda", "sky130_fd_pr__pfet_01v8", 1, 20))
     for i in range(16):
         out.append(device(f"xsd{i}", "gs", "gs", "vss", "vss", UNIT_N, 2, 8))
-    for bit in range(4):
+    for bit in range(5):
         for i in range(2 ** bit):
             out.append(device(f"xt{bit}_{i}", f"ts{bit}", "gs", "vss", "vss", UNIT_N, 2, 8))
     out.append("* trim switches")
