@@ -1,7 +1,7 @@
-# Design notes: track-and-hold at the crossings
+# Design notes: the crossings
 
-Each entry is a failure met while closing the track-and-hold (ambsar_th) at the crossings of process, supply
-and temperature, with its cause and the fix. Figures come from the schematic (pre-layout) benches named in each
+Each entry is a failure met while closing the track-and-hold (ambsar_th) and the unit-current mirror
+(ambsar_iunit) at the crossings of process, supply and temperature, with its cause and the fix. Figures come from the schematic (pre-layout) benches named in each
 entry, at the corner named; crossings are written as process, vdda, temperature (vddd equal unless named).
 
 **Booster at its rail at fs, 85 C.** The booster held the memory's drain a fixed 0.26 V below vdda. At fs the
@@ -55,8 +55,30 @@ at full scale only, where it was 47.5 Mohm). Fix: the cascode at 0.7 um; booster
 iunit_trim drove switch gates, logic inputs and trim pins from vdda, so the crossings with vdda and vddd apart
 were not exercised. Fix: those levels come from vddd, as the drivers and the trim pins do in the macro.
 
-**Still open.** Noise held on the gate is 0.13-0.15 LSB rms (th_loop, every corner; estimated from .noise,
-since ngspice has no periodic noise analysis) against the 0.1 LSB budget. The memory sits at its saturation
-edge at every corner (V_DS - V_DSsat -0.02 to +0.04 V, scratch operating points at slow, fs and ff at 1.62 V,
-85 C), and the booster keeps its drain the same in both phases; the plan's 100 mV of headroom above V_DSsat is
-not met for the memory, and at fs, 1.62 V, 85 C not for the cascode in track at full scale either.
+**Noise above its budget.** The noise held on the gate is 0.13-0.15 LSB rms (th_loop at every crossing;
+estimated from .noise, since ngspice has no periodic noise analysis) against the 0.1 LSB budget, almost all of it
+above 100 kHz. By device (th_loop at tt with passives high, noise power above 100 kHz): the memory 25 %, the booster's NMOS mirror
+41 %, the J units 12 %, the bias diode on vbn 9 %, the booster's load 5 %; the mirror's and the load's current
+noise reaches the held current through the sense current. Attempts: a 2/4 um mirror in place of 4/1 um gave
+0.138 LSB at tt and 0.141 at slow, with the booster's margin down to 47 deg; a 4 uA booster gave 0.16-0.17 LSB; a
+20 uA J gave 0.185-0.197 LSB; 6.7 pF of hold capacitance gave 0.127-0.136 LSB with settling up to 186 ns at tt
+(th_loop, th_track at tt, slow and fs, 1.62 V, 85 C). None reaches 0.1 LSB; the design keeps 4/1 um, 2 uA,
+10 uA and 5 pF, and the budget stays open at its best figure.
+
+**Still open: headroom.** The memory sits at its saturation edge at every corner (V_DS - V_DSsat from -0.021 to
++0.039 V; scratch operating points of the th_loop deck at slow, sf, 1.62 V, -40 C, ff and fs at 1.62 V, 85 C),
+and the booster keeps its drain the same in both phases. The cascode in track keeps 0.080 V at zero input and
+-0.024 V at full scale at fs, 1.62 V, 85 C (0.144 and 0.052 V at ff, 1.62 V, 85 C). The J units' lower device
+keeps 0.045-0.077 V, set by the cascode bias vcasn. The plan's 100 mV above V_DSsat is therefore not met for the
+memory, for the cascode in track at hot corners, or for J. At ss, 1.62 V, -40 C and full scale the input node
+sits at 0.710 V (th_track, slow), with 0.47 V on J's cascode and 0.54 V on the memory's cascode.
+
+## Unit-current mirror (ambsar_iunit)
+
+**Trim step at the carry outside its budget over temperature.** Bits 0-3 came from one unit split in sixteenths
+by a second mirror, bit 4 from a whole unit. The split's gain moves with temperature (about 0.977 of a unit at
+-40 C, 1.016 at 85 C), and the step from word 15 to 16 is a whole unit less fifteen sixteenths of the split, so it
+took all of that drift: iunit_trim gave 0.52 % at fs, 1.62 V, -40 C, 0.49 % at sf, 1.62 V, -40 C, 0.30 % at sf,
+1.98 V, 85 C and 0.31 % at ss, 1.98 V, 85 C (budget 0.39 +- 0.08 %). Fix: bit 4 from sixteen more devices of the
+split, so every bit scales with it and the split's drift only moves the trim span. iunit_trim: steps 0.377 to
+0.402 % at tt, slow, fast and every crossing; span -6.05 to -6.29 % and +5.66 to +5.89 %.
