@@ -35,7 +35,7 @@ xfp vss yp x x sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps
 * its gate-source voltage is set by the net current alone
 xdp y yp x x sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414
 xdn yp ym x vss sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.35 ad=1.856 as=1.856 pd=13.38 ps=13.38 nrd=0.0453 nrs=0.0453
-* lead zero at gm_f/cc, about 70 ff: without it the sinking bound has 37-45 deg at 1-5 ua
+* lead zero at gm_f/cc, about 70 ff: without it the sinking bound has 39-51 deg at 1-5 ua
 xcc yp x sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * gain chain. stage 2 is a quarter of the first inverter at the same length; its pmos
