@@ -15,10 +15,10 @@ and beyond at slow (cmp_resolve). Fix: the first inverter at L = 2 um, replicas 
 of their followers, and the lead capacitor kept at 6 um square. The least margin over tt, slow, fast and the
 crossings is now 53.5 deg (cmp_loop, sourcing, sf at 1.62 V and -40 C).
 
-**The sourcing bound had no loop gain left at fs, 1.62 V** (cmp_loop, 51.2 uA drawn: DC loop gain 0.60 at
--40 C and 0.66 at 85 C, x 143 and 170 mV below V_M). The NMOS follower needed 0.8 V of gate drive above x, so its
+**The sourcing bound had no loop gain left at fs, 1.62 V** (cmp_loop, 51.2 uA drawn: DC loop gain 0.63 at
+-40 C and 0.66 at 85 C, x up to 143 and 170 mV below V_M). The NMOS follower needed 0.8 V of gate drive above x, so its
 gate sat against the first inverter's ceiling, 60 mV under vdda. Fix: follower W 7 to 40 um (and its replica in
-proportion); the least DC loop gain at 51.2 uA is now 1.27 there. The PMOS follower went from 14 to 20 um for the
+proportion); the DC loop gain at 51.2 uA is now at least 1.27 there. The PMOS follower went from 14 to 20 um for the
 same reason at sf, 1.62 V, -40 C (sinking gain 1.16 to 1.26).
 
 **The wider NMOS follower leaked at 85 C** (cmp_resolve: flip point -0.57 LSB at fast and -0.62 LSB at fs,
@@ -28,7 +28,7 @@ tap (ym) and two thirds below; the follower and its replica sit on ym. Flip poin
 all corners and crossings.
 
 **The loop bench read the margin at the last unity crossing**, which moved to 5-9 GHz once the inverter was
-longer: capacitive paths bring the loop gain back to within 0.3 dB of 1 there. At ff, 1.98 V, -40 C it printed
+longer: capacitive paths bring the loop gain back to about 1 there (within 0.3 dB). At ff, 1.98 V, -40 C it printed
 -194 deg, because the continuous phase had wound a full turn round the origin through a notch near 100 MHz while
 the gain stayed below 1. Fix (cmp_loop): every unity crossing is measured, the first by its phase lag from DC and
 each later one by its distance from -1, and the least is the loop's margin.
@@ -40,7 +40,7 @@ inverter at the same length, its PMOS a little narrower (2.7 rather than 2.9 tim
 -0.12 LSB at slow, within 0.1 LSB at tt and fast.
 
 **x settled 111 mV from V_M under 51.2 uA in reset at slow** (cmp_resolve x_settled_mv; 128 mV in the first cut).
-The first inverter ran 7.8 uA at slow, too little to pull the PMOS follower's gate far enough below x. Fix: first
+The comparator ran on 7.8 uA at slow, too little to pull the PMOS follower's gate far enough below x. Fix: first
 inverter, triode pairs and stage 2 all 1.5 times wider; 79 mV at slow. The comparator then draws 107 uA at fast
 (cmp_vm; budget 120 uA) and the macro 188 uA at tt (codes).
 
@@ -57,7 +57,7 @@ least bound margin over the corners from cmp_loop):
 | 0.8 pF MIM on x | 107 / 157 / 101 | 42.5 deg |
 | 1.8 pF MIM on x, lead capacitor 4 um square | 86 / 124 / - | 36.8 deg |
 | 1.8 pF MIM on x, no lead capacitor | 81 / 114 / 88 | 30.7 deg |
-| bypass capacitor across the triode pair (on an earlier sizing) | no change (256 mV at slow) | - |
+| bypass capacitor across the triode pair (on an earlier sizing) | no change (251 mV at slow) | - |
 | triode pair halved (on an earlier sizing) | 245 mV at slow | flip point +0.68 LSB at fast |
 
 Capacitance on x lowers the peak but lowers the pole at x where a follower carries a few microamperes, and the
@@ -66,7 +66,7 @@ bound loops fall below 45 deg. The best figure that keeps every loop above 45 de
 **V_M is not centred with 100 mV each side at 1.62 V over sf and fs** (cmp_vm: 63 mV at sf, -40 C, V_M 0.713 V;
 71 mV at fs, 85 C, V_M 0.899 V; the first cut gave 74 and 71 mV). The window at 1.62 V is 0.65-0.97 V, so V_M
 may move 120 mV, while a CMOS inverter's V_M follows the NMOS-PMOS skew one for one: 186 mV over these corners.
-An lvt NMOS in the first inverter moved the spread the wrong way (0.659-0.834 V). Sizing can only centre it.
+An lvt NMOS in the first inverter did not narrow the spread (175-225 mV). Sizing can only centre it.
 
 **x's settled excursion at 1.62 V crossings**: 106 mV at sf, -40 C (sinking, reset) and 117 mV at fs, 85 C
 (sourcing) under 51.2 uA (cmp_resolve x_settled_mv, cmp_loop operating points).
