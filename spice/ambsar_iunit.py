@@ -53,9 +53,17 @@ def netlist():
     for bit in range(5):
         for i in range(2 ** bit):
             out.append(device(f"xt{bit}_{i}", f"ts{bit}", "gs", "vss", "vss", UNIT_N, 2, 8))
-    out.append("* trim switches")
+    out.append("* trim steering: an unused bit runs into nd, held near ns by a cascode of its own, so its devices")
+    out.append("* stay saturated; a bit switched off to ground took back its channel charge from gs, whose 12.5 nA")
+    out.append("* diode needed over 40 us to recover")
     for bit in range(5):
         out.append(device(f"xs{bit}", "ns", f"trim{bit}", f"ts{bit}", "vss", UNIT_N, 0.42, 0.5))
+        out.append(device(f"xsb{bit}", "nd", f"trimn{bit}", f"ts{bit}", "vss", UNIT_N, 0.42, 0.5))
+    out.append(device("xdc", "vdda", "vcasn", "nd", "vss", UNIT_N, 0.5, 8))
+    out.append("* trim word inverters, static")
+    for bit in range(5):
+        out.append(device(f"xin{bit}", f"trimn{bit}", f"trim{bit}", "vss", "vss", UNIT_N, 0.42, 0.15))
+        out.append(device(f"xip{bit}", f"trimn{bit}", f"trim{bit}", "vdda", "vdda", "sky130_fd_pr__pfet_01v8", 0.84, 0.15))
     out.append("* one cascode unit, a tenth of the reference's ten")
     out.append(device("xoc", "itr", "vcasn", "ns", "vss", UNIT_N, 0.5, 8))
     out.append("")

@@ -14,8 +14,9 @@ from .trim import STEP, trim
 FRAME = 10
 TRIM_VDD = 1.8
 TRIM_TEMP = 27
-# wait after a trim write: the dac's full-scale current comes within 0.05 LSB of its final value 16.6-16.8 us
-# after an 8-word step (trim_settle at slow, tt and fast, schematic), the search's largest
+# wait after a trim write: the dac's full-scale current comes within 0.05 LSB of its final value 8.5-10.3 us
+# after an 8-word step, the search's largest (trim_settle at slow, tt and fast, schematic); the trim_settle row
+# holds that under this wait
 SETTLE_TIME = 20e-6
 SEARCH_BITS = 5
 EDGE = 5e-9
