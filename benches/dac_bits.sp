@@ -35,12 +35,10 @@ vd7 b7n 0 {vdd}
 * summing node held by the bench
 vx x 0 0.8
 
-xdut vdda 0 itr vbn vcasn b0 b1 b2 b3 b4 b5 b6 b7 b0n b1n b2n b3n b4n b5n b6n b7n x dump ambsar_dac
+xdut vdda 0 itr itr vbn vcasn b0 b1 b2 b3 b4 b5 b6 b7 b0n b1n b2n b3n b4n b5n b6n b7n x dump ambsar_dac
 
 .control
 let vd = 0
-let best = 10
-let mm = 0
 op
 let const.vd = v(vdda)
 setplot const
@@ -63,10 +61,10 @@ let xlev[0] = 0.8
 let xlev[1] = 0.55
 let xlev[2] = vd - 0.6
 let lev = vector(36)
-let marg = vector(3)
-set margname0 = none
-set margname1 = none
-set margname2 = none
+let vo7 = vector(3)
+let voc7 = vector(3)
+let vs7 = vector(3)
+let vpc7 = vector(3)
 
 let ix = 0
 while ix < 3
@@ -87,24 +85,13 @@ while ix < 3
     op
     let const.lev[12*ix + k] = -i(vx)
 
-    * headroom at code 0 and 255: drain-side device of every stack kind, bits 0 and 7
-    if (c = 0) | (c = 255)
-      let const.best = 10
-      foreach d xcore.xr0.xb.msky130_fd_pr__pfet_01v8 xcore.xp0.xb.msky130_fd_pr__pfet_01v8 xcore.xp7.x1.x1.x1.x1.x1.xb.msky130_fd_pr__pfet_01v8 xcore.xrc.msky130_fd_pr__pfet_01v8_lvt xcore.xpc0.msky130_fd_pr__pfet_01v8_lvt xcore.xpc7.msky130_fd_pr__pfet_01v8_lvt xcore.xsm.msky130_fd_pr__pfet_01v8 xfol.xf.msky130_fd_pr__nfet_01v8_lvt xfol.xfs1.msky130_fd_pr__nfet_01v8 xcore.xpbd.msky130_fd_pr__nfet_01v8 xcore.xd0.xa.msky130_fd_pr__nfet_01v8 xcore.xo0.xa.msky130_fd_pr__nfet_01v8 xcore.xd7.xa.msky130_fd_pr__nfet_01v8 xcore.xo7a.xa.msky130_fd_pr__nfet_01v8 xcore.xdc0.msky130_fd_pr__nfet_01v8 xcore.xoc0.msky130_fd_pr__nfet_01v8 xcore.xdc7.msky130_fd_pr__nfet_01v8 xcore.xoc7.msky130_fd_pr__nfet_01v8 xcore.xdf.msky130_fd_pr__nfet_01v8
-        let const.mm = abs(@m.xdut.{$d}[vds]) - @m.xdut.{$d}[vdsat]
-        if const.mm < const.best
-          let const.best = const.mm
-          set bname = $d
-        end
-      end
-      if const.best < const.marg[ix]
-        let const.marg[ix] = const.best
-        set margname$&ix = $bname
-      end
-      if k = 0
-        let const.marg[ix] = const.best
-        set margname$&ix = $bname
-      end
+    * voltage across the drain-side stacks of the msb at code 255 (node voltages, so it reads the same on the
+    * schematic and on the extracted netlist): stage-2 output unit, its cascode, stage-1 units, their cascode
+    if c = 255
+      let const.vo7[ix] = v(xdut.o7)
+      let const.voc7[ix] = v(xdut.c7) - v(xdut.o7)
+      let const.vs7[ix] = const.vd - v(xdut.s7)
+      let const.vpc7[ix] = v(xdut.s7) - v(xdut.n7)
     end
     setplot const
     let k = k + 1
@@ -157,16 +144,20 @@ echo "superpos_255_lsb = $&sup255"
 let dnl_mid = abs(lev[10] - lev[9] - lsb)/lsb
 echo "dnl_mid_lsb = $&dnl_mid"
 
-* headroom, worst device at each x level
-let m0 = marg[0]
-let m1 = marg[1]
-let m2 = marg[2]
-echo "headroom_x080_v = $&m0"
-echo "headroom_x055_v = $&m1"
-echo "headroom_xtop_v = $&m2"
-echo "tightest at x = 0.8 v: $margname0, at 0.55 v: $margname1, at vdda - 0.6 v: $margname2"
-let hmin = vecmin(marg)
-echo "headroom_min_v = $&hmin"
+* msb stacks at code 255, at x = 0.8 v, 0.55 v and vdda - 0.6 v (volts across each stack)
+let j = 0
+while j < 3
+  let a = vo7[j]
+  let b = voc7[j]
+  let c = vs7[j]
+  let d = vpc7[j]
+  echo "x level $&j: v_o7 $&a, v_c7-o7 $&b, vdda-s7 $&c, v_s7-n7 $&d"
+  let j = j + 1
+end
+let vo7min = vecmin(vo7)
+let voc7min = vecmin(voc7)
+echo "vds_out_unit_min_v = $&vo7min"
+echo "vds_out_cascode_min_v = $&voc7min"
 
 * supply at code 0 (all dumped, most current), from a short transient
 let j = 0

@@ -36,25 +36,24 @@ vd6 b6n 0 0
 vd7 b7n 0 {vdd}
 vx x 0 0.8
 
-* loop output itr (reference cascode drain), loop input fg (follower gate)
-xcore vdda 0 itr vbn vcasn b0 b1 b2 b3 b4 b5 b6 b7 b0n b1n b2n b3n b4n b5n b6n b7n x dump g1 vsn ambsar_dac_core
-xfol vdda 0 fg g1 vsn ambsar_dac_follower
+* loop output itr (reference cascode drain), loop input fg (the follower's gate, a port of the cell)
+xdut vdda 0 itr fg vbn vcasn b0 b1 b2 b3 b4 b5 b6 b7 b0n b1n b2n b3n b4n b5n b6n b7n x dump ambsar_dac
 vi fg itr dc 0 ac {vac}
 ii 0 fg dc 0 ac {iac}
 
 * the same block closed: its gate line checks the broken loop's operating point
 iitrr itrr 0 200n
 ritrr itrr 0 1g
-xref vdda 0 itrr vbn vcasn b0 b1 b2 b3 b4 b5 b6 b7 b0n b1n b2n b3n b4n b5n b6n b7n xr dumpr ambsar_dac
+xref vdda 0 itrr itrr vbn vcasn b0 b1 b2 b3 b4 b5 b6 b7 b0n b1n b2n b3n b4n b5n b6n b7n xr dumpr ambsar_dac
 vxr xr 0 0.8
 
 .control
 op
-let gline = v(g1)
+let gline = v(xdut.g1)
 let vitr = v(itr)
 echo "v_itr = $&vitr"
 echo "v_gline = $&gline"
-let dg = 1e3*abs(v(g1) - v(xref.g1))
+let dg = 1e3*abs(v(xdut.g1) - v(xref.g1))
 echo "closed_diff_mv = $&dg"
 ac dec 20 1 1g
 set pv = $curplot
@@ -77,5 +76,13 @@ let pm_deg = pm - 360*floor(pm/360)
 echo "loop_gain_dc_db = $&tdc_db"
 echo "ugf_hz = $&fu_hz"
 echo "pm_deg = $&pm_deg"
+* the loops bench's names for this loop (gline: the stage-1 gate line)
+let dc_gain = 10^(tdc_db/20)
+echo "pm_deg_gline = $&pm_deg"
+echo "dc_gain_gline = $&dc_gain"
+* itr must act as a diode node for the iunit: at a loop gain of 100 a trim step moves it a hundredth as far as
+* it would move the open node, so the iunit's output keeps its headroom over the whole trim range
+let min_gain = 100
+echo "min_gain_gline = $&min_gain"
 .endc
 .end

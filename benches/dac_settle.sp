@@ -53,7 +53,7 @@ rd7 bd7 b7n 200
 vx xs 0 0.8
 rx xs x 100
 
-xdut vdda 0 itr vbn vcasn b0 b1 b2 b3 b4 b5 b6 b7 b0n b1n b2n b3n b4n b5n b6n b7n x dump ambsar_dac
+xdut vdda 0 itr itr vbn vcasn b0 b1 b2 b3 b4 b5 b6 b7 b0n b1n b2n b3n b4n b5n b6n b7n x dump ambsar_dac
 
 .control
 save i(vx) i(vdda) v(dump)
