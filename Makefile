@@ -4,9 +4,9 @@ CONFIG := signoff/ambsar.toml
 COSIM := build/cosim/ambsar_cosim.so
 RTL := rtl/ambsar_cosim.sv rtl/ambsar_ctrl.sv
 
-.PHONY: all cosim netlists test signoff typical clean
+.PHONY: all cosim netlists layout layout-png test signoff typical clean
 
-all: cosim netlists
+all: cosim netlists layout
 
 # verilator through ngspice's vlnggen script; it names the library after the first .v file, so it is renamed
 $(COSIM): $(RTL)
@@ -48,6 +48,20 @@ crossings: all
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner fast --at temp=-40 --out build/cross_ff_cold_$$bench; \
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner slow --at temp=85 --out build/cross_ss_hot_$$bench; \
 	done
+
+# the DAC's layout, drawn by Magic from the kit's device generators (layout/ambsar_dac.tcl); build/ only
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+build/layout/ambsar_dac.gds: layout/ambsar_dac.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ambsar_dac.tcl < /dev/null > magic.log 2>&1
+	@grep -q '^ambsar_dac: ' build/layout/magic.log || { cat build/layout/magic.log; rm -f $@; exit 1; }
+	@grep '^ambsar_dac: ' build/layout/magic.log
+
+layout: build/layout/ambsar_dac.gds
+
+# the layout plot in docs/ (committed): KLayout in batch
+layout-png: build/layout/ambsar_dac.gds
+	klayout -zz -r layout/plot.py -rd gds=build/layout/ambsar_dac.gds -rd png=docs/ambsar_dac_layout.png
 
 cpu-table:
 	$(PYTHON) -m ambsar.cputable build/signoff/ambsar/spec > docs/cpu.md

@@ -1,0 +1,467 @@
+# ambsar_dac layout: draws the DAC in one cell from the kit's device generators, for Magic in batch:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ambsar_dac.tcl
+# run from the output folder (make layout runs it in build/layout); it writes ambsar_dac.mag, the device
+# subcells and ambsar_dac.gds there.
+#
+# Floor plan, bottom to top: a row of cascodes, steering switches, follower and bias devices; three rows of
+# stage-2 mirrors; a row of stage-1 cascodes; the stage-1 array (10 x 13 unit sites, the outer ring dummies); a
+# row of MIM units. Between two rows runs a channel of horizontal metal3 tracks: the row below brings its gates up
+# to the lower tracks, the row above brings its sources and drains down to the upper tracks, each on a metal2 stub,
+# so that no two stubs cross. Every track runs right to a vertical metal2 trunk of its net beside the rows, where
+# the nets are labelled. A unit's inner node (between its two series halves) is joined by a metal3 jumper inside
+# the row. Each channel holds a substrate or well tap strip on metal1.
+
+proc u {v} { return [format "%.3fum" [expr {$v / 200.0}]] }
+proc rect {layer x1 y1 x2 y2} {
+    box [u [expr {min($x1,$x2)}]] [u [expr {min($y1,$y2)}]] [u [expr {max($x1,$x2)}]] [u [expr {max($y1,$y2)}]]
+    paint $layer
+}
+# all places below are in internal units of 0.005 um
+proc i {um} { return [expr {int(round($um * 200.0))}] }
+
+# ---------------------------------------------------------------- device geometry, read from the generated cell
+array set geomcache {}
+proc readgeom {def} {
+    global geomcache
+    if {[info exists geomcache($def)]} { return $geomcache($def) }
+    writeall force $def
+    set f [open $def.mag]
+    set k 2
+    set layer ""
+    set sd {}
+    set gx1 1e9; set gx2 -1e9; set gy1 1e9; set gy2 -1e9
+    set bx1 1e9; set by1 1e9
+    set mim {}
+    foreach line [split [read $f] "\n"] {
+        if {[regexp {^magscale 1 2} $line]} { set k 1 }
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            set x1 [expr {$x1*$k}]; set y1 [expr {$y1*$k}]; set x2 [expr {$x2*$k}]; set y2 [expr {$y2*$k}]
+            if {$layer ne "checkpaint"} { set bx1 [expr {min($bx1,$x1)}]; set by1 [expr {min($by1,$y1)}] }
+            if {$layer eq "viali"} {
+                if {$y2 - $y1 > $x2 - $x1} {
+                    lappend sd [list [expr {($x1+$x2)/2}] $y1 $y2]
+                } else {
+                    set gx1 [expr {min($gx1,$x1)}]; set gx2 [expr {max($gx2,$x2)}]
+                    set gy1 [expr {min($gy1,$y1)}]; set gy2 [expr {max($gy2,$y2)}]
+                }
+            }
+            if {$layer eq "mimcapcontact"} { set mim [list $x1 $y1 $x2 $y2] }
+        }
+    }
+    close $f
+    set geomcache($def) [list $bx1 $by1 [lsort -integer -index 0 $sd] [list $gx1 $gy1 $gx2 $gy2] $mim]
+    return $geomcache($def)
+}
+
+# places a device with its lower-left corner at (x, y); returns its bbox, stripes, gate contacts, MIM contact
+proc place {name type x y pars} {
+    box [u $x] [u $y] [u $x] [u $y]
+    eval magic::gencell sky130::sky130_fd_pr__$type $name $pars
+    select cell $name
+    set bb [box values]
+    lassign [readgeom [instance list celldef $name]] bx1 by1 sd gate mim
+    set dx [expr {[lindex $bb 0] - $bx1}]
+    set dy [expr {[lindex $bb 1] - $by1}]
+    set s {}
+    foreach st $sd { lappend s [list [expr {[lindex $st 0]+$dx}] [expr {[lindex $st 1]+$dy}] [expr {[lindex $st 2]+$dy}]] }
+    lassign $gate gx1 gy1 gx2 gy2
+    set g [list [expr {$gx1+$dx}] [expr {$gy1+$dy}] [expr {$gx2+$dx}] [expr {$gy2+$dy}]]
+    set m {}
+    if {[llength $mim]} { lassign $mim a b c d; set m [list [expr {$a+$dx}] [expr {$b+$dy}] [expr {$c+$dx}] [expr {$d+$dy}]] }
+    select clear
+    return [list $bb $s $g $m]
+}
+
+# ---------------------------------------------------------------- rows of devices
+# a device: {name type {generator keys} gate-net {one net a source/drain stripe, left to right}}
+# a net starting with "~" is a unit's inner node, joined inside the row
+set rows {}
+proc nmos {name w l nf g s {t nfet_01v8}} {
+    return [list $name $t [list w [expr {double($w)/$nf}] l $l nf $nf guard 0 topc 1 botc 0] $g $s]
+}
+proc pmos {name w l nf g s {t pfet_01v8}} {
+    return [list $name $t [list w [expr {double($w)/$nf}] l $l nf $nf guard 0 topc 1 botc 0] $g $s]
+}
+# alternating stripes of an nf-finger device, from its source side
+proc fingers {nf s d} {
+    set r [list $s]
+    for {set k 1} {$k <= $nf} {incr k} { lappend r [expr {$k % 2 ? $d : $s}] }
+    return $r
+}
+
+# row 0: stage-2 cascodes and steering pairs bit by bit, then the dump device, follower and bias devices
+set r {}
+set casw {1 2 4 8 8 16 16 32}
+set ocw {1 2 4 8 16 32 64 128}
+set swv {0.42 0.42 0.42 0.42 0.42 0.84 1.68 3.36}
+for {set b 0} {$b < 8} {incr b} {
+    set wd [lindex $casw $b]; set wo [lindex $ocw $b]
+    set nfd [expr {$wd > 16 ? $wd/16 : 1}]; set nfo [expr {$wo > 16 ? $wo/16 : 1}]
+    lappend r [nmos xdc$b $wd 1 $nfd vcasn [fingers $nfd d$b n$b]]
+    lappend r [nmos xoc$b $wo 1 $nfo vcasn [fingers $nfo o$b c$b]]
+    lappend r [nmos xsx$b [lindex $swv $b] 0.15 1 b$b [list c$b x] nfet_01v8_lvt]
+    lappend r [nmos xsd$b [lindex $swv $b] 0.15 1 b${b}n [list c$b dump] nfet_01v8_lvt]
+}
+lappend r [nmos xdf 20 0.5 2 vdda {dump vdda dump}]
+lappend r [nmos xf 40 0.5 4 fg {g1 vdda g1 vdda g1} nfet_01v8_lvt]
+lappend r [nmos xfs1 40 2 4 vsn {vss g1 vss g1 vss}]
+lappend r [nmos xfs2 40 2 4 vsn {vss g1 vss g1 vss}]
+lappend r [nmos xsn 5 2 1 vsn {vss vsn}]
+lappend r [nmos xpbd 0.5 4 1 vbn {vss vcp}]
+lappend rows [list nmos 200 $r]
+
+# stage-2 mirrors: a unit is two series halves side by side (drain half, then source half); the diode unit sits
+# in the middle of its bit's units, the output units symmetric about it, a dummy half at each end. For k2 = 1
+# the output unit's halves sit on either side of the diode unit.
+proc half {name w nf g out inner} {
+    global unitnf
+    if {$nf == 1} { set a [list $out ~$inner] } else { set a [fingers $nf ~$inner $out] }
+    return [nmos $name $w 20 $nf $g $a]
+}
+proc halfb {name w nf g inner} {
+    if {$nf == 1} { set a [list ~$inner vss] } else { set a [fingers $nf vss ~$inner] }
+    return [nmos $name $w 20 $nf $g $a]
+}
+proc dummy {name w nf} {
+    set a {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend a vss }
+    return [nmos $name $w 20 $nf vss $a]
+}
+proc mirror {b w nf k2} {
+    set r [list [dummy xd${b}_dl $w $nf]]
+    set outs {}
+    for {set k 1} {$k <= $k2} {incr k} { lappend outs $k }
+    if {$k2 == 1} {
+        lappend r [half xo${b}_a $w $nf n$b o$b mo$b]
+        lappend r [half xd${b}_a $w $nf n$b d$b md$b] [halfb xd${b}_b $w $nf n$b md$b]
+        lappend r [halfb xo${b}_b $w $nf n$b mo$b]
+    } else {
+        set h [expr {$k2/2}]
+        foreach k [lrange $outs 0 [expr {$h-1}]] {
+            lappend r [half xo${b}_${k}_a $w $nf n$b o$b mo${b}_$k] [halfb xo${b}_${k}_b $w $nf n$b mo${b}_$k]
+        }
+        lappend r [half xd${b}_a $w $nf n$b d$b md$b] [halfb xd${b}_b $w $nf n$b md$b]
+        foreach k [lrange $outs $h end] {
+            lappend r [half xo${b}_${k}_a $w $nf n$b o$b mo${b}_$k] [halfb xo${b}_${k}_b $w $nf n$b mo${b}_$k]
+        }
+    }
+    lappend r [dummy xd${b}_dr $w $nf]
+    return $r
+}
+lappend rows [list nmos 200 [concat [mirror 0 2 1 1] [mirror 1 4 1 1] [mirror 2 8 1 1] [mirror 3 16 1 1] [mirror 4 16 1 2]]]
+lappend rows [list nmos 200 [concat [mirror 5 32 2 2] [mirror 6 32 2 4]]]
+lappend rows [list nmos 200 [mirror 7 64 4 4]]
+
+# stage-1 cascodes and bias row (in the array's n-well)
+set r {}
+lappend r [pmos xrc 2 1 1 vcp {r0 itr} pfet_01v8_lvt]
+set pcw {2 4 8 16 16 32 32 64}
+for {set b 0} {$b < 8} {incr b} {
+    set w [lindex $pcw $b]; set nf [expr {$w > 16 ? $w/16 : 1}]
+    lappend r [pmos xpc$b $w 1 $nf vcp [fingers $nf s$b n$b] pfet_01v8_lvt]
+}
+lappend r [pmos xpb 16 1 1 vcp {vdda vcp}]
+lappend r [pmos xsm 2 1 1 vcp {vdda vsn}]
+lappend rows [list pmos 200 $r]
+
+# stage-1 array: 8 x 11 active sites, common centroid, in a ring of dummy sites. Sites pair up point-symmetric
+# about the centre; the reference unit and bit 0 take the pair at the centre, and the other bits take their
+# pairs in turn, each the bit furthest behind its share, from the centre outwards.
+set nr 8; set nc 11
+set pairs {}
+for {set rr 0} {$rr < $nr} {incr rr} {
+    for {set cc 0} {$cc < $nc} {incr cc} {
+        set r2 [expr {$nr-1-$rr}]; set c2 [expr {$nc-1-$cc}]
+        if {$rr*$nc+$cc < $r2*$nc+$c2} {
+            set d [expr {pow($rr-($nr-1)/2.0,2) + pow(($cc-($nc-1)/2.0)*2.2,2)}]
+            lappend pairs [list $d $rr $cc $r2 $c2]
+        }
+    }
+}
+set pairs [lsort -real -index 0 $pairs]
+array set site {}
+lassign [lindex $pairs 0] d r1 c1 r2 c2
+set site($r1,$c1) r0; set site($r2,$c2) s0
+array set left {1 1 2 2 3 4 4 4 5 8 6 8 7 16}
+array set total {1 1 2 2 3 4 4 4 5 8 6 8 7 16}
+foreach p [lrange $pairs 1 end] {
+    lassign $p d r1 c1 r2 c2
+    set best 0; set bf -1
+    foreach b {1 2 3 4 5 6 7} {
+        if {$left($b) > 0} {
+            set f [expr {double($left($b))/$total($b)}]
+            if {$f > $bf} { set bf $f; set best $b }
+        }
+    }
+    incr left($best) -1
+    set site($r1,$c1) s$best; set site($r2,$c2) s$best
+}
+puts "stage-1 array, top row first (r: reference unit, 0-7: bit):"
+for {set rr [expr {$nr-1}]} {$rr >= 0} {incr rr -1} {
+    set line "  "
+    for {set cc 0} {$cc < $nc} {incr cc} { append line " " [string map {s "" r0 r} $site($rr,$cc)] }
+    puts $line
+}
+for {set rr -1} {$rr <= $nr} {incr rr} {
+    set r {}
+    for {set cc -1} {$cc <= $nc} {incr cc} {
+        set n "u[expr {$rr+1}]_[expr {$cc+1}]"
+        if {$rr < 0 || $rr >= $nr || $cc < 0 || $cc >= $nc} {
+            lappend r [pmos ${n}_a 4 15 1 vdda {vdda vdda}] [pmos ${n}_b 4 15 1 vdda {vdda vdda}]
+        } else {
+            set d $site($rr,$cc)
+            lappend r [pmos ${n}_a 4 15 1 g1 [list vdda ~m$n]] [pmos ${n}_b 4 15 1 g1 [list ~m$n $d]]
+        }
+    }
+    lappend rows [list pmos 0 $r]
+}
+
+# ---------------------------------------------------------------- placement, channels and tracks
+load ambsar_dac
+set TP [i 0.8]                ;# track pitch; tracks are 0.4 um of metal3
+set nrows [llength $rows]
+for {set ch 0} {$ch <= $nrows} {incr ch} {
+    set lower($ch) {}
+    set upper($ch) {}
+    if {$ch > 0} {
+        foreach d [lindex $rows [expr {$ch-1}] 2] {
+            set g [lindex $d 3]
+            if {[lsearch $lower($ch) $g] < 0} { lappend lower($ch) $g }
+        }
+    }
+    if {$ch < $nrows} {
+        foreach d [lindex $rows $ch 2] {
+            foreach n [lindex $d 4] {
+                if {[string index $n 0] ne "~" && [lsearch $upper($ch) $n] < 0} { lappend upper($ch) $n }
+            }
+        }
+    }
+}
+
+set ups {}
+set downs {}
+array set jump {}
+set y [i 1]
+set xmax 0
+set pwell_top 0
+for {set ch 0} {$ch <= $nrows} {incr ch} {
+    # channel ch: lower tracks, tap strip, upper tracks
+    set yc [expr {$y + [i 1.2]}]
+    set k 0
+    foreach n $lower($ch) { set trk($ch,lo,$n) [expr {$yc + $k*$TP}]; incr k }
+    set yc [expr {$yc + $k*$TP + [i 0.6]}]
+    set k 0
+    foreach n $upper($ch) { set trk($ch,hi,$n) [expr {$yc + $k*$TP}]; incr k }
+    set y [expr {$yc + $k*$TP + [i 1.0]}]
+    if {$ch == $nrows} { break }
+    # row ch, its devices bottom-aligned at y
+    lassign [lindex $rows $ch] kind gap devlist
+    set rowbot($ch) $y
+    set x 0
+    set top $y
+    foreach d $devlist {
+        lassign $d name type pars gnet snets
+        set name [string map {. _} $name]
+        lassign [place $name $type $x $y $pars] bb s g m
+        set x [expr {[lindex $bb 2] + $gap}]
+        set top [expr {max($top, [lindex $bb 3])}]
+        lassign $g gx1 gy1 gx2 gy2
+        # the fingers' gate contacts joined on metal1; a via up to the gate's stub, its pad grown upwards
+        rect metal1 [expr {$gx1-12}] [expr {$gy1-6}] [expr {$gx2+12}] [expr {$gy2+6}]
+        set gxc [expr {($gx1+$gx2)/2}]
+        set gyc [expr {($gy1+$gy2)/2}]
+        rect metal1 [expr {$gxc-32}] [expr {$gyc-23}] [expr {$gxc+32}] [expr {$gyc+36}]
+        rect via1 [expr {$gxc-26}] [expr {$gyc-22}] [expr {$gxc+26}] [expr {$gyc+30}]
+        lappend ups [list [expr {$ch+1}] $gnet $gxc [expr {$gyc-28}]]
+        if {[llength $snets] != [llength $s]} { error "$name: [llength $s] stripes, [llength $snets] nets" }
+        set j 0
+        foreach st $s n $snets {
+            lassign $st xc y1 y2
+            if {[string index $n 0] eq "~"} {
+                lappend jump($ch,$n) [list $xc $y1 $y2]
+            } else {
+                # a via at the stripe's foot, its pad grown outwards (the first stripe to the left)
+                set xl [expr {$xc - 28 - ($j == 0 ? 4 : 0)}]
+                set xr [expr {$xc + 28 + ($j == 0 ? 0 : 4)}]
+                rect metal1 $xl [expr {$y1-18}] $xr [expr {$y1+46}]
+                rect metal2 $xl [expr {$y1-18}] $xr [expr {$y1+46}]
+                rect via1 [expr {$xc-26}] [expr {$y1-12}] [expr {$xc+26}] [expr {$y1+40}]
+                lappend downs [list $ch $n $xc [expr {$y1+40}]]
+            }
+            incr j
+        }
+    }
+    set rowbot($ch) [expr {$y}]
+    set rowright($ch) $x
+    set xmax [expr {max($xmax, $x)}]
+    set rowtop($ch) $top
+    set y $top
+}
+set ytop $y
+
+# ---------------------------------------------------------------- trunks: one vertical metal2 line a net
+set ports {vdda vss itr fg vbn vcasn b0 b1 b2 b3 b4 b5 b6 b7 b0n b1n b2n b3n b4n b5n b6n b7n x dump}
+set nets $ports
+foreach r [concat $ups $downs] {
+    set n [lindex $r 1]
+    if {[lsearch $nets $n] < 0} { lappend nets $n }
+}
+set xt [expr {$xmax + [i 4]}]
+foreach n $nets {
+    set trunkx($n) $xt
+    set ylo($n) 1e12; set yhi($n) -1e12
+    set xt [expr {$xt + [i 1.0]}]
+}
+set xend $xt
+
+proc trunk_reach {n y} {
+    global ylo yhi
+    set ylo($n) [expr {min($ylo($n), $y)}]
+    set yhi($n) [expr {max($yhi($n), $y)}]
+}
+
+# stubs, tracks and their vias to the trunks
+foreach r $ups {
+    lassign $r ch n x y0
+    set ty $trk($ch,lo,$n)
+    rect metal2 [expr {$x-34}] $y0 [expr {$x+34}] [expr {$ty+37}]
+    rect via2 [expr {$x-28}] [expr {$ty-28}] [expr {$x+28}] [expr {$ty+28}]
+    lappend span($ch,lo,$n) $x
+}
+foreach r $downs {
+    lassign $r ch n x y0
+    set ty $trk($ch,hi,$n)
+    rect metal2 [expr {$x-28}] [expr {$ty-37}] [expr {$x+28}] $y0
+    rect via2 [expr {$x-28}] [expr {$ty-28}] [expr {$x+28}] [expr {$ty+28}]
+    lappend span($ch,hi,$n) $x
+}
+foreach key [array names span] {
+    lassign [split $key ,] ch zone n
+    set ty $trk($key)
+    set x1 [expr {min([tcl::mathfunc::min {*}$span($key)], $trunkx($n)) - 60}]
+    set x2 [expr {$trunkx($n) + 40}]
+    rect metal3 $x1 [expr {$ty-40}] $x2 [expr {$ty+40}]
+    rect via2 [expr {$trunkx($n)-28}] [expr {$ty-28}] [expr {$trunkx($n)+28}] [expr {$ty+28}]
+    trunk_reach $n $ty
+}
+
+# inner nodes: a metal3 jumper inside the row, on its own level where jumpers overlap
+foreach key [lsort [array names jump]] {
+    lassign [split $key ,] ch n
+    set xs {}; set y1s {}; set y2s {}
+    foreach st $jump($key) { lappend xs [lindex $st 0]; lappend y1s [lindex $st 1]; lappend y2s [lindex $st 2] }
+    lappend jlist($ch) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$y1s] [tcl::mathfunc::min {*}$y2s] $key]
+}
+foreach ch [array names jlist] {
+    set levels {}
+    foreach j [lsort -integer -index 0 $jlist($ch)] {
+        lassign $j x1 x2 y1 y2 key
+        set lv 0
+        while {$lv < [llength $levels] && [lindex $levels $lv] > $x1 - [i 1]} { incr lv }
+        if {$lv < [llength $levels]} { lset levels $lv $x2 } else { lappend levels $x2 }
+        set yj [expr {$y1 + [i 0.75] + $lv*[i 0.75]}]
+        if {$yj + [i 0.25] > $y2} { error "$key: no room for its jumper" }
+        rect metal3 [expr {$x1-40}] [expr {$yj-40}] [expr {$x2+40}] [expr {$yj+40}]
+        foreach st $jump($key) {
+            set xc [lindex $st 0]
+            rect metal1 [expr {$xc-32}] [expr {$yj-32}] [expr {$xc+32}] [expr {$yj+32}]
+            rect metal2 [expr {$xc-37}] [expr {$yj-37}] [expr {$xc+37}] [expr {$yj+37}]
+            rect via1 [expr {$xc-26}] [expr {$yj-26}] [expr {$xc+26}] [expr {$yj+26}]
+            rect via2 [expr {$xc-28}] [expr {$yj-28}] [expr {$xc+28}] [expr {$yj+28}]
+        }
+    }
+}
+
+# ---------------------------------------------------------------- wells and tap strips
+# a tap strip along each side of every row, 0.6 um from it: with fingers of at most 16 um no diffusion lies
+# more than 15 um from a tap
+set firstp -1
+for {set ch 0} {$ch < $nrows} {incr ch} {
+    if {[lindex $rows $ch 0] eq "pmos" && $firstp < 0} { set firstp $ch }
+}
+for {set ch 0} {$ch < $nrows} {incr ch} {
+    if {[lindex $rows $ch 0] eq "pmos"} { set tap nsd; set con nsc; set net vdda } else { set tap psd; set con psc; set net vss }
+    foreach ty [list [expr {$rowbot($ch) - [i 0.6]}] [expr {$rowtop($ch) + [i 0.6]}]] {
+        set x1 [i -1]
+        set x2 [expr {$rowright($ch) + [i 1]}]
+        set xt $trunkx($net)
+        rect $tap $x1 [expr {$ty-50}] $x2 [expr {$ty+50}]
+        rect $con [expr {$x1+40}] [expr {$ty-17}] [expr {$x2-40}] [expr {$ty+17}]
+        rect locali [expr {$x1+24}] [expr {$ty-17}] [expr {$x2-24}] [expr {$ty+17}]
+        rect mcon [expr {$x1+60}] [expr {$ty-17}] [expr {$x2-60}] [expr {$ty+17}]
+        rect metal1 [expr {$x1+48}] [expr {$ty-29}] [expr {$xt+60}] [expr {$ty+29}]
+        rect metal1 [expr {$xt-40}] [expr {$ty-40}] [expr {$xt+60}] [expr {$ty+40}]
+        rect via1 [expr {$xt-26}] [expr {$ty-26}] [expr {$xt+26}] [expr {$ty+26}]
+        trunk_reach $net $ty
+    }
+}
+# the n-well of the p-channel rows
+set xw 0
+for {set ch $firstp} {$ch < $nrows} {incr ch} { set xw [expr {max($xw, $rowright($ch))}] }
+rect nwell [i -2] [expr {$rowbot($firstp) - [i 1.2]}] [expr {$xw + [i 1.5]}] [expr {$rowtop([expr {$nrows-1}]) + [i 1.2]}]
+
+# ---------------------------------------------------------------- MIM units: itr's at the left, then vcasn's
+set ym [expr {$ytop + [i 2]}]
+set x 0
+set caps {}
+lappend caps [list xcc itr 26]
+for {set k 0} {$k < 12} {incr k} { lappend caps [list xcv$k vcasn 29] }
+set capy2 $ym
+foreach c $caps {
+    lassign $c name net w
+    lassign [place $name cap_mim_m3_1 $x $ym [list w $w l $w]] bb s g m
+    set x [lindex $bb 2]
+    set capy2 [expr {max($capy2, [lindex $bb 3])}]
+    lappend plates [list $net $m]
+}
+set capx2 $x
+# top plates up to their metal4 buses
+set busv [expr {$capy2 + [i 2]}]
+set busi [expr {$capy2 + [i 5]}]
+foreach p $plates {
+    lassign $p net m
+    lassign $m mx1 my1 mx2 my2
+    set yb [expr {$net eq "itr" ? $busi : $busv}]
+    rect metal4 [expr {$mx1+[i 2]}] [expr {$my2-[i 2]}] [expr {$mx2-[i 2]}] [expr {$yb+[i 0.5]}]
+}
+set vx1 [lindex $plates 1 1 0]
+foreach {net yb x1} [list vcasn $busv $vx1 itr $busi 0] {
+    set xt $trunkx($net)
+    rect metal4 $x1 [expr {$yb-[i 1]}] [expr {$xt+[i 0.5]}] [expr {$yb+[i 1]}]
+    rect via3 [expr {$xt-[i 0.25]}] [expr {$yb-[i 0.25]}] [expr {$xt+[i 0.25]}] [expr {$yb+[i 0.25]}]
+    rect metal3 [expr {$xt-[i 0.4]}] [expr {$yb-[i 0.4]}] [expr {$xt+[i 0.4]}] [expr {$yb+[i 0.4]}]
+    rect via2 [expr {$xt-28}] [expr {$yb-28}] [expr {$xt+28}] [expr {$yb+28}]
+    trunk_reach $net $yb
+}
+# bottom plates: their metal3 runs on to the vss trunk
+set yv [expr {($ym + $capy2)/2}]
+rect metal3 [expr {$capx2-[i 1]}] [expr {$yv-[i 1]}] [expr {$trunkx(vss)+[i 0.4]}] [expr {$yv+[i 1]}]
+rect via2 [expr {$trunkx(vss)-28}] [expr {$yv-28}] [expr {$trunkx(vss)+28}] [expr {$yv+28}]
+trunk_reach vss $yv
+
+# ---------------------------------------------------------------- trunks and labels
+set ylab [expr {$busi + [i 3]}]
+set idx 1
+foreach n $nets {
+    set xt $trunkx($n)
+    if {$yhi($n) < $ylo($n)} { error "net $n has no connection" }
+    rect metal2 [expr {$xt-40}] [expr {$ylo($n)-40}] [expr {$xt+40}] $ylab
+    box [u [expr {$xt-40}]] [u [expr {$ylab-80}]] [u [expr {$xt+40}]] [u $ylab]
+    label $n c metal2
+    if {[lsearch $ports $n] >= 0} {
+        port make $idx
+        incr idx
+    }
+}
+
+box [u 0] [u 0] [u 0] [u 0]
+select top cell
+set bb [box values]
+puts [format "ambsar_dac: %.1f x %.1f um, %.0f um2" [expr {([lindex $bb 2]-[lindex $bb 0])/200.0}] \
+    [expr {([lindex $bb 3]-[lindex $bb 1])/200.0}] \
+    [expr {([lindex $bb 2]-[lindex $bb 0])*([lindex $bb 3]-[lindex $bb 1])/40000.0}]]
+select clear
+writeall force
+gds write ambsar_dac.gds
+quit -noprompt
