@@ -3,13 +3,14 @@
 # run from the output folder (make layout runs it in build/layout); it writes ambsar_dac.mag, the device
 # subcells and ambsar_dac.gds there.
 #
-# Floor plan, bottom to top: a row of cascodes, steering switches, follower and bias devices; three rows of
-# stage-2 mirrors; a row of stage-1 cascodes; the stage-1 array (10 x 13 unit sites, the outer ring dummies); a
-# row of MIM units. Between two rows runs a channel of horizontal metal3 tracks: the row below brings its gates up
-# to the lower tracks, the row above brings its sources and drains down to the upper tracks, each on a metal2 stub,
-# so that no two stubs cross. Every track runs right to a vertical metal2 trunk of its net beside the rows, where
-# the nets are labelled. A unit's inner node (between its two series halves) is joined by a metal3 jumper inside
-# the row. Each channel holds a substrate or well tap strip on metal1.
+# Floor plan, bottom to top: the stage-2 mirrors of bits 0-3; bits 5 and 4; the cascodes, steering switches,
+# follower and bias devices beside bit 6; bit 7 in two rows; the stage-1 array (10 x 13 unit sites, the outer ring
+# dummies) with the stage-1 cascodes beside its bottom row; a row of MIM units. Between two rows runs a channel of
+# horizontal metal3 tracks: the row below brings its gates up to the lower tracks, the row above brings its
+# sources and drains down to the upper tracks, each on a metal2 stub, so that no two stubs cross. Every track runs
+# right to a vertical metal2 trunk of its net beside the rows, where the nets are labelled. A unit's inner node
+# (between its two series halves) is joined by a metal3 jumper inside the row. A tap strip runs along each side of
+# every row.
 
 proc u {v} { return [format "%.3fum" [expr {$v / 200.0}]] }
 proc rect {layer x1 y1 x2 y2} {
@@ -109,7 +110,7 @@ lappend r [nmos xfs1 40 2 4 vsn {vss g1 vss g1 vss}]
 lappend r [nmos xfs2 40 2 4 vsn {vss g1 vss g1 vss}]
 lappend r [nmos xsn 5 2 1 vsn {vss vsn}]
 lappend r [nmos xpbd 0.5 4 1 vbn {vss vcp}]
-lappend rows [list nmos 200 $r]
+set misc $r
 
 # stage-2 mirrors: a unit is two series halves side by side (drain half, then source half); the diode unit sits
 # in the middle of its bit's units, the output units symmetric about it, a dummy half at each end. For k2 = 1
@@ -149,9 +150,27 @@ proc mirror {b w nf k2} {
     lappend r [dummy xd${b}_dr $w $nf]
     return $r
 }
-lappend rows [list nmos 200 [concat [mirror 0 2 1 1] [mirror 1 4 1 1] [mirror 2 8 1 1] [mirror 3 16 1 1] [mirror 4 16 1 2]]]
-lappend rows [list nmos 200 [concat [mirror 5 32 2 2] [mirror 6 32 2 4]]]
-lappend rows [list nmos 200 [mirror 7 64 4 4]]
+# bit 7's five units take two rows, point-symmetric about the centre between them: the diode unit's halves
+# sit at mirrored places in the two rows, output units 1 and 3, 2 and 4 face each other
+proc mirror2d {b w nf} {
+    set up [list [dummy xd${b}_dul $w $nf]]
+    lappend up [half xo${b}_1_a $w $nf n$b o$b mo${b}_1] [halfb xo${b}_1_b $w $nf n$b mo${b}_1]
+    lappend up [half xo${b}_2_a $w $nf n$b o$b mo${b}_2] [halfb xo${b}_2_b $w $nf n$b mo${b}_2]
+    lappend up [nmos xd${b}_a $w 20 $nf n$b [fingers $nf md$b d$b]]
+    lappend up [dummy xd${b}_dur $w $nf]
+    set lo [list [dummy xd${b}_dll $w $nf]]
+    lappend lo [nmos xd${b}_b $w 20 $nf n$b [string map [list md$b ^md$b] [fingers $nf vss md$b]]]
+    lappend lo [half xo${b}_4_a $w $nf n$b o$b mo${b}_4] [halfb xo${b}_4_b $w $nf n$b mo${b}_4]
+    lappend lo [half xo${b}_3_a $w $nf n$b o$b mo${b}_3] [halfb xo${b}_3_b $w $nf n$b mo${b}_3]
+    lappend lo [dummy xd${b}_dlr $w $nf]
+    return [list $lo $up]
+}
+lappend rows [list nmos 200 [concat [mirror 0 2 1 1] [mirror 1 4 1 1] [mirror 2 8 1 1] [mirror 3 16 1 1]]]
+lappend rows [list nmos 200 [concat [mirror 5 32 2 2] [mirror 4 16 1 2]]]
+lappend rows [list nmos 200 [concat $misc [mirror 6 32 2 4]]]
+lassign [mirror2d 7 64 4] lo up
+lappend rows [list nmos 200 $lo]
+lappend rows [list nmos 200 $up]
 
 # stage-1 cascodes and bias row (in the array's n-well)
 set r {}
@@ -163,7 +182,7 @@ for {set b 0} {$b < 8} {incr b} {
 }
 lappend r [pmos xpb 16 1 1 vcp {vdda vcp}]
 lappend r [pmos xsm 2 1 1 vcp {vdda vsn}]
-lappend rows [list pmos 200 $r]
+set pcas $r
 
 # stage-1 array: 8 x 11 active sites, common centroid, in a ring of dummy sites. Sites pair up point-symmetric
 # about the centre; the reference unit and bit 0 take the pair at the centre, and the other bits take their
@@ -214,6 +233,10 @@ for {set rr -1} {$rr <= $nr} {incr rr} {
             lappend r [pmos ${n}_a 4 15 1 g1 [list vdda ~m$n]] [pmos ${n}_b 4 15 1 g1 [list ~m$n $d]]
         }
     }
+    if {$rr == -1} {
+        # the stage-1 cascodes and bias devices beside the array's bottom row of dummies
+        set r [concat $r $pcas]
+    }
     lappend rows [list pmos 0 $r]
 }
 
@@ -228,18 +251,24 @@ for {set ch 0} {$ch <= $nrows} {incr ch} {
         foreach d [lindex $rows [expr {$ch-1}] 2] {
             set g [lindex $d 3]
             if {[lsearch $lower($ch) $g] < 0} { lappend lower($ch) $g }
+            foreach n [lindex $d 4] {
+                if {[string index $n 0] eq "^" && [lsearch $lower($ch) [string range $n 1 end]] < 0} {
+                    lappend lower($ch) [string range $n 1 end]
+                }
+            }
         }
     }
     if {$ch < $nrows} {
         foreach d [lindex $rows $ch 2] {
             foreach n [lindex $d 4] {
-                if {[string index $n 0] ne "~" && [lsearch $upper($ch) $n] < 0} { lappend upper($ch) $n }
+                if {[string index $n 0] ni {~ ^} && [lsearch $upper($ch) $n] < 0} { lappend upper($ch) $n }
             }
         }
     }
 }
 
 set ups {}
+set sups {}
 set downs {}
 array set jump {}
 set y [i 1]
@@ -260,9 +289,13 @@ for {set ch 0} {$ch <= $nrows} {incr ch} {
     set rowbot($ch) $y
     set x 0
     set top $y
+    set prevtype ""
     foreach d $devlist {
         lassign $d name type pars gnet snets
         set name [string map {. _} $name]
+        # 1 um more between devices of different kinds (their implants differ)
+        if {$prevtype ne "" && $type ne $prevtype} { set x [expr {$x + [i 1]}] }
+        set prevtype $type
         lassign [place $name $type $x $y $pars] bb s g m
         set x [expr {[lindex $bb 2] + $gap}]
         set top [expr {max($top, [lindex $bb 3])}]
@@ -280,6 +313,14 @@ for {set ch 0} {$ch <= $nrows} {incr ch} {
             lassign $st xc y1 y2
             if {[string index $n 0] eq "~"} {
                 lappend jump($ch,$n) [list $xc $y1 $y2]
+            } elseif {[string index $n 0] eq "^"} {
+                # a stripe that leaves upwards, through a via at its head, to the channel above
+                set xl [expr {$xc - 28 - ($j == 0 ? 4 : 0)}]
+                set xr [expr {$xc + 28 + ($j == 0 ? 0 : 4)}]
+                rect metal1 $xl [expr {$y2-58}] $xr [expr {$y2+12}]
+                rect metal2 $xl [expr {$y2-58}] $xr [expr {$y2+12}]
+                rect via1 [expr {$xc-26}] [expr {$y2-52}] [expr {$xc+26}] $y2
+                lappend sups [list [expr {$ch+1}] [string range $n 1 end] $xc [expr {$y2-58}]]
             } else {
                 # a via at the stripe's foot, its pad grown outwards (the first stripe to the left)
                 set xl [expr {$xc - 28 - ($j == 0 ? 4 : 0)}]
@@ -296,6 +337,9 @@ for {set ch 0} {$ch <= $nrows} {incr ch} {
     set rowright($ch) $x
     set xmax [expr {max($xmax, $x)}]
     set rowtop($ch) $top
+    puts [format "row %d: %d devices, y %.1f to %.1f um, %.1f um wide; channel below: %d + %d tracks" $ch \
+        [llength $devlist] [expr {$rowbot($ch)/200.0}] [expr {$top/200.0}] [expr {$x/200.0}] \
+        [llength $lower($ch)] [llength $upper($ch)]]
     set y $top
 }
 set ytop $y
@@ -303,7 +347,7 @@ set ytop $y
 # ---------------------------------------------------------------- trunks: one vertical metal2 line a net
 set ports {vdda vss itr fg vbn vcasn b0 b1 b2 b3 b4 b5 b6 b7 b0n b1n b2n b3n b4n b5n b6n b7n x dump}
 set nets $ports
-foreach r [concat $ups $downs] {
+foreach r [concat $ups $sups $downs] {
     set n [lindex $r 1]
     if {[lsearch $nets $n] < 0} { lappend nets $n }
 }
@@ -311,7 +355,7 @@ set xt [expr {$xmax + [i 4]}]
 foreach n $nets {
     set trunkx($n) $xt
     set ylo($n) 1e12; set yhi($n) -1e12
-    set xt [expr {$xt + [i 1.0]}]
+    set xt [expr {$xt + [i 0.8]}]
 }
 set xend $xt
 
@@ -322,6 +366,13 @@ proc trunk_reach {n y} {
 }
 
 # stubs, tracks and their vias to the trunks
+foreach r $sups {
+    lassign $r ch n x y0
+    set ty $trk($ch,lo,$n)
+    rect metal2 [expr {$x-28}] $y0 [expr {$x+28}] [expr {$ty+37}]
+    rect via2 [expr {$x-28}] [expr {$ty-28}] [expr {$x+28}] [expr {$ty+28}]
+    lappend span($ch,lo,$n) $x
+}
 foreach r $ups {
     lassign $r ch n x y0
     set ty $trk($ch,lo,$n)
