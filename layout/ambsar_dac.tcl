@@ -3,14 +3,14 @@
 # run from the output folder (make layout runs it in build/layout); it writes ambsar_dac.mag, the device
 # subcells and ambsar_dac.gds there.
 #
-# Floor plan, bottom to top: the stage-2 mirrors of bits 0-3; bits 5 and 4; the cascodes, steering switches,
-# follower and bias devices beside bit 6; bit 7 in two rows; the stage-1 array (10 x 13 unit sites, the outer ring
-# dummies) with the stage-1 cascodes beside its bottom row; a row of MIM units. Between two rows runs a channel of
-# horizontal metal3 tracks: the row below brings its gates up to the lower tracks, the row above brings its
-# sources and drains down to the upper tracks, each on a metal2 stub, so that no two stubs cross. Every track runs
-# right to a vertical metal2 trunk of its net beside the rows, where the nets are labelled. A unit's inner node
-# (between its two series halves) is joined by a metal3 jumper inside the row. A tap strip runs along each side of
-# every row.
+# Floor plan, bottom to top: the stage-2 mirrors of bits 0-3; bits 5 and 4; bit 6 with the cascodes, steering
+# switches, follower and bias devices right of it, near the trunks; bit 7 in two rows; the stage-1 array (10 x 13
+# unit sites, the outer ring dummies) with the stage-1 cascodes beside its bottom row; a row of MIM units. Between
+# two rows runs a channel of horizontal metal3 tracks: the row below brings its gates up to the lower tracks, the
+# row above brings its sources and drains down to the upper tracks, each on a metal2 stub, so that no two stubs
+# cross. Every track runs right to a vertical metal2 trunk of its net beside the rows, where the nets are
+# labelled. A unit's inner node (between its two series halves) is joined by a metal3 jumper inside the row. A
+# tap strip runs along each side of every row.
 
 proc u {v} { return [format "%.3fum" [expr {$v / 200.0}]] }
 proc rect {layer x1 y1 x2 y2} {
@@ -167,7 +167,7 @@ proc mirror2d {b w nf} {
 }
 lappend rows [list nmos 200 [concat [mirror 0 2 1 1] [mirror 1 4 1 1] [mirror 2 8 1 1] [mirror 3 16 1 1]]]
 lappend rows [list nmos 200 [concat [mirror 5 32 2 2] [mirror 4 16 1 2]]]
-lappend rows [list nmos 200 [concat $misc [mirror 6 32 2 4]]]
+lappend rows [list nmos 200 [concat [mirror 6 32 2 4] $misc]]
 lassign [mirror2d 7 64 4] lo up
 lappend rows [list nmos 200 $lo]
 lappend rows [list nmos 200 $up]
@@ -492,13 +492,21 @@ rect via2 [expr {$trunkx(vss)-28}] [expr {$yv-28}] [expr {$trunkx(vss)+28}] [exp
 trunk_reach vss $yv
 
 # ---------------------------------------------------------------- trunks and labels
+# a trunk spans its net's connections only (less capacitance on x and the bit lines); a port's trunk runs on to
+# the nearer of the cell's bottom and top edges, where it is labelled
 set ylab [expr {$busi + [i 3]}]
 set idx 1
 foreach n $nets {
     set xt $trunkx($n)
     if {$yhi($n) < $ylo($n)} { error "net $n has no connection" }
-    rect metal2 [expr {$xt-40}] [expr {$ylo($n)-40}] [expr {$xt+40}] $ylab
-    box [u [expr {$xt-40}]] [u [expr {$ylab-80}]] [u [expr {$xt+40}]] [u $ylab]
+    set y1 [expr {$ylo($n)-40}]
+    set y2 [expr {$yhi($n)+40}]
+    set yl $y2
+    if {[lsearch $ports $n] >= 0} {
+        if {$ylo($n) < $ylab - $yhi($n)} { set y1 0; set yl 80 } else { set y2 $ylab; set yl $ylab }
+    }
+    rect metal2 [expr {$xt-40}] $y1 [expr {$xt+40}] $y2
+    box [u [expr {$xt-40}]] [u [expr {$yl-80}]] [u [expr {$xt+40}]] [u $yl]
     label $n c metal2
     if {[lsearch $ports $n] >= 0} {
         port make $idx
