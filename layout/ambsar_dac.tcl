@@ -281,7 +281,14 @@ for {set ch 0} {$ch <= $nrows} {incr ch} {
     foreach n $lower($ch) { set trk($ch,lo,$n) [expr {$yc + $k*$TP}]; incr k }
     set yc [expr {$yc + $k*$TP + [i 0.6]}]
     set k 0
-    foreach n $upper($ch) { set trk($ch,hi,$n) [expr {$yc + $k*$TP}]; incr k }
+    # the summing node x takes the top track, with vss below it: no stub crosses x, and no switching net runs beside it
+    set order $upper($ch)
+    if {[lsearch $order x] >= 0} {
+        set order [lsearch -all -inline -not -exact $order x]
+        if {[lsearch $order vss] >= 0} { set order [concat [lsearch -all -inline -not -exact $order vss] vss] }
+        lappend order x
+    }
+    foreach n $order { set trk($ch,hi,$n) [expr {$yc + $k*$TP}]; incr k }
     set y [expr {$yc + $k*$TP + [i 1.0]}]
     if {$ch == $nrows} { break }
     # row ch, its devices bottom-aligned at y
@@ -346,7 +353,8 @@ set ytop $y
 
 # ---------------------------------------------------------------- trunks: one vertical metal2 line a net
 set ports {vdda vss itr fg vbn vcasn b0 b1 b2 b3 b4 b5 b6 b7 b0n b1n b2n b3n b4n b5n b6n b7n x dump}
-set nets $ports
+# x's trunk between the supplies' trunks, away from the bit lines and dump
+set nets [concat vdda x vss [lsearch -all -inline -not -regexp $ports {^(vdda|x|vss)$}]]
 foreach r [concat $ups $sups $downs] {
     set n [lindex $r 1]
     if {[lsearch $nets $n] < 0} { lappend nets $n }
@@ -495,7 +503,6 @@ trunk_reach vss $yv
 # a trunk spans its net's connections only (less capacitance on x and the bit lines); a port's trunk runs on to
 # the nearer of the cell's bottom and top edges, where it is labelled
 set ylab [expr {$busi + [i 3]}]
-set idx 1
 foreach n $nets {
     set xt $trunkx($n)
     if {$yhi($n) < $ylo($n)} { error "net $n has no connection" }
@@ -509,8 +516,7 @@ foreach n $nets {
     box [u [expr {$xt-40}]] [u [expr {$yl-80}]] [u [expr {$xt+40}]] [u $yl]
     label $n c metal2
     if {[lsearch $ports $n] >= 0} {
-        port make $idx
-        incr idx
+        port make [expr {[lsearch $ports $n] + 1}]
     }
 }
 
