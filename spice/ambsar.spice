@@ -21,12 +21,11 @@ xcmp vdda vss x rst rstn cmp ambsar_cmp
 xdrv vddd vss trkl rstl b0l b1l b2l b3l b4l b5l b6l b7l smp smpn trk trkn hld hldn rst rstn b0 b1 b2 b3 b4 b5 b6 b7
 + b0n b1n b2n b3n b4n b5n b6n b7n ambsar_drv
 
-* estimated wire loads between blocks
+* estimated wire loads between blocks (the DAC is drawn: nets wholly inside it carry their extracted capacitance)
 cwx x vss 100f
 cwitr itr vss 50f
 cwvbn vbn vss 150f
 cwvcasn vcasn vss 150f
-cwdump dump vss 100f
 cwcmp cmp vss 10f
 cwsmp smp vss 15f
 cwsmpn smpn vss 15f

@@ -107,7 +107,7 @@ def measure_fullscale(converter, env):
     show("gain_err_lsb", gain_error_lsb(at_row))
 
 
-MSB_LINE = "v(xdut.xcore.xdac.xcore.n7)"
+MSB_LINE = "v(xdut.xcore.xdac.n7)"
 
 
 def excursion(env):
