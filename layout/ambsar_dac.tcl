@@ -3,14 +3,14 @@
 # run from the output folder (make layout runs it in build/layout); it writes ambsar_dac.mag, the device
 # subcells and ambsar_dac.gds there.
 #
-# Floor plan, bottom to top: the stage-2 mirrors of bits 0-3; bits 5 and 4; bit 6 with the cascodes, steering
-# switches, follower and bias devices right of it, near the trunks; bit 7 in two rows; the stage-1 array (10 x 13
-# unit sites, the outer ring dummies) with the stage-1 cascodes beside its bottom row; a row of MIM units. Between
-# two rows runs a channel of horizontal metal3 tracks: the row below brings its gates up to the lower tracks, the
-# row above brings its sources and drains down to the upper tracks, each on a metal2 stub, so that no two stubs
-# cross. Every track runs right to a vertical metal2 trunk of its net beside the rows, where the nets are
-# labelled. A unit's inner node (between its two series halves) is joined by a metal3 jumper inside the row. A
-# tap strip runs along each side of every row.
+# Floor plan, bottom to top: the stage-2 mirrors of bits 3-0 with the cascodes, steering switches, follower and bias
+# devices right of them, near the trunks; bits 5 and 4; bit 6; bit 7 in two rows; the stage-1 array (10 x 13 unit
+# sites, the outer ring dummies) with the stage-1 cascodes beside its bottom row; a row of MIM units. Between two
+# rows runs a channel of horizontal metal3 tracks: the row below brings its gates up to the lower tracks, the row
+# above brings its sources and drains down to the upper tracks, each on a metal2 stub, so that no two stubs cross.
+# Every track runs right to a vertical metal2 trunk of its net beside the rows, where the nets are labelled. A
+# unit's inner node (between its two series halves) is joined by a metal3 jumper inside the row. A tap strip runs
+# along each side of every row.
 
 proc u {v} { return [format "%.3fum" [expr {$v / 200.0}]] }
 proc rect {layer x1 y1 x2 y2} {
@@ -165,9 +165,10 @@ proc mirror2d {b w nf} {
     lappend lo [dummy xd${b}_dlr $w $nf]
     return [list $lo $up]
 }
-lappend rows [list nmos 200 [concat [mirror 0 2 1 1] [mirror 1 4 1 1] [mirror 2 8 1 1] [mirror 3 16 1 1]]]
+# the cascodes and switches sit right of bit 0, whose 200 nA cascode is the slowest to recharge its source node
+lappend rows [list nmos 200 [concat [mirror 3 16 1 1] [mirror 2 8 1 1] [mirror 1 4 1 1] [mirror 0 2 1 1] $misc]]
 lappend rows [list nmos 200 [concat [mirror 5 32 2 2] [mirror 4 16 1 2]]]
-lappend rows [list nmos 200 [concat [mirror 6 32 2 4] $misc]]
+lappend rows [list nmos 200 [mirror 6 32 2 4]]
 lassign [mirror2d 7 64 4] lo up
 lappend rows [list nmos 200 $lo]
 lappend rows [list nmos 200 $up]
@@ -241,6 +242,20 @@ for {set rr -1} {$rr <= $nr} {incr rr} {
 }
 
 # ---------------------------------------------------------------- placement, channels and tracks
+# order of a zone's tracks from the bottom: quiet nets, vdda, nets that switch, vss, x
+proc order_tracks {nets} {
+    set loud {}; set quiet {}
+    foreach n $nets {
+        if {$n in {vdda vss x}} { continue }
+        if {[regexp {^(c[0-7]|dump|b[0-7]n?)$} $n]} { lappend loud $n } else { lappend quiet $n }
+    }
+    set order $quiet
+    if {"vdda" in $nets} { lappend order vdda }
+    set order [concat $order $loud]
+    if {"vss" in $nets} { lappend order vss }
+    if {"x" in $nets} { lappend order x }
+    return $order
+}
 load ambsar_dac
 set TP [i 0.8]                ;# track pitch; tracks are 0.4 um of metal3
 set nrows [llength $rows]
@@ -278,16 +293,13 @@ for {set ch 0} {$ch <= $nrows} {incr ch} {
     # channel ch: lower tracks, tap strip, upper tracks
     set yc [expr {$y + [i 1.2]}]
     set k 0
-    foreach n $lower($ch) { set trk($ch,lo,$n) [expr {$yc + $k*$TP}]; incr k }
+    foreach n [order_tracks $lower($ch)] { set trk($ch,lo,$n) [expr {$yc + $k*$TP}]; incr k }
     set yc [expr {$yc + $k*$TP + [i 0.6]}]
     set k 0
-    # the summing node x takes the top track, with vss below it: no stub crosses x, and no switching net runs beside it
-    set order $upper($ch)
-    if {[lsearch $order x] >= 0} {
-        set order [lsearch -all -inline -not -exact $order x]
-        if {[lsearch $order vss] >= 0} { set order [concat [lsearch -all -inline -not -exact $order vss] vss] }
-        lappend order x
-    }
+    # nets that jump when a bit is steered (the switches' sources, dump) take the upper tracks, vdda between them
+    # and the quiet lines below (the stage-2 gate lines n0-n7 recover slowly from a kick); the summing node x takes
+    # the top track, with vss below it, so that no stub crosses x and no switching net runs beside it
+    set order [order_tracks $upper($ch)]
     foreach n $order { set trk($ch,hi,$n) [expr {$yc + $k*$TP}]; incr k }
     set y [expr {$yc + $k*$TP + [i 1.0]}]
     if {$ch == $nrows} { break }
