@@ -55,7 +55,8 @@ switches sit next to the trunks: 81 fF on x.
 kicks moved the flip points by 0.3-0.4 LSB from the schematic's, and the bisection then tried a current within a
 few nA of the flip point, where the inverter chain had not left its middle after 125 ns. Fix: x takes the top
 track of its channel with vss beside it, and its trunk lies between vdda's and vss's: 47 fF on x, 32 fF of it to
-vss, under 1.6 fF to any switching net; cmp at slow 25.4 ns, every case decided.
+vss, under 1.6 fF to any switching net; cmp at slow 25.4 ns, every case decided (23.5 ns on the final floor
+plan).
 
 **Code steps settle in 41-57 ns on the layout against 20-27 ns on the schematic** (dac_settle, settle_ns; the
 plan's budget is 60 ns; open). The worst steps turn bits 0-5 on at once (192 to 255, 0 to 255). Three attempts:
