@@ -14,7 +14,7 @@ vt3 trim3 0 pwl(0 0 1u 0 1.001u {vdd} 41u {vdd} 41.001u 0 81u 0 81.001u {vdd} 12
 vt4 trim4 0 pwl(0 {vdd} 81u {vdd} 81.001u 0 121u 0 121.001u {vdd})
 
 xiunit vdda 0 iref itr trim0 trim1 trim2 trim3 trim4 vbn vcasn ambsar_iunit
-xdac vdda 0 itr vbn vcasn b0 b1 b2 b3 b4 b5 b6 b7 b0n b1n b2n b3n b4n b5n b6n b7n x dump ambsar_dac
+xdac vdda 0 itr itr vbn vcasn b0 b1 b2 b3 b4 b5 b6 b7 b0n b1n b2n b3n b4n b5n b6n b7n x dump ambsar_dac
 
 vx x 0 {0.5*vdd}
 vb0 b0 0 {vdd}
