@@ -49,13 +49,16 @@ clean:
 CORES ?= $(shell nproc)
 
 # mismatch over the whole converter (mismatch/draws.toml): 40 draws of fullscale and 8 of codes at slow and fast
+FULLSCALE_DRAWS ?= 40
+CODES_DRAWS ?= 8
+
 fullscale-draws: all
-	$(SIGNOFF) sim mismatch/draws.toml fullscale --corner slow -j $(CORES) --out build/draws_fullscale_slow
-	$(SIGNOFF) sim mismatch/draws.toml fullscale --corner fast -j $(CORES) --out build/draws_fullscale_fast
+	$(SIGNOFF) sim mismatch/draws.toml fullscale --corner slow,fast --samples $(FULLSCALE_DRAWS) -j $(CORES) \
+		--out build/draws_fullscale
 
 codes-draws: all
-	$(SIGNOFF) sim mismatch/draws.toml codes --corner slow -j $(CORES) --out build/draws_codes_slow
-	$(SIGNOFF) sim mismatch/draws.toml codes --corner fast -j $(CORES) --out build/draws_codes_fast
+	$(SIGNOFF) sim mismatch/draws.toml codes --corner slow,fast --samples $(CODES_DRAWS) -j $(CORES) \
+		--out build/draws_codes
 
 mismatch-report: venv
 	$(VENV)/bin/python -m ambsar.mismatch $(wildcard build/draws_*) > doc/mismatch.md

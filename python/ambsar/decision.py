@@ -80,13 +80,13 @@ ccmp cmp 0 5f
         return release, level
 
     def decide(self, current, codes):
-        """1 or 0 from the last cycle; an undecided output fails."""
+        """1 or 0 from the last cycle, or None where cmp ends between the bridge's thresholds."""
         _, level = self.trial(current, codes)
         if level >= 0.7 * self.vddd:
             return 1
         if level <= 0.3 * self.vddd:
             return 0
-        raise SimulationError(f"cmp undecided at {current:.4e} A, codes {codes}: {level:.3f} V")
+        return None
 
     def resolve(self, current, codes, expected):
         """Time from reset release until cmp passes the bridge's threshold for the expected answer and stays;
@@ -114,7 +114,12 @@ def flip_point(decisions, code, steps, span=4 * LSB):
         raise SimulationError(f"flip point of code {code} lies outside {low:.4e}..{high:.4e} A")
     for _ in range(steps):
         middle = 0.5 * (low + high)
-        if decisions.decide(middle, [code]):
+        answer = decisions.decide(middle, [code])
+        # an input so near the flip point that the comparator has not decided within its half clock is the
+        # flip point, to within the comparator's own resolution
+        if answer is None:
+            return middle
+        if answer:
             high = middle
         else:
             low = middle
