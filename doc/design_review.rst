@@ -100,3 +100,51 @@ review of the first cut.
      - both rows instantiate the DAC netlist extracted in the same CI run once it is drawn, and fail if it is absent
      - dnl and cmp benches
      - the DAC is not drawn yet: both rows stay pending, printed on the schematic
+   * - V1
+     - At fs and 85 C the booster's fixed set point (drain 0.26 V below vdda) asks for more V_SD than the lvt memory has at zero input; the booster rails and the T/H stops working (th_hold at fs, 1.62 V, 85 C: held minus Iin 18.7 LSB; codes 10, 25, 39 for 0.5, 17.5, 34.5 LSB)
+     - high
+     - the booster's sense device takes its gate from the memory's gate, so the drain set point follows the memory's own V_SG; memory 128/2 um, cascode 64/0.7 um, gate-switch PMOS 4/0.5 um, hold capacitor 5 pF
+     - ambsar_crossings.toml rows on th_hold, th_track and th_loop at fs/1.62 V/85 C, fs/1.98 V/85 C and ff/1.62 V/85 C; make crossings (doc/crossings.md); codes once at fs/1.62 V/85 C and sf/1.62 V/-40 C
+     - th_hold at fs/1.62 V/85 C: held minus Iin 0.40 LSB, at fs/1.98 V/85 C 0.48 LSB; output resistance at least 30.9 Mohm, droop at most 0.024 LSB, settling at most 192 ns over the crossings; codes err_lsb 1 at fs/1.62 V/85 C and at sf/1.62 V/-40 C (trim words 17). ambsar_crossings.toml: SIGNOFF PASS
+   * - V2
+     - The loops figure passed a dead loop: th_loop printed 73.8 deg at fs, 85 C while the booster's DC loop gain was 0.0006
+     - medium
+     - every loop deck prints each loop's margin, DC gain and least needed gain; the loops bench counts a loop below its minimum gain as no margin
+     - tests/test_loops.py (a dead loop is the worst in either order; garbled and missing figures fail); loops bench; booster DC gain rows in ambsar_crossings.toml
+     - loops at slow: each loop's margin and DC gain printed, worst 52.1 deg (DAC gate line, extracted); booster DC gain at least 150 over the crossings
+   * - V3
+     - The trim search decided two frames (5 us) after a write, against 8.3-8.9 us of DAC settling
+     - medium
+     - the converter waits 20 us after every write, with the register held in reset; the unit mirror's unused trim bits are steered to a dump so that a write does not kick its split mirror
+     - trim_settle bench (unit mirror and DAC, 8-word steps both ways, to 0.05 LSB) and its row in ambsar.toml (at most 20 us, the wait)
+     - trim_settle 8.5-10.3 us at tt, slow and fast (schematic), 10.7 us at slow with the extracted DAC; codes_800k at tt then trimmed to word 16 and gave 0 LSB (schematic)
+   * - V4
+     - The comparator's bound loop had 40 deg at sf, 1.62 V, -40 C
+     - medium
+     - first inverter at L = 2 um, replicas a third and a sixth of their followers, wider followers, triode pair split at a tap
+     - cmp_loop at every crossing (make crossings); row in ambsar_crossings.toml at sf/1.62 V/-40 C
+     - least bound margin 53.5 deg (sourcing, sf/1.62 V/-40 C); DC loop gain at least 1.26 at every crossing
+   * - V5
+     - python/ambsar.egg-info/ was committed output of pip
+     - low
+     - removed and ignored
+     - git ls-files
+     - not tracked
+   * - V6
+     - The review table was not doc/design_review.rst
+     - low
+     - documents in doc/, this table in reStructuredText
+     - this file
+     - done
+   * - V7
+     - make test failed on a fresh machine (no pytest): only .ci/run made the virtual environment
+     - medium
+     - the Makefile makes build/venv itself (python3 -m venv, pip install -e ".[test]") for every target that needs it; .ci/run runs make all and make test as the README gives them
+     - make test in a fresh clone with an empty HOME and a bare environment
+     - 110 passed in the fresh clone
+   * - V8
+     - The DAC's 100 x 100 um MIM cannot be drawn as one device (Magic stops at 30 x 30 um and silently draws that size)
+     - medium
+     - the schematic lists twelve 29 x 29 um units and the layout draws them; the T/H's hold capacitor is four 25 x 25 um units
+     - ambsar_dac.toml: LVS of the drawn DAC against its schematic
+     - LVS match; SIGNOFF PASS on ambsar_dac.toml

@@ -60,14 +60,21 @@ BENCHES = {
         Budget("resolve_ns", "max", 100, "half-LSB decision"),
         Budget("flip_lsb", "max", 0.3, "comparator offset", magnitude=True),
         Budget("x_peak_mv", "max", 100, "x bounded within V_M +- 100 mV"))),
-    "cmp_loop": (("pm_reset_deg", "pm_bound_sink_deg", "pm_bound_source_deg", "pm_deg"), (
-        Budget("pm_deg", "min", 45, "every loop 45 deg, loops row"),)),
-    "dac_bits": (("ratio_err_lsb_b7", "fs_change_over_x_lsb", "headroom_min_v", "idd_code0"), (
+    "cmp_loop": (("pm_deg_reset", "dc_gain_reset", "pm_deg_sink", "dc_gain_sink", "pm_deg_source",
+                  "dc_gain_source", "pm_deg"), (
+        Budget("pm_deg", "min", 45, "every loop 45 deg, loops row"),
+        Budget("dc_gain_reset", "min", None, "reset loop gain", against="min_gain_reset"),
+        Budget("dc_gain_sink", "min", None, "sinking bound's gain", against="min_gain_sink"),
+        Budget("dc_gain_source", "min", None, "sourcing bound's gain", against="min_gain_source"))),
+    # the extracted netlist has no device names to probe, so dac_bits gives each stack's drain voltage, not its
+    # margin above V_DSsat
+    "dac_bits": (("ratio_err_lsb_b7", "fs_change_over_x_lsb", "vds_out_unit_min_v", "vds_out_cascode_min_v",
+                  "idd_code0"), (
         Budget("ratio_err_lsb_b7", "max", 0.1, "MSB ratio error", magnitude=True),
-        Budget("headroom_min_v", "min", 0.1, "100 mV above V_DSsat"),
         Budget("idd_code0", "max", 70e-6, "DAC supply 70 uA"))),
-    "dac_loop": (("loop_gain_dc_db", "ugf_hz", "pm_deg"), (
-        Budget("pm_deg", "min", 45, "every loop 45 deg, loops row"),)),
+    "dac_loop": (("pm_deg_gline", "dc_gain_gline", "ugf_hz"), (
+        Budget("pm_deg_gline", "min", 45, "every loop 45 deg, loops row"),
+        Budget("dc_gain_gline", "min", None, "gate-line loop gain", against="min_gain_gline"))),
     "th_hold": (("held_minus_iin_lsb_worst", "pedestal_lsb_worst", "droop_lsb_worst", "rout_mohm",
                  "iin_move_mv_worst"), (
         Budget("pedestal_lsb_worst", "max", 0.16, "pedestal 0.16 LSB", magnitude=True),

@@ -28,9 +28,9 @@ Each cell names the budgets that the bench misses at that case, or says that it 
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | iunit_trim | met | met | met | met | met | met | met | met | met | met | met | met | met |
 | drv_edges | met | met | met | met | met | met | met | met | met | met | met | met | met |
-| cmp_resolve | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv |
-| cmp_loop | met | met | met | misses pm_deg | met | met | met | met | met | met | met | met | met |
-| dac_bits | misses idd_code0 | misses headroom_min_v, idd_code0 | misses ratio_err_lsb_b7, headroom_min_v, idd_code0 | misses idd_code0 | misses ratio_err_lsb_b7, headroom_min_v, idd_code0 | misses ratio_err_lsb_b7, headroom_min_v, idd_code0 | misses idd_code0 | misses headroom_min_v, idd_code0 | misses headroom_min_v, idd_code0 | misses idd_code0 | misses idd_code0 | misses idd_code0 | misses idd_code0 |
+| cmp_resolve | misses x_peak_mv | met | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv |
+| cmp_loop | met | met | met | met | met | met | met | met | met | met | met | met | met |
+| dac_bits | misses idd_code0 | misses idd_code0 | misses ratio_err_lsb_b7, idd_code0 | misses idd_code0 | misses ratio_err_lsb_b7, idd_code0 | misses ratio_err_lsb_b7, idd_code0 | misses idd_code0 | misses idd_code0 | misses idd_code0 | misses idd_code0 | misses idd_code0 | misses idd_code0 | misses idd_code0 |
 | dac_loop | met | met | met | met | met | met | met | met | met | met | met | met | met |
 | th_hold | met | met | met | met | met | met | met | met | met | met | met | met | met |
 | th_track | met | met | met | met | met | met | met | met | met | met | met | met | met |
@@ -44,19 +44,19 @@ Budgets: step_min_pct >= 0.31 (trim step 0.39 +- 0.08 %); step_max_pct <= 0.47 (
 
 | case | itr16_na | step_min_pct | step_max_pct | idd_ua | misses |
 |---|---|---|---|---|---|
-| ff_1v62_85 | 200.4 | 0.3896 | 0.3957 | 6.607 | none |
-| ff_1v98_m40 | 200 | 0.3809 | 0.3819 | 6.877 | none |
-| ss_1v98_85 | 200.4 | 0.3915 | 0.3933 | 6.663 | none |
-| sf_1v62_m40 | 199.9 | 0.3793 | 0.3804 | 6.514 | none |
-| sf_1v62_85 | 200.5 | 0.3884 | 0.4009 | 6.497 | none |
-| sf_1v98_85 | 200.6 | 0.3899 | 0.4024 | 6.659 | none |
-| fs_1v62_m40 | 199.8 | 0.3774 | 0.3784 | 6.667 | none |
-| fs_1v62_85 | 200.3 | 0.3899 | 0.3907 | 6.627 | none |
-| fs_1v98_85 | 200.4 | 0.3914 | 0.3922 | 6.786 | none |
-| tt_passives_high | 200.2 | 0.3869 | 0.3878 | 6.653 | none |
-| tt_passives_low | 200.2 | 0.3869 | 0.3878 | 6.653 | none |
-| tt_vdda_low | 200.1 | 0.386 | 0.387 | 6.561 | none |
-| tt_vddd_low | 200.2 | 0.3877 | 0.3886 | 6.745 | none |
+| ff_1v62_85 | 200.4 | 0.3899 | 0.3924 | 6.639 | none |
+| ff_1v98_m40 | 200 | 0.3808 | 0.382 | 6.889 | none |
+| ss_1v98_85 | 200.4 | 0.3907 | 0.3932 | 6.677 | none |
+| sf_1v62_m40 | 199.9 | 0.3792 | 0.3805 | 6.525 | none |
+| sf_1v62_85 | 200.5 | 0.3904 | 0.3929 | 6.51 | none |
+| sf_1v98_85 | 200.6 | 0.3918 | 0.3943 | 6.673 | none |
+| fs_1v62_m40 | 199.8 | 0.3772 | 0.3785 | 6.679 | none |
+| fs_1v62_85 | 200.3 | 0.3888 | 0.3913 | 6.654 | none |
+| fs_1v98_85 | 200.4 | 0.3902 | 0.3927 | 6.822 | none |
+| tt_passives_high | 200.2 | 0.3866 | 0.3879 | 6.665 | none |
+| tt_passives_low | 200.2 | 0.3866 | 0.3879 | 6.665 | none |
+| tt_vdda_low | 200.1 | 0.3858 | 0.3871 | 6.573 | none |
+| tt_vddd_low | 200.2 | 0.3874 | 0.3887 | 6.825 | none |
 
 ### drv_edges
 
@@ -84,79 +84,79 @@ Budgets: resolve_ns <= 100 (half-LSB decision); |flip_lsb| <= 0.3 (comparator of
 
 | case | vm_v | flip_lsb | x_peak_mv | resolve_ns | misses |
 |---|---|---|---|---|---|
-| ff_1v62_85 | 0.8546 | 0.004883 | 158.8 | 0.1511 | x_peak_mv 158.8 |
-| ff_1v98_m40 | 0.9625 | 0.004883 | 109.8 | 5.469 | x_peak_mv 109.8 |
-| ss_1v98_85 | 0.9777 | -0.04395 | 153.7 | 7.329 | x_peak_mv 153.7 |
-| sf_1v62_m40 | 0.724 | 0.03418 | 235 | 8.076 | x_peak_mv 235 |
-| sf_1v62_85 | 0.7707 | 0.05371 | 175.3 | 0.1511 | x_peak_mv 175.3 |
-| sf_1v98_85 | 0.9287 | 0.07324 | 144.6 | 0.1433 | x_peak_mv 144.6 |
-| fs_1v62_m40 | 0.8626 | -0.04395 | 194 | 5.385 | x_peak_mv 194 |
-| fs_1v62_85 | 0.8989 | -0.05371 | 198.3 | 0.867 | x_peak_mv 198.3 |
-| fs_1v98_85 | 1.056 | -0.2002 | 145.8 | 27.06 | x_peak_mv 145.8 |
-| tt_passives_high | 0.8931 | -0.03418 | 150.1 | 7.175 | x_peak_mv 150.1 |
-| tt_passives_low | 0.8931 | -0.02441 | 141.8 | 6.556 | x_peak_mv 141.8 |
-| tt_vdda_low | 0.8173 | 0.04395 | 186.8 | 9.622 | x_peak_mv 186.8 |
-| tt_vddd_low | 0.9718 | -0.07324 | 123.2 | 0.1433 | x_peak_mv 123.2 |
+| ff_1v62_85 | 0.8583 | 0.03418 | 138.9 | 0.151 | x_peak_mv 138.9 |
+| ff_1v98_m40 | 0.9687 | 0.01465 | 98.89 | 5.162 | none |
+| ss_1v98_85 | 0.9876 | 0.01465 | 139.3 | 0.143 | x_peak_mv 139.3 |
+| sf_1v62_m40 | 0.7131 | -0.01465 | 195.8 | 13.75 | x_peak_mv 195.8 |
+| sf_1v62_85 | 0.7685 | 0.04395 | 159.4 | 0.1511 | x_peak_mv 159.4 |
+| sf_1v98_85 | 0.9424 | 0.08301 | 133.1 | 0.1433 | x_peak_mv 133.1 |
+| fs_1v62_m40 | 0.8516 | -0.02441 | 151.4 | 0.151 | x_peak_mv 151.4 |
+| fs_1v62_85 | 0.8993 | -0.004883 | 165.9 | 0.151 | x_peak_mv 165.9 |
+| fs_1v98_85 | 1.069 | -0.09277 | 136.5 | 0.1433 | x_peak_mv 136.5 |
+| tt_passives_high | 0.8937 | -0.004883 | 132.3 | 0.147 | x_peak_mv 132.3 |
+| tt_passives_low | 0.8937 | 0.004883 | 129.5 | 0.147 | x_peak_mv 129.5 |
+| tt_vdda_low | 0.8108 | 0.07324 | 150.1 | 8.914 | x_peak_mv 150.1 |
+| tt_vddd_low | 0.9804 | -0.03418 | 118.8 | 23.95 | x_peak_mv 118.8 |
 
 ### cmp_loop
 
-Budgets: pm_deg >= 45 (every loop 45 deg, loops row).
+Budgets: pm_deg >= 45 (every loop 45 deg, loops row); dc_gain_reset >= min_gain_reset (reset loop gain); dc_gain_sink >= min_gain_sink (sinking bound's gain); dc_gain_source >= min_gain_source (sourcing bound's gain).
 
-| case | pm_reset_deg | pm_bound_sink_deg | pm_bound_source_deg | pm_deg | misses |
-|---|---|---|---|---|---|
-| ff_1v62_85 | 52.3 | 46.96 | 96.98 | 46.96 | none |
-| ff_1v98_m40 | 58.88 | 50.22 | 60.13 | 50.22 | none |
-| ss_1v98_85 | 55.99 | 52 | 66.13 | 52 | none |
-| sf_1v62_m40 | 49.02 | 60.49 | 40.02 | 40.02 | pm_deg 40.02 |
-| sf_1v62_85 | 60.51 | 52.55 | 55.37 | 52.55 | none |
-| sf_1v98_85 | 53.24 | 54.83 | 51.7 | 51.7 | none |
-| fs_1v62_m40 | 55.57 | 48.53 | 117.4 | 48.53 | none |
-| fs_1v62_85 | 49.39 | 46.78 | 125.9 | 46.78 | none |
-| fs_1v98_85 | 51.28 | 47.69 | 98.53 | 47.69 | none |
-| tt_passives_high | 56.75 | 51.02 | 68.36 | 51.02 | none |
-| tt_passives_low | 56.89 | 49.89 | 69.15 | 49.89 | none |
-| tt_vdda_low | 59.64 | 49.98 | 76.93 | 49.98 | none |
-| tt_vddd_low | 54.66 | 50.99 | 63.37 | 50.99 | none |
+| case | pm_deg_reset | dc_gain_reset | pm_deg_sink | dc_gain_sink | pm_deg_source | dc_gain_source | pm_deg | misses |
+|---|---|---|---|---|---|---|---|---|
+| ff_1v62_85 | 64.05 | 2.143 | 58.45 | 37.59 | 91.49 | 2.14 | 58.45 | none |
+| ff_1v98_m40 | 72.85 | 4.697 | 62.72 | 37.98 | 74.39 | 4.536 | 62.72 | none |
+| ss_1v98_85 | 72.11 | 3.344 | 69.35 | 16.73 | 85.9 | 3.324 | 69.35 | none |
+| sf_1v62_m40 | 57.95 | 1.869 | 81.02 | 1.263 | 53.54 | 31.84 | 53.54 | none |
+| sf_1v62_85 | 69.98 | 6.452 | 67.84 | 7.815 | 68.45 | 6.184 | 67.84 | none |
+| sf_1v98_85 | 74.98 | 6.369 | 74.41 | 8.773 | 72.79 | 6.024 | 72.79 | none |
+| fs_1v62_m40 | 66.58 | 1.39 | 58.83 | 40.38 | 100.1 | 1.456 | 58.83 | none |
+| fs_1v62_85 | 60.58 | 1.271 | 57.46 | 40.83 | 103.8 | 1.271 | 57.46 | none |
+| fs_1v98_85 | 64.6 | 1.926 | 61.58 | 43.47 | 90.87 | 1.93 | 61.58 | none |
+| tt_passives_high | 70.4 | 3.548 | 65.3 | 27.19 | 85.79 | 3.521 | 65.3 | none |
+| tt_passives_low | 68.43 | 3.548 | 61.81 | 27.19 | 82.64 | 3.521 | 61.81 | none |
+| tt_vdda_low | 71.25 | 3.116 | 61.85 | 25.8 | 94.13 | 2.97 | 61.85 | none |
+| tt_vddd_low | 68.29 | 3.623 | 65.47 | 26.71 | 80.54 | 3.775 | 65.47 | none |
 
 ### dac_bits
 
-Budgets: |ratio_err_lsb_b7| <= 0.1 (MSB ratio error); headroom_min_v >= 0.1 (100 mV above V_DSsat); idd_code0 <= 7e-05 (DAC supply 70 uA).
+Budgets: |ratio_err_lsb_b7| <= 0.1 (MSB ratio error); idd_code0 <= 7e-05 (DAC supply 70 uA).
 
-| case | ratio_err_lsb_b7 | fs_change_over_x_lsb | headroom_min_v | idd_code0 | misses |
-|---|---|---|---|---|---|
-| ff_1v62_85 | 0.03656 | 0.0225 | 0.114 | 7.167e-05 | idd_code0 7.167e-05 |
-| ff_1v98_m40 | 0.02023 | 0.03774 | 0.0977 | 7.242e-05 | headroom_min_v 0.0977; idd_code0 7.242e-05 |
-| ss_1v98_85 | 0.1451 | 0.01637 | 0.09423 | 7.142e-05 | ratio_err_lsb_b7 0.1451; headroom_min_v 0.09423; idd_code0 7.142e-05 |
-| sf_1v62_m40 | 0.06081 | 0.02346 | 0.1038 | 7.161e-05 | idd_code0 7.161e-05 |
-| sf_1v62_85 | 0.1906 | 0.02021 | 0.07971 | 7.136e-05 | ratio_err_lsb_b7 0.1906; headroom_min_v 0.07971; idd_code0 7.136e-05 |
-| sf_1v98_85 | 0.1673 | 0.02725 | 0.08527 | 7.17e-05 | ratio_err_lsb_b7 0.1673; headroom_min_v 0.08527; idd_code0 7.17e-05 |
-| fs_1v62_m40 | 0.01635 | 0.01521 | 0.1118 | 7.158e-05 | idd_code0 7.158e-05 |
-| fs_1v62_85 | 0.03202 | 0.01602 | 0.08759 | 7.137e-05 | headroom_min_v 0.08759; idd_code0 7.137e-05 |
-| fs_1v98_85 | 0.03024 | 0.01739 | 0.03589 | 7.168e-05 | headroom_min_v 0.03589; idd_code0 7.168e-05 |
-| tt_passives_high | 0.04336 | 0.01847 | 0.1222 | 7.156e-05 | idd_code0 7.156e-05 |
-| tt_passives_low | 0.04336 | 0.01847 | 0.1222 | 7.156e-05 | idd_code0 7.156e-05 |
-| tt_vdda_low | 0.04542 | 0.01745 | 0.1223 | 7.138e-05 | idd_code0 7.138e-05 |
-| tt_vddd_low | 0.04169 | 0.02279 | 0.1221 | 7.173e-05 | idd_code0 7.173e-05 |
+| case | ratio_err_lsb_b7 | fs_change_over_x_lsb | vds_out_unit_min_v | vds_out_cascode_min_v | idd_code0 | misses |
+|---|---|---|---|---|---|---|
+| ff_1v62_85 | 0.03799 | 0.02257 | 0.3192 | 0.2177 | 7.165e-05 | idd_code0 7.165e-05 |
+| ff_1v98_m40 | 0.02169 | 0.03788 | 0.2444 | 0.2994 | 7.238e-05 | idd_code0 7.238e-05 |
+| ss_1v98_85 | 0.1503 | 0.01643 | 0.364 | 0.175 | 7.139e-05 | ratio_err_lsb_b7 0.1503; idd_code0 7.139e-05 |
+| sf_1v62_m40 | 0.06383 | 0.02358 | 0.2507 | 0.2894 | 7.157e-05 | idd_code0 7.157e-05 |
+| sf_1v62_85 | 0.1962 | 0.0203 | 0.3288 | 0.2073 | 7.133e-05 | ratio_err_lsb_b7 0.1962; idd_code0 7.133e-05 |
+| sf_1v98_85 | 0.1724 | 0.02739 | 0.3288 | 0.2119 | 7.167e-05 | ratio_err_lsb_b7 0.1724; idd_code0 7.167e-05 |
+| fs_1v62_m40 | 0.01771 | 0.01527 | 0.2737 | 0.2632 | 7.154e-05 | idd_code0 7.154e-05 |
+| fs_1v62_85 | 0.03347 | 0.01607 | 0.3525 | 0.1802 | 7.134e-05 | idd_code0 7.134e-05 |
+| fs_1v98_85 | 0.03166 | 0.01744 | 0.3525 | 0.1871 | 7.165e-05 | idd_code0 7.165e-05 |
+| tt_passives_high | 0.04511 | 0.01854 | 0.3057 | 0.2343 | 7.153e-05 | idd_code0 7.153e-05 |
+| tt_passives_low | 0.04511 | 0.01854 | 0.3057 | 0.2343 | 7.153e-05 | idd_code0 7.153e-05 |
+| tt_vdda_low | 0.04721 | 0.01752 | 0.3057 | 0.2309 | 7.135e-05 | idd_code0 7.135e-05 |
+| tt_vddd_low | 0.04342 | 0.02288 | 0.3056 | 0.2359 | 7.17e-05 | idd_code0 7.17e-05 |
 
 ### dac_loop
 
-Budgets: pm_deg >= 45 (every loop 45 deg, loops row).
+Budgets: pm_deg_gline >= 45 (every loop 45 deg, loops row); dc_gain_gline >= min_gain_gline (gate-line loop gain).
 
-| case | loop_gain_dc_db | ugf_hz | pm_deg | misses |
+| case | pm_deg_gline | dc_gain_gline | ugf_hz | misses |
 |---|---|---|---|---|
-| ff_1v62_85 | 62.11 | 1.317e+05 | 46.71 | none |
-| ff_1v98_m40 | 64.62 | 1.832e+05 | 49.92 | none |
-| ss_1v98_85 | 61.11 | 1.078e+05 | 49.39 | none |
-| sf_1v62_m40 | 63.91 | 1.538e+05 | 49.5 | none |
-| sf_1v62_85 | 61.06 | 1.154e+05 | 47.43 | none |
-| sf_1v98_85 | 61.15 | 1.198e+05 | 48.35 | none |
-| fs_1v62_m40 | 64.37 | 1.562e+05 | 49.75 | none |
-| fs_1v62_85 | 61.73 | 1.177e+05 | 47.75 | none |
-| fs_1v98_85 | 61.23 | 1.218e+05 | 48.67 | none |
-| tt_passives_high | 63 | 1.226e+05 | 51.21 | none |
-| tt_passives_low | 63 | 1.451e+05 | 45.65 | none |
-| tt_vdda_low | 62.93 | 1.305e+05 | 47.99 | none |
-| tt_vddd_low | 63.05 | 1.357e+05 | 49.03 | none |
+| ff_1v62_85 | 46.53 | 1275 | 1.314e+05 | none |
+| ff_1v98_m40 | 49.67 | 1703 | 1.827e+05 | none |
+| ss_1v98_85 | 49.08 | 1137 | 1.074e+05 | none |
+| sf_1v62_m40 | 49.18 | 1570 | 1.532e+05 | none |
+| sf_1v62_85 | 47.18 | 1131 | 1.15e+05 | none |
+| sf_1v98_85 | 48.11 | 1142 | 1.194e+05 | none |
+| fs_1v62_m40 | 49.43 | 1655 | 1.556e+05 | none |
+| fs_1v62_85 | 47.51 | 1221 | 1.173e+05 | none |
+| fs_1v98_85 | 48.42 | 1154 | 1.215e+05 | none |
+| tt_passives_high | 50.94 | 1413 | 1.222e+05 | none |
+| tt_passives_low | 45.38 | 1413 | 1.446e+05 | none |
+| tt_vdda_low | 47.72 | 1401 | 1.3e+05 | none |
+| tt_vddd_low | 48.76 | 1421 | 1.353e+05 | none |
 
 ### th_hold
 
