@@ -386,19 +386,14 @@ proc trunk_reach {n y} {
 }
 
 # stubs, tracks and their vias to the trunks
-foreach r $sups {
-    lassign $r ch n x y0
-    set ty $trk($ch,lo,$n)
-    rect metal2 [expr {$x-28}] $y0 [expr {$x+28}] [expr {$ty+37}]
-    rect via2 [expr {$x-28}] [expr {$ty-28}] [expr {$x+28}] [expr {$ty+28}]
-    lappend span($ch,lo,$n) $x
-}
-foreach r $ups {
-    lassign $r ch n x y0
-    set ty $trk($ch,lo,$n)
-    rect metal2 [expr {$x-34}] $y0 [expr {$x+34}] [expr {$ty+37}]
-    rect via2 [expr {$x-28}] [expr {$ty-28}] [expr {$x+28}] [expr {$ty+28}]
-    lappend span($ch,lo,$n) $x
+foreach {stubs half} [list $sups 28 $ups 34] {
+    foreach r $stubs {
+        lassign $r ch n x y0
+        set ty $trk($ch,lo,$n)
+        rect metal2 [expr {$x-$half}] $y0 [expr {$x+$half}] [expr {$ty+37}]
+        rect via2 [expr {$x-28}] [expr {$ty-28}] [expr {$x+28}] [expr {$ty+28}]
+        lappend span($ch,lo,$n) $x
+    }
 }
 foreach r $downs {
     lassign $r ch n x y0

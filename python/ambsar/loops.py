@@ -15,6 +15,8 @@ import re
 import subprocess
 import sys
 
+from .logvalues import number
+
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 DECKS = {"cmp": "benches/cmp_loop.sp", "th": "benches/th_loop.sp", "dac": "benches/dac_loop.sp"}
 DEAD_LOOP_MARGIN = 0.0
@@ -41,12 +43,7 @@ def read_loops(text):
         if not match:
             continue
         kind, name, word = match.groups()
-        try:
-            value = float(word)
-        except ValueError:
-            raise ValueError(f"{kind}_{name} is not a number: {word!r}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{kind}_{name} is not finite: {word}")
+        value = number(f"{kind}_{name}", word)
         entry = loops.setdefault(name, {})
         if kind in entry and entry[kind] != value:
             raise ValueError(f"{kind}_{name} printed twice, as {entry[kind]} and {value}")
