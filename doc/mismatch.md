@@ -1,0 +1,8 @@
+# Mismatch draws of the whole converter
+
+Schematic runs of `make fullscale-draws` and `make codes-draws` (mismatch/draws.toml), one ngspice run a draw; the trim word is searched at the corner's process, 1.8 V and 27 C with that draw, then held at the corner. Written by `python3 -m ambsar.mismatch` (python/ambsar/mismatch.py) from the runs' printed figures; fullscale's figure is gain_err_lsb, codes' is err_lsb. A word of 0 or 31 means the search reached the end of the trim range.
+
+| bench | corner | draws | worst (LSB) | worst draw | trim words | at the end of the range | failed runs |
+|---|---|---|---|---|---|---|---|
+| fullscale | fast | 20 | 0.82 | 10 | 12-19 | none | none |
+| fullscale | slow | 20 | 1.1 | 8 | 13-19 | none | none |
