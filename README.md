@@ -28,29 +28,31 @@ is 32 rather than 128 and every unit can be long enough to match. Gain is trimme
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet), from the CI run `signoff run
-signoff/ambsar.toml` on a clean clone (SIGNOFF OPEN: the rows not built yet are on the pending list). The trim word
-is searched at the row's process, 1.8 V and 27 C, then held at the row's supply and temperature.
+Figures are from the schematic unless marked extracted; each names its run. The drawn DAC (718 x 374 um,
+268,480 um2, doc/ambsar_dac_layout.png) passes DRC in KLayout and Magic, LVS and its own MSB-ratio row on its
+extraction in signoff/ambsar_dac.toml; signoff/ambsar.toml still simulates the DAC's schematic (see the pending
+list). The trim word is searched at the row's process, 1.8 V and 27 C, then held at the row's supply and temperature.
 
-| row | limit | figure | where | view | status |
+| row | limit | figure | where, run | view | status |
 |---|---|---|---|---|---|
-| dnl: DNL, worst of 40 draws at each corner | <= 0.9 LSB | 0.47 LSB (tt 0.41, slow 0.47, fast 0.37) | slow, draw 4 | schematic | met on the schematic; the extracted DAC is pending |
-| codes_tt: 16 inputs, typical | <= 1 LSB | 0 LSB | tt | schematic | met |
-| codes_all: 16 inputs, every corner at -40 and 85 C | <= 2 LSB | 1 LSB | fast, 85 C | schematic | met |
-| supply: vdda + vddd, 400 kS/s | <= 400 uA | 165 uA | tt | schematic | met |
-| comparator: half-LSB difference resolved | <= 200 ns | 23.5 ns | slow | schematic | met on the schematic; the extracted DAC is pending |
-| gain_fast: gain error from the searched T255 | <= 2 LSB | 0.12 LSB | fast | schematic | met |
-| loops: worst phase margin | >= 45 deg | 47.6 deg (DAC gate-line loop) | fast | schematic | met |
-| sndr: model, 40 draws | >= 45 dB | | | model | pending: the model is not built |
-| model_t255: model against transistors | <= 0.5 LSB | | | model | pending: the model is not built |
+| dnl: worst of 40 draws at each corner | <= 0.9 LSB | 0.47 LSB (first cut's CI run); 0.093-0.371 LSB over 4 draws at tt | slow; tt, `signoff sim ... dnl --samples 4` | schematic; extracted | met on the schematic; the 40-draw run on the extraction is pending |
+| codes_tt | <= 1 LSB | 0 LSB | tt, `signoff sim ... codes` | schematic | met |
+| codes_all | <= 2 LSB | 0 LSB at slow, 1 LSB at fast 85 C | `signoff sim ... codes` at slow and fast | schematic | met |
+| supply | <= 400 uA | 188 uA | tt, codes | schematic | met |
+| comparator | <= 200 ns | 35.0 ns; 23.5 ns with the extracted DAC | slow, cmp | schematic; extracted | met |
+| gain_fast | <= 2 LSB | 0.40 LSB | fast, fullscale (nominal run of make fullscale-draws) | schematic | met |
+| loops: worst phase margin | >= 45 deg | 52.1 deg (DAC gate line), every loop's DC gain above its minimum | slow, loops | DAC extracted, others schematic | met |
+| trim_settle (project row) | <= 20 us | 10.7 us | slow, trim_settle | DAC extracted | met |
+| sndr, model_t255 | | | | model | pending: the model is not built |
 | logic_bench, logic_reset, flow rows | | | | | pending: not built |
-| codes_800k (stretch) | <= 1 LSB | 1 LSB | tt, 8 MHz | schematic | met |
-| gain_all (stretch) | <= 1 LSB | 0.26 LSB (tt 0.21, fast 0.12) | slow | schematic | met |
+| codes_800k (stretch) | <= 1 LSB | 0 LSB | tt, 8 MHz, codes | schematic | met |
+| gain_all (stretch) | <= 1 LSB | 0.26 LSB at slow (nominal); 1.1 LSB worst of 20 draws at slow | fullscale, make fullscale-draws | schematic | met nominally; draw 8 at slow misses |
 
-Supply current over the codes inputs: 143-200 uA over the corners. DNL is taken against the endpoint LSB, so the
-trim's gain does not enter it. The untrimmed comparator flip points lie -0.58 to -0.89 LSB from (k + 0.5) LSB at
-word 16 (cmp bench, slow). Block figures and the budgets still missed are in docs/design-notes.md and on the pending
-list; the review findings and their runs are in docs/review.md, and the CPU each bench takes is in docs/cpu.md.
+Crossings (doc/crossings.md, `make crossings`): every block's shortest bench at 13 crossings of process, supply,
+temperature and passives; the T/H, unit mirror, drivers, comparator loops and DAC loop meet their budgets there,
+and signoff/ambsar_crossings.toml holds the cases that once failed (SIGNOFF PASS). Mismatch over the whole
+converter: doc/mismatch.md. Block budgets still missed are on the pending list, the failures met while designing
+in doc/design-notes.md, the review findings with their runs in doc/design_review.rst.
 
 ## Getting started
 
@@ -58,12 +60,13 @@ The machine needs ngspice (with d_cosim), Verilator, Python 3 and the SKY130 kit
 project's sign-off command `signoff`, a tool the project needs but does not contain. Only a run whose last line
 reads SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the list in signoff/pending.
 
-    make typical      # builds the logic and runs the converter at typical: trim, then 16 codes
-    make test         # builds, then the measurement code's tests (pytest)
+    make typical      # builds the logic and the layout, and runs the converter at typical: trim, then 16 codes
+    make test         # builds, makes build/venv, then the measurement code's tests (pytest)
 
-`make signoff` runs every check of the configuration, and `.ci/run` is what CI runs: it installs the Python
-packages in build/venv, builds, runs `make test`, then `signoff run` on each configuration in signoff/, and prints
-the open items.
+`make signoff` runs every check of the configuration, and `.ci/run` is what CI runs: it builds, runs `make test`,
+then `signoff run` on each configuration in signoff/ (ambsar, ambsar_dac, ambsar_crossings), and prints the open
+items. Longer runs are make targets whose results are in doc/: `make crossings`, `make fullscale-draws`,
+`make codes-draws` with `make mismatch-report`, and `make layout-png`.
 
 ## Ports
 
@@ -89,5 +92,7 @@ the open items.
 | benches/ | ngspice decks of each block and of the rows |
 | python/ambsar/ | DNL, gain, trim and code measurements, the converter and comparator benches, the ngspice driver |
 | tests/ | pytest cases; inputs the project writes are in tests/cases/ |
-| signoff/ | the locked limits, the configuration and the pending list |
-| docs/ | design notes, the review table, the CPU table |
+| signoff/ | the locked limits, the configurations (ambsar, ambsar_dac, ambsar_crossings) and the pending list |
+| layout/ | the DAC's Magic script (make layout writes build/layout) and its plot script |
+| crossings/, mismatch/ | configurations of the sweeps outside CI |
+| doc/ | design notes, the review table (design_review.rst), the crossings and mismatch tables, the CPU table, the layout plot |
