@@ -28,25 +28,27 @@ is 32 rather than 128 and every unit can be long enough to match. Gain is trimme
 
 ## Results
 
-Figures are from the schematic unless marked extracted; each names its run. The drawn DAC (718 x 374 um,
+Figures are from the schematic unless marked extracted; each names its run. CI is `.ci/run` on a clean clone with an
+empty HOME (25 min on 8 cores; SIGNOFF OPEN on ambsar with only the pending list failing, SIGNOFF PASS on
+ambsar_dac and ambsar_crossings). The drawn DAC (718 x 374 um,
 268,480 um2, doc/ambsar_dac_layout.png) passes DRC in KLayout and Magic, LVS and its own MSB-ratio row on its
 extraction in signoff/ambsar_dac.toml; signoff/ambsar.toml still simulates the DAC's schematic (see the pending
 list). The trim word is searched at the row's process, 1.8 V and 27 C, then held at the row's supply and temperature.
 
 | row | limit | figure | where, run | view | status |
 |---|---|---|---|---|---|
-| dnl: worst of 40 draws at each corner | <= 0.9 LSB | 0.47 LSB (first cut's CI run); 0.093-0.371 LSB over 4 draws at tt | slow; tt, `signoff sim ... dnl --samples 4` | schematic; extracted | met on the schematic; the 40-draw run on the extraction is pending |
-| codes_tt | <= 1 LSB | 0 LSB | tt, `signoff sim ... codes` | schematic | met |
-| codes_all | <= 2 LSB | 0 LSB at slow, 1 LSB at fast 85 C | `signoff sim ... codes` at slow and fast | schematic | met |
-| supply | <= 400 uA | 188 uA | tt, codes | schematic | met |
-| comparator | <= 200 ns | 35.0 ns; 23.5 ns with the extracted DAC | slow, cmp | schematic; extracted | met |
-| gain_fast | <= 2 LSB | 0.40 LSB | fast, fullscale (nominal run of make fullscale-draws) | schematic | met |
-| loops: worst phase margin | >= 45 deg | 52.1 deg (DAC gate line), every loop's DC gain above its minimum | slow, loops | DAC extracted, others schematic | met |
-| trim_settle (project row) | <= 20 us | 10.7 us | slow, trim_settle | DAC extracted | met |
+| dnl: worst of 40 draws at each corner | <= 0.9 LSB | 0.52 LSB (slow, draw 24); 0.09-0.37 LSB over 4 draws at tt | CI; `signoff sim ... dnl --samples 4` | schematic; extracted | met on the schematic; the 40-draw run on the extraction is pending |
+| codes_tt | <= 1 LSB | 0 LSB | tt, CI | schematic | met |
+| codes_all | <= 2 LSB | 1 LSB | tt at -40 C, CI | schematic | met |
+| supply | <= 400 uA | 185 uA | tt, CI | schematic | met |
+| comparator | <= 200 ns | 35.3 ns; 23.5 ns with the extracted DAC | slow, CI; cmp sim run | schematic; extracted | met |
+| gain_fast | <= 2 LSB | 0.02 LSB | fast, CI | schematic | met |
+| loops: worst phase margin | >= 45 deg | 47.4 deg, every loop's DC gain above its minimum | fast, CI | schematic | met |
+| trim_settle (project row) | <= 20 us | 10.3 us | tt, CI | schematic | met |
 | sndr, model_t255 | | | | model | pending: the model is not built |
 | logic_bench, logic_reset, flow rows | | | | | pending: not built |
-| codes_800k (stretch) | <= 1 LSB | 0 LSB | tt, 8 MHz, codes | schematic | met |
-| gain_all (stretch) | <= 1 LSB | 0.26 LSB at slow (nominal); 1.1 LSB worst of 20 draws at slow | fullscale, make fullscale-draws | schematic | met nominally; draw 8 at slow misses |
+| codes_800k (stretch) | <= 1 LSB | 1 LSB | tt, 8 MHz, CI | schematic | met |
+| gain_all (stretch) | <= 1 LSB | 0.63 LSB at slow (nominal, CI); 1.1 LSB worst of 20 draws at slow | CI; make fullscale-draws | schematic | met nominally; draw 8 at slow misses |
 
 Crossings (doc/crossings.md, `make crossings`): every block's shortest bench at 13 crossings of process, supply,
 temperature and passives; the T/H, unit mirror, drivers, comparator loops and DAC loop meet their budgets there,

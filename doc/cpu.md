@@ -1,18 +1,15 @@
 # CPU table
 
-CPU per bench of one whole sign-off run on 8 cores (`signoff run signoff/ambsar.toml` in `.ci/run`, clean clone,
-schematic view), written by `make cpu-table` (python/ambsar/cputable.py) from that run's folders and copied here.
-Each run is one ngspice thread. The whole CI run took 24 minutes of wall time and 148 minutes of CPU.
+CPU per bench of the sign-off run of signoff/ambsar.toml in `.ci/run` on a clean clone with 8 cores (schematic
+view), written by `make cpu-table` (python/ambsar/cputable.py) from that run's folders. Each run is one ngspice
+thread. The whole CI run took 1489 s of wall time.
 
 | bench | runs | CPU (min) | longest run (min) |
 |---|---|---|---|
-| cmp | 1 | 10.7 | 10.7 |
-| codes | 8 | 81.9 | 11.9 |
-| dnl | 120 | 28.4 | 0.5 |
-| fullscale | 3 | 28.6 | 9.9 |
-| loops | 3 | 0.4 | 0.1 |
-| all | 135 | 150.0 | |
-
-The codes and fullscale runs are whole-macro transients with the logic in the loop: about 34 frames of 2.5 us each
-(trim search with two settle frames after each write, then the row's conversions). About 270 of the macro's
-devices are the static trim mirror of ambsar_iunit; every one of them is evaluated at each time step.
+| cmp | 1 | 12.8 | 12.8 |
+| codes | 8 | 72.8 | 10.2 |
+| dnl | 120 | 26.7 | 0.5 |
+| fullscale | 3 | 28.5 | 9.6 |
+| loops | 3 | 0.6 | 0.2 |
+| trim_settle | 3 | 1.9 | 0.8 |
+| all | 138 | 143.3 | |
