@@ -68,8 +68,8 @@ review of the first cut.
      - CI time 40-150 min as first planned
      - medium
      - DNL from bit currents (one op run a draw), trim in one transient, faults on short benches
-     - docs/cpu.md, from the CI run's logs
-     - 24 min of wall time, 148 min of CPU on 8 cores (docs/cpu.md)
+     - the CPU table, from the CI run's logs
+     - first cut: 24 min of wall time, 148 min of CPU on 8 cores; this round's CI run on a clean clone (schematic view in ambsar.toml): 1489 s of wall time for all three configurations, 143 min of CPU for ambsar.toml's benches
    * - R10
      - The same 40 draws depend on instantiation order
      - medium

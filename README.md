@@ -31,7 +31,7 @@ is 32 rather than 128 and every unit can be long enough to match. Gain is trimme
 Figures are from the schematic unless marked extracted; each names its run. CI is `.ci/run` on a clean clone with an
 empty HOME (25 min on 8 cores; SIGNOFF OPEN on ambsar with only the pending list failing, SIGNOFF PASS on
 ambsar_dac and ambsar_crossings). The drawn DAC (718 x 374 um,
-268,480 um2, doc/ambsar_dac_layout.png) passes DRC in KLayout and Magic, LVS and its own MSB-ratio row on its
+268,480 um2 from the CI run's lvs figure, doc/ambsar_dac_layout.png) passes DRC in KLayout and Magic, LVS and its own MSB-ratio row on its
 extraction in signoff/ambsar_dac.toml; signoff/ambsar.toml still simulates the DAC's schematic (see the pending
 list). The trim word is searched at the row's process, 1.8 V and 27 C, then held at the row's supply and temperature.
 
@@ -41,7 +41,7 @@ list). The trim word is searched at the row's process, 1.8 V and 27 C, then held
 | codes_tt | <= 1 LSB | 0 LSB | tt, CI | schematic | met |
 | codes_all | <= 2 LSB | 1 LSB | tt at -40 C, CI | schematic | met |
 | supply | <= 400 uA | 185 uA | tt, CI | schematic | met |
-| comparator | <= 200 ns | 35.3 ns; 23.5 ns with the extracted DAC | slow, CI; cmp sim run | schematic; extracted | met |
+| comparator | <= 200 ns | 35.3 ns; 23.5 ns with the extracted DAC | slow, CI; `signoff sim ... cmp` with the extraction | schematic; extracted | met on the schematic; the CI run with the extraction is pending |
 | gain_fast | <= 2 LSB | 0.02 LSB | fast, CI | schematic | met |
 | loops: worst phase margin | >= 45 deg | 47.4 deg, every loop's DC gain above its minimum | fast, CI | schematic | met |
 | trim_settle (project row) | <= 20 us | 10.3 us | tt, CI | schematic | met |
@@ -51,14 +51,16 @@ list). The trim word is searched at the row's process, 1.8 V and 27 C, then held
 | gain_all (stretch) | <= 1 LSB | 0.63 LSB at slow (nominal, CI); 1.1 LSB worst of 20 draws at slow | CI; make fullscale-draws | schematic | met nominally; draw 8 at slow misses |
 
 Crossings (doc/crossings.md, `make crossings`): every block's shortest bench at 13 crossings of process, supply,
-temperature and passives; the T/H, unit mirror, drivers, comparator loops and DAC loop meet their budgets there,
-and signoff/ambsar_crossings.toml holds the cases that once failed (SIGNOFF PASS). Mismatch over the whole
+temperature and passives; the unit mirror, drivers, comparator loops, DAC loop and T/H meet their budgets there but
+for the T/H's noise, the comparator's peak excursion, and the DAC's supply and MSB ratio (schematic, make crossings),
+and signoff/ambsar_crossings.toml holds the cases that once failed (SIGNOFF PASS in the CI run). Mismatch over the whole
 converter: doc/mismatch.md. Block budgets still missed are on the pending list, the failures met while designing
 in doc/design-notes.md, the review findings with their runs in doc/design_review.rst.
 
 ## Getting started
 
-The machine needs ngspice (with d_cosim), Verilator, Python 3 and the SKY130 kit under `PDK_ROOT`, and the
+The machine needs ngspice (with d_cosim), Verilator, Magic, Netgen, KLayout, Python 3 and the SKY130 kit under
+`PDK_ROOT`, and the
 project's sign-off command `signoff`, a tool the project needs but does not contain. Only a run whose last line
 reads SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the list in signoff/pending.
 

@@ -379,6 +379,13 @@ step landed within a few nA of the comparator's flip point at code 127, cmp ende
 and the cmp bench stopped with no figure. Fix: an undecided trial at the bisection's middle is taken as the flip
 point, to within the comparator's resolution; an undecided end of the search span still fails.
 
+**The whole-macro runs with the extracted DAC did not finish.** With the DAC's extraction (18.7 pF of wiring,
+the pex figure of ambsar_dac.toml) in ambsar.toml, `make typical` in a fresh clone stopped every codes run at tt at
+signoff's 30-minute run limit, on a machine shared with the mismatch draws; the schematic runs take about 10
+minutes each in the CI run. The cause, the extra nodes and capacitors on every step of the transient or a smaller
+time step forced by them, has not been taken apart. Open: ambsar.toml simulates the DAC's schematic, and the DAC's
+extraction is judged alone in ambsar_dac.toml (dac_layout on the pending list).
+
 ## Tools
 
 - In ngspice control blocks, a vector made after an analysis lives in that analysis's plot and is gone after the
