@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Writes spice/ambsar_iunit.spice: the unit-current mirror with its trim, and the bias lines.
 
-The trim mirror is 160 reference units against 16 output units of one geometry; identical instances keep the
-ratio exact across the kit's width and length bins, so the array is typed out here rather than by hand.
+The trim mirror is 160 reference units against 16 output units of one geometry, so that the ratio is exact
+across the kit's width and length bins. Units in parallel on the same nets are one instance with m (the
+simulator's multiplier) and mult (the kit's mismatch area), so that a group of n units draws one mismatch of
+1/sqrt(n) of a unit's, as n separate units would on average, at one device's cost in the transient.
 """
 import pathlib
 import sys
@@ -19,27 +21,25 @@ def junctions(width):
     return f"ad={area} as={area} pd={perimeter} ps={perimeter} nrd={squares} nrs={squares}"
 
 
-def device(name, drain, gate, source, bulk, model, width, length):
-    return f"{name} {drain} {gate} {source} {bulk} {model} w={width} l={length} {junctions(width)}"
+def device(name, drain, gate, source, bulk, model, width, length, count=1):
+    line = f"{name} {drain} {gate} {source} {bulk} {model} w={width} l={length} {junctions(width)}"
+    return line if count == 1 else f"{line} mult={count} m={count}"
 
 
-def unit(name, drain, source):
-    return device(name, drain, "iref", source, "vss", UNIT_N, 2, 8)
+def unit(name, drain, source, count=1):
+    return device(name, drain, "iref", source, "vss", UNIT_N, 2, 8, count)
 
 
 def netlist():
     out = [".subckt ambsar_iunit vdda vss iref itr trim0 trim1 trim2 trim3 trim4 vbn vcasn", ""]
 
     out.append("* reference: iref through ten cascodes into 160 units of 12.5 nA, gates on iref")
-    for i in range(10):
-        out.append(device(f"xrc{i}", "iref", "vcasn", "gr", "vss", UNIT_N, 0.5, 8))
-    for i in range(160):
-        out.append(unit(f"xr{i}", "gr", "vss"))
+    out.append(device("xrc", "iref", "vcasn", "gr", "vss", UNIT_N, 0.5, 8, 10))
+    out.append(unit("xr", "gr", "vss", 160))
     out.append("")
 
     out.append("* itr = 12.5 nA x (15 + t/16): a base of 15 units")
-    for i in range(15):
-        out.append(unit(f"xo{i}", "ns", "vss"))
+    out.append(unit("xo", "ns", "vss", 15))
     out.append("* every bit from one unit split in sixteenths by a second mirror of parallel units, bit 4 too:")
     out.append("* series stacks of units ran 10-23 % strong in the kit's models, and the split's gain moves")
     out.append("* 2-3 % over temperature, which a whole unit for bit 4 turned into the step at the carry")
@@ -48,11 +48,9 @@ def netlist():
     out.append("* long standard pmos: lvt at l = 8 copied 10 % strong across 0.9 v of drain difference")
     out.append(device("xpf", "nf", "nf", "vdda", "vdda", "sky130_fd_pr__pfet_01v8", 1, 20))
     out.append(device("xps", "gs", "nf", "vdda", "vdda", "sky130_fd_pr__pfet_01v8", 1, 20))
-    for i in range(16):
-        out.append(device(f"xsd{i}", "gs", "gs", "vss", "vss", UNIT_N, 2, 8))
+    out.append(device("xsd", "gs", "gs", "vss", "vss", UNIT_N, 2, 8, 16))
     for bit in range(5):
-        for i in range(2 ** bit):
-            out.append(device(f"xt{bit}_{i}", f"ts{bit}", "gs", "vss", "vss", UNIT_N, 2, 8))
+        out.append(device(f"xt{bit}", f"ts{bit}", "gs", "vss", "vss", UNIT_N, 2, 8, 2 ** bit))
     out.append("* trim steering: an unused bit runs into nd, held near ns by a cascode of its own, so its devices")
     out.append("* stay saturated; a bit switched off to ground took back its channel charge from gs, whose 12.5 nA")
     out.append("* diode needed over 40 us to recover")
@@ -69,14 +67,11 @@ def netlist():
     out.append("")
 
     out.append("* start-up and bias: an uncascoded copy of 16 units runs before vcasn exists")
-    for i in range(16):
-        out.append(unit(f"xk{i}", "np", "vss"))
+    out.append(unit("xk", "np", "vss", 16))
     out.append("* lvt diode at 200 nA, ten-unit copies of 2 uA for vbn and vcasn")
     out.append(device("xpd", "np", "np", "vdda", "vdda", UNIT_P, 1, 4))
-    for i in range(10):
-        out.append(device(f"xpb{i}", "vbn", "np", "vdda", "vdda", UNIT_P, 1, 4))
-    for i in range(10):
-        out.append(device(f"xpc{i}", "vcasn", "np", "vdda", "vdda", UNIT_P, 1, 4))
+    out.append(device("xpb", "vbn", "np", "vdda", "vdda", UNIT_P, 1, 4, 10))
+    out.append(device("xpc", "vcasn", "np", "vdda", "vdda", UNIT_P, 1, 4, 10))
     out.append("")
 
     out.append("* bias unit diode: vbn at its gate, 2 uA")

@@ -381,10 +381,20 @@ point, to within the comparator's resolution; an undecided end of the search spa
 
 **The whole-macro runs with the extracted DAC did not finish.** With the DAC's extraction (18.7 pF of wiring,
 the pex figure of ambsar_dac.toml) in ambsar.toml, `make typical` in a fresh clone stopped every codes run at tt at
-signoff's 30-minute run limit, on a machine shared with the mismatch draws; the schematic runs take about 10
-minutes each in the CI run. The cause, the extra nodes and capacitors on every step of the transient or a smaller
-time step forced by them, has not been taken apart. Open: ambsar.toml simulates the DAC's schematic, and the DAC's
-extraction is judged alone in ambsar_dac.toml (dac_layout on the pending list).
+signoff's 30-minute run limit, on a machine shared with the mismatch draws; the schematic runs took about 10
+minutes each in the CI run. Cause, from a scratch profile (one ngspice run of the whole macro, 12 us of
+conversions at tt, `rusage all`): the time steps hardly change (9129 time points on the schematic, 8765 on the
+extraction), but matrix load, the device evaluations, takes 70 s against 110 s, because Magic lists every finger
+and every dummy as a device: the DAC is 477 devices extracted (118 of them dummies) against 188 in the schematic,
+and the whole run took 110 s against 178 s. Of the 2000 coupling capacitors the cost is small (factor time 12 s
+against 27 s). Gear integration and a tighter charge tolerance both cost more time points (202 and 242 s).
+Fix: the unit-current mirror, never drawn, listed its 268 parallel units one instance each (298 devices);
+units in parallel on the same nets are now one instance with m and the kit's mult, 38 devices in all. The
+kit scales each device's mismatch by 1/sqrt(w l mult), so a group of n units draws 1/sqrt(n) of a unit's sigma
+as n instances would (40 seeds, w 2 um, l 8 um: sigma(I)/I 1.36 % for one unit, 0.147 % for m = mult = 160,
+0.135 % for 160 instances; scratch run). iunit_trim at tt is unchanged to the printed digit. The same 12 us
+then take 102 s with the extracted DAC, against 110 s for the schematic before. The mismatch draws differ
+from those before the change (other devices draw other numbers), as they do between the DAC's two views.
 
 ## Tools
 
