@@ -2,7 +2,7 @@ import pathlib
 
 import pytest
 
-from ambsar.mismatch import draw_runs, main, read_draw, summary
+from ambsar.mismatch import draw_runs, main, read_draw, summary, views
 
 CASES = pathlib.Path(__file__).parent / "cases" / "draws"
 
@@ -53,5 +53,20 @@ def test_the_report_lists_the_failed_run(capsys):
 
 def test_a_folder_without_runs_fails(tmp_path):
     (tmp_path / "spec").mkdir()
+    with pytest.raises(SystemExit):
+        main([str(tmp_path)])
+
+
+def test_views_are_told_from_the_netlists():
+    assert views(CASES) == (["ambsar_dac"], ["ambsar_th"])
+
+
+def test_the_report_names_the_views(capsys):
+    main([str(CASES)])
+    assert "extracted ambsar_dac; schematic ambsar_th" in capsys.readouterr().out
+
+
+def test_a_folder_without_netlists_fails(tmp_path):
+    (tmp_path / "spec" / "fullscale" / "slow_sample_1").mkdir(parents=True)
     with pytest.raises(SystemExit):
         main([str(tmp_path)])

@@ -32,6 +32,18 @@ def draw_runs(folder):
     return runs
 
 
+def views(folder):
+    """(extracted cells, schematic cells) that a signoff sim output folder simulated, from its netlists folder:
+    NAME.schematic.spice is a schematic, any other NAME.spice an extraction."""
+    netlists = pathlib.Path(folder) / "netlists"
+    files = sorted(netlists.glob("*.spice")) if netlists.is_dir() else []
+    if not files:
+        raise ValueError(f"{folder}: no netlists folder to tell the views from")
+    schematic = [f.name[:-len(".schematic.spice")] for f in files if f.name.endswith(".schematic.spice")]
+    extracted = [f.name[:-len(".spice")] for f in files if not f.name.endswith(".schematic.spice")]
+    return extracted, schematic
+
+
 def read_draw(bench, run):
     """The figures one draw printed; a missing log or figure fails."""
     log = pathlib.Path(run) / "command.log"
@@ -83,7 +95,13 @@ def main(folders):
     if not folders:
         raise SystemExit("usage: python3 -m ambsar.mismatch FOLDER [FOLDER ...]")
     results = []
+    seen = []
     for folder in folders:
+        try:
+            extracted, schematic = views(folder)
+        except ValueError as error:
+            raise SystemExit(str(error)) from None
+        seen.append(f"{folder}: extracted {', '.join(extracted) or 'none'}; schematic {', '.join(schematic) or 'none'}")
         runs = draw_runs(folder)
         if not runs:
             raise SystemExit(f"{folder}: no mismatch draw was run")
@@ -95,11 +113,15 @@ def main(folders):
                 figures = None
             results.append((bench, corner, draw, figures))
     print("# Mismatch draws of the whole converter\n")
-    print("Schematic runs of `make fullscale-draws` and `make codes-draws` (mismatch/draws.toml), one ngspice run a "
+    print("Runs of `make fullscale-draws` and `make codes-draws` (mismatch/draws.toml), one ngspice run a "
           "draw; the trim word is searched at the corner's process, 1.8 V and 27 C with that draw, then held at the "
           "corner. Written by `python3 -m ambsar.mismatch` (python/ambsar/mismatch.py) from the runs' printed "
           "figures; fullscale's figure is gain_err_lsb, codes' is err_lsb. A word of 0 or 31 means the search "
           "reached the end of the trim range.\n")
+    print("Views simulated, from each run folder's netlists:\n")
+    for line in seen:
+        print(f"- {line}")
+    print()
     print(table(summary(results)))
     return 0
 
