@@ -176,10 +176,14 @@ lappend rows [list nmos 200 $up]
 # stage-1 cascodes and bias row (in the array's n-well)
 set r {}
 lappend r [pmos xrc 2 1 1 vcp {r0 itr} pfet_01v8_lvt]
-set pcw {2 4 8 16 16 32 32 64}
+# one cascode a stage-1 unit, each the reference cascode's size (the lvt threshold moves with width)
+set k1 {1 2 4 8 8 16 16 32}
 for {set b 0} {$b < 8} {incr b} {
-    set w [lindex $pcw $b]; set nf [expr {$w > 16 ? $w/16 : 1}]
-    lappend r [pmos xpc$b $w 1 $nf vcp [fingers $nf s$b n$b] pfet_01v8_lvt]
+    set k [lindex $k1 $b]
+    for {set j 1} {$j <= $k} {incr j} {
+        set name [expr {$k == 1 ? "xpc$b" : "xpc${b}_$j"}]
+        lappend r [pmos $name 2 1 1 vcp [list s$b n$b] pfet_01v8_lvt]
+    }
 }
 lappend r [pmos xpb 16 1 1 vcp {vdda vcp}]
 lappend r [pmos xsm 2 1 1 vcp {vdda vsn}]
