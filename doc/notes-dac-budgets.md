@@ -6,7 +6,7 @@ it. The crossings are named as in the sweep configuration (process, vdda, temper
 
 ## MSB ratio error at hot corners
 
-**Bits 2-7 0.15 % weak against bits 0 and 1 at 85 C.** dac_bits (schematic) gave ratio_err_lsb_b7 0.150 LSB at
+**Bits 2-7 0.15 % weak against bit 0 at 85 C.** dac_bits (schematic) gave ratio_err_lsb_b7 0.150 LSB at
 ss_1v98_85, 0.196 at sf_1v62_85 and 0.172 at sf_1v98_85, against 0.1 LSB. At sf_1v62_85 bits 2-7 held their
 ratio of 2 to 1e-4, while bit 0 carried 0.30 nA and bit 1 0.41 nA more than their shares of bit 7. Operating
 points of the same deck showed no leakage to speak of: every junction current was near 1 pA and every off switch
@@ -37,12 +37,17 @@ unchanged). Every stage-1 drain now sits within 0.2 mV of the others, 1.7 mV fro
 | tt_vdda_low | 0.0472 | 0.0028 |
 | tt_vddd_low | 0.0434 | 0.0022 |
 
-On the extraction the msb_ratio row gives 0.0022 LSB at tt, 0.0015 at slow and 0.0031 at fast. The other dac_bits
-figures moved by less than 0.3 mV and 0.001 LSB at every crossing. idd_code0 rose by 0.01-0.10 uA, since bits
+On the extraction (dac_bits, the msb_ratio row) the error fell from 0.0448 to 0.0022 LSB at tt, from 0.0568 to
+0.0015 at slow and from 0.0346 to 0.0031 at fast. The other dac_bits figures moved by less than 0.3 mV and
+0.001 LSB at every crossing. idd_code0 rose by 0.01-0.10 uA, since bits
 2-7 now carry the reference unit's current. dac_loop moved by less than 0.2 deg (least margin 45.4 deg,
 tt_passives_low, schematic), and its extracted figures were 50.9 deg at tt, 52.2 at slow and 50.6 at fast.
-dac_settle on the extraction gave 48.6 ns at tt (47.5 ns on the former layout, from the entry on the drawn DAC in
-the design notes).
+dac_settle on the extraction gave 48.6 ns at tt against 47.5 ns on the former layout, 41.1 ns at slow and 58.3 ns
+at fast (40.6 and 56.8 ns on the former layout, from the entry on the drawn DAC in the design notes), so the
+budget of 60 ns is still met at fast, by 1.7 ns. The extra 0.5-1.5 ns was not taken apart; the 87 cascodes
+bring more wiring onto the stage-1 drains and the stage-2 gate lines n0-n7. The worst step is still 192 to 255,
+which turns bits 0-5 on at once. The gate line settled in 8.9-9.5 us after a trim step (tt, slow, fast,
+extracted).
 
 ## Supply
 
@@ -106,5 +111,8 @@ output cascode at ss_1v98_85 (97 mV) and bit 0's stage-2 unit at ff_1v98_m40 (98
 drains into itr, which sits one follower V_GS above the gate line. The follower's body effect grows with the gate
 line's voltage, so its V_GS is 0.458 V at fs_1v62_85 and 0.511 V at fs_1v98_85, and the cascode's drain rises
 with it. A higher vcp would serve the reference cascode there but takes the same voltage from the stage-1 units,
-which keep only 101 mV at sf and 85 C. The fix needs a follower without body effect (its own p-well on its
-source) or a cascode bias that tracks the gate line rather than vdda. Neither was tried here.
+which keep only 101 mV at sf and 85 C. A wider follower lowers its V_GS: 80 um gave the reference cascode
+65 mV and 160 um gave 93 mV at fs_1v98_85 (operating points, schematic), the latter with the gate-line loop at
+47.9 deg at ff_1v62_85 and 46.8 deg at tt_passives_low (dac_loop, schematic). Neither reaches 100 mV, and the
+design keeps 40 um. The fix needs a follower without body effect (its own p-well on its source) or a cascode
+bias that tracks the gate line rather than vdda; neither was tried.
