@@ -42,9 +42,9 @@ On the extraction (dac_bits, the msb_ratio row) the error fell from 0.0448 to 0.
 0.001 LSB at every crossing. idd_code0 rose by 0.01-0.10 uA, since bits
 2-7 now carry the reference unit's current. dac_loop moved by less than 0.2 deg (least margin 45.4 deg,
 tt_passives_low, schematic), and its extracted figures were 50.9 deg at tt, 52.2 at slow and 50.6 at fast.
-dac_settle on the extraction gave 48.6 ns at tt against 47.5 ns on the former layout, 41.1 ns at slow and 58.3 ns
-at fast (40.6 and 56.8 ns on the former layout, from the entry on the drawn DAC in the design notes), so the
-budget of 60 ns is still met at fast, by 1.7 ns. The extra 0.5-1.5 ns was not taken apart; the 87 cascodes
+dac_settle on the extraction gave 48.6 ns at tt and 58.3 ns at fast against 47.5 and 56.8 ns on the former
+layout, and 41.1 ns at slow (40.6 ns on the former layout, from the entry on the drawn DAC in the design notes,
+not rerun), so the budget of 60 ns is still met at fast, by 1.7 ns. The extra 0.5-1.5 ns was not taken apart; the 87 cascodes
 bring more wiring onto the stage-1 drains and the stage-2 gate lines n0-n7. The worst step is still 192 to 255,
 which turns bits 0-5 on at once. The gate line settled in 8.9-9.5 us after a trim step (tt, slow, fast,
 extracted).
