@@ -149,6 +149,82 @@ echo "min_gain_boost = 80"
 let w = min($pmw, $bpmw)
 echo "pm_deg = $&w"
 
+* headroom: v_ds - v_dsat of each stack's devices, in track and in hold (gate held at its track
+* level), at zero (0) and full scale (1); diodes are left out
+set hrw = 1
+foreach ph 0 1
+  foreach ib 0 1
+    alterparam vac = 0
+    alterparam iac = 0
+    alterparam bvac = 0
+    alterparam biac = 0
+    alterparam hold = 0
+    alterparam ifs = $ib
+    reset
+    op
+    let gtr = v(g)
+    set gtrs = "$&gtr"
+    alterparam hold = $ph
+    alterparam ghv = $gtrs
+    reset
+    op
+    set tag = track
+    if $ph = 1
+      set tag = hold
+    end
+    set tag = "$tag$ib"
+    let hr = abs(@m.xcore.xmem.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xmem.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    echo "vds_margin_mem_$tag = $&hr"
+    let w = min(hr, $hrw)
+    set hrw = "$&w"
+    let hr = abs(@m.xcore.xcas.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xcas.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    echo "vds_margin_cas_$tag = $&hr"
+    let w = min(hr, $hrw)
+    set hrw = "$&w"
+    let hr = abs(@m.xcore.xjcj1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xjcj1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    echo "vds_margin_jcas_$tag = $&hr"
+    let w = min(hr, $hrw)
+    set hrw = "$&w"
+    let hr = abs(@m.xcore.xjdj1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xjdj1.msky130_fd_pr__nfet_01v8[vdsat])
+    echo "vds_margin_jlow_$tag = $&hr"
+    let w = min(hr, $hrw)
+    set hrw = "$&w"
+    let hr = abs(@m.xcore.xjcr1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xjcr1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    echo "vds_margin_repcas_$tag = $&hr"
+    let w = min(hr, $hrw)
+    set hrw = "$&w"
+    let hr = abs(@m.xcore.xjdr1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xjdr1.msky130_fd_pr__nfet_01v8[vdsat])
+    echo "vds_margin_replow_$tag = $&hr"
+    let w = min(hr, $hrw)
+    set hrw = "$&w"
+    let hr = abs(@m.xboost.xsen.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xboost.xsen.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    echo "vds_margin_sense_$tag = $&hr"
+    let w = min(hr, $hrw)
+    set hrw = "$&w"
+    let hr = abs(@m.xboost.xmn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xboost.xmn2.msky130_fd_pr__nfet_01v8[vdsat])
+    echo "vds_margin_mirror_$tag = $&hr"
+    let w = min(hr, $hrw)
+    set hrw = "$&w"
+    let hr = abs(@m.xboost.xmc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xboost.xmc.msky130_fd_pr__nfet_01v8[vdsat])
+    echo "vds_margin_mirrorcas_$tag = $&hr"
+    let w = min(hr, $hrw)
+    set hrw = "$&w"
+    let hr = abs(@m.xboost.xjcp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xboost.xjcp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    echo "vds_margin_loadcas_$tag = $&hr"
+    let w = min(hr, $hrw)
+    set hrw = "$&w"
+    let hr = abs(@m.xboost.xjdp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xboost.xjdp.msky130_fd_pr__nfet_01v8[vdsat])
+    echo "vds_margin_loadlow_$tag = $&hr"
+    let w = min(hr, $hrw)
+    set hrw = "$&w"
+    let hr = abs(@m.xboost.xpl.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xboost.xpl.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    echo "vds_margin_load_$tag = $&hr"
+    let w = min(hr, $hrw)
+    set hrw = "$&w"
+  end
+end
+echo "vds_margin_worst = $hrw"
+
 * noise held on the gate in track at full scale, referred to the held current by the
 * memory's gm (gate step for one lsb of input)
 alterparam vac = 0
