@@ -20,10 +20,12 @@ xdgp g smp g vdda sky130_fd_pr__pfet_01v8_lvt w=2.1 l=0.5 ad=0.609 as=0.609 pd=4
 .subckt ambsar_th_core vdda vss iin x vbn vcasn trk trkn hld hldn g m d1 vcp
 
 * memory 128/2 um: 0.28 v of v_sg at zero input at fs, 85 c, and 0.89 v at full scale at sf,
-* -40 c. cascode narrow, so its v_sg keeps the booster's load out of triode at zero input;
-* 0.7 um long for its own gain, since the booster has least gain there (150 at fs, 85 c)
+* -40 c. The track stack has only the memory's v_sg, so the cascode is wide for a small
+* v_dsat (45 mv less than 64 um at full scale); its v_sg still leaves the booster's load
+* 0.18 v above v_dsat at zero input at fs, 85 c. 0.7 um long for its own gain, since the
+* booster has least gain there (150 at fs, 85 c)
 xmem d1 g vdda vdda sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58 nrd=0.002266 nrs=0.002266
-xcas m vcp d1 vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=0.7 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.004531 nrs=0.004531
+xcas m vcp d1 vdda sky130_fd_pr__pfet_01v8_lvt w=128 l=0.7 ad=37.12 as=37.12 pd=256.58 ps=256.58 nrd=0.002266 nrs=0.002266
 
 * hold capacitor, 5 pf in four units (a drawn mim unit is at most 30 x 30 um); the memory's
 * own gate adds about 2 pf
@@ -82,9 +84,11 @@ xcb2 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * the gate does not move
 .subckt ambsar_th_boost vdda vss d1 vcp g vbn vcasn
 
-* sense device in its own well, gate on the hold node; 2 uA in 32/1 um runs it well below
-* the memory's current density at zero input, and its shorter channel has the lower vt
-xsen nb g d1 d1 sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.009062 nrs=0.009062
+* sense device in its own well, gate on the hold node; 2 uA in 48/1 um runs it well below
+* the memory's current density at zero input, and its shorter channel has the lower vt.
+* 48 um rather than 32 um sets the drain about 20 mv lower, the share of the wider
+* cascode's margin that the memory takes
+xsen nb g d1 d1 sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 nrd=0.006042 nrs=0.006042
 * mirror 1.5 um long: less current noise into the sense branch, pole still clear of the
 * booster's unity gain
 xmn1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
@@ -100,6 +104,7 @@ xjdp np vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4
 xpd vpb vpb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.004531 nrs=0.004531
 xpl vcp vpb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.004531 nrs=0.004531
 
-* booster compensation; small, since the booster must follow the gate in track
-xcc vcp vdda sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* booster compensation; small, since the booster must follow the gate in track, and the
+* wide cascode's gate already loads vcp
+xcc vcp vdda sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 .ends ambsar_th_boost
