@@ -21,7 +21,7 @@ xdgp g smp g vdda sky130_fd_pr__pfet_01v8_lvt w=2.1 l=0.5 ad=0.609 as=0.609 pd=4
 
 * memory 128/2 um: 0.28 v of v_sg at zero input at fs, 85 c, and 0.89 v at full scale at sf,
 * -40 c. The track stack has only the memory's v_sg, so the cascode is wide for a small
-* v_dsat (45 mv less than 64 um at full scale); its v_sg still leaves the booster's load
+* v_dsat (about 50 mv less than 64 um at full scale); its v_sg still leaves the booster's load
 * 0.18 v above v_dsat at zero input at fs, 85 c. 0.7 um long for its own gain, since the
 * booster has least gain there (150 at fs, 85 c)
 xmem d1 g vdda vdda sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58 nrd=0.002266 nrs=0.002266
