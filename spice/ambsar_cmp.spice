@@ -28,15 +28,18 @@ xsp x rstn y vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=
 * moved the flip point 0.6 lsb at 85 c, with none x fell 130 mv at fast under
 * 51.2 ua. w = 40 um keeps the sourcing loop's gain above 1 at fs, 1.62 v
 xfn vdda ym x vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725
-* own well on x: no body effect. w = 20 um keeps the sinking loop's gain above 1
-* at sf, 1.62 v, -40 c
-xfp vss yp x x sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
+* own well on x: no body effect. w = 30 um: at 51.2 ua sunk in reset at sf, 1.62 v,
+* -40 c its gate is on the floor (y in triode, 0.14 v), so x sits a v_gs above it;
+* 20 um held x 106 mv from v_m there, 30 um 91 mv
+xfp vss yp x x sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0.0097 nrs=0.0097
 
-* replicas of the followers, about a third and a sixth: where a follower conducts, its
-* replica loads the first inverter's output, but only above the x pole, since at dc
-* its gate-source voltage is set by the net current alone
+* replicas of the followers, about a quarter and an eighth: where a follower conducts,
+* its replica loads the first inverter's output, but only above the x pole, since at
+* dc its gate-source voltage is set by the net current alone. the nmos replica sinks
+* 6 ua from yp at full-scale sourcing: at an eighth rather than a sixth it lets yp and
+* ym 3 mv higher and takes less charge from them on a step
 xdp y yp x x sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414
-xdn yp ym x vss sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.35 ad=1.856 as=1.856 pd=13.38 ps=13.38 nrd=0.0453 nrs=0.0453
+xdn yp ym x vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18 nrd=0.0604 nrs=0.0604
 * lead zero at gm_f/cc, about 70 ff: without it the sinking bound has 42-56 deg at 1-5 ua
 xcc yp x sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
