@@ -36,8 +36,8 @@ xfp vss yp x x sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps
 * replicas of the followers, about a quarter and an eighth: where a follower conducts,
 * its replica loads the first inverter's output, but only above the x pole, since at
 * dc its gate-source voltage is set by the net current alone. the nmos replica sinks
-* 6 ua from yp at full-scale sourcing: at an eighth rather than a sixth it lets yp and
-* ym 3 mv higher and takes less charge from them on a step
+* 6 ua from yp at full-scale sourcing: at an eighth rather than a sixth ym sits 6 mv
+* higher there (fs, 1.62 v, 85 c) and the sourcing side of the peak is 0.5 mv lower
 xdp y yp x x sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414
 xdn yp ym x vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18 nrd=0.0604 nrs=0.0604
 * lead zero at gm_f/cc, about 70 ff: without it the sinking bound has 42-56 deg at 1-5 ua

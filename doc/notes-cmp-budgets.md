@@ -76,3 +76,39 @@ n-well) carries 6.2 times the current at the same V_GS (scratch .op at fs, 1.62 
 18.2 against 2.9 uA), so a much smaller device would do; but it leaks 45 times more at V_GS = 0, and on ym (0.23 V
 above x at balance there) that is an offset of tens of nA, so it needs the gate tap and the triode pair redone.
 Not tried.
+
+## V_M in x's window at 1.62 V
+
+**V_M 63 mV from the window's floor at sf, 1.62 V, -40 C (0.713 V) and 71 mV from its top at fs, 1.62 V, 85 C
+(0.899 V)** (cmp_vm vm_margin_mv; the window at 1.62 V is 0.65-0.97 V, so with 100 mV each side V_M may move
+120 mV; it moves 186 mV). Recorded before: the first cut (74 / 71 mV), the present sizing (63 / 71 mV), an lvt
+NMOS in the first inverter (a spread of 175-225 mV).
+
+What moves it: the diode voltage of each flavour at 1 uA, at the first inverter's sizes (NMOS 6/2, PMOS 17.4/2;
+scratch .op, sf at 1.62 V and -40 C against fs at 1.62 V and 85 C):
+
+| device | sf, -40 C | fs, 85 C | moves | slow (ss, 1.62 V, -40 C) |
+|---|---|---|---|---|
+| nfet_01v8 | 0.598 V | 0.561 V | 37 mV | 0.641 V |
+| nfet_01v8_lvt | 0.480 V | 0.456 V | 24 mV | 0.529 V |
+| pfet_01v8 | 1.192 V | 0.895 V | 297 mV | 1.164 V |
+| pfet_01v8_lvt | 0.757 V | 0.244 V | 513 mV | 0.703 V |
+| pfet_01v8_hvt | 1.237 V | 0.963 V | 274 mV | 1.223 V |
+
+With equal slopes V_M is about (vdda + V_GSn - V_SGp)/2, so it moves (37 - 513)/2 = -238 mV from fs to sf; the
+first inverter alone moves 195 mV (0.713 to 0.908 V, scratch .op) and the cell 186 mV (cmp_vm). The lvt PMOS's own
+513 mV does it, and every NMOS flavour moves 24-37 mV the same way, so no NMOS flavour cancels it. The PMOS flavours
+that move about half as much need more than the supply at slow: 0.641 + 1.164 = 1.81 V for 1 uA with a standard
+NMOS, 0.529 + 1.164 = 1.69 V with an lvt NMOS. Self-biased, such inverters sit below the window and starve
+(scratch .op, V_M at sf, -40 C / fs, 85 C and the current at sf, -40 C: nfet with pfet 0.523 / 0.634 V and 125 nA;
+nfet_lvt with pfet 0.456 / 0.577 V and 0.55 uA; nfet_lvt with pfet_hvt 0.437 / 0.547 V and 0.32 uA).
+
+Attempt: the ratio. In strong inversion V_M moves (r dV_GSn - dV_SGp)/(1 + r), r = sqrt(beta_n/beta_p), so a
+stronger NMOS takes a smaller share of the PMOS's skew. First inverter's NMOS 6 to 24 um (cmp_vm, schematic): V_M
+0.660 V at sf, -40 C and 0.760 V at fs, 85 C, a spread of 100 mV, inside the 120 mV; but V_M falls with it, 9.8 mV
+above the window's floor at sf, -40 C (109.8 mV below its top at fs, 85 C), and the supply at fs, 1.62 V, 85 C
+rises from 54 to 66 uA. Not kept. Sizing moves V_M along one line: at the present ratio the midpoint of the two
+crossings is 0.806 V against the window's 0.81 V and the spread 186 mV; at four times the NMOS the spread fits and
+the midpoint is 100 mV low. Both together need a lift of about 100 mV between x and the first inverter that itself
+moves little over process (a level shift at the inverter's input, or its NMOS source raised), which changes the
+block's topology. Not tried; the margin stays 63 mV at sf, 1.62 V, -40 C (cmp_vm, schematic).
