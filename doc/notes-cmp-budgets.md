@@ -47,6 +47,7 @@ the least margin from cmp_loop over the corners run; schematic):
 | 7. xfp 30 alone | 90.7 / 117.3 | peak 197.4 mV at slow (the sourcing side), 99.1 mV at ff, 1.98 V, -40 C | no |
 | 8. as 7, xfn 60 | - / 105.3 | peak 199.4 mV at slow, 99.9 mV at ff, 1.98 V, -40 C | no |
 | 9. xfp 30, xdn 4.8 (an eighth of xfn) | 90.7 / 114.1 | see below | yes |
+| 10. as 9, the upper triode pair (yp to ym) twice as wide, so ym sits nearer yp | 90.5 / 109.3 | peak 202.8 mV at slow, 101.3 mV at ff, 1.98 V, -40 C; flip_lsb 0.14 at fs, 1.62 V, 85 C and 0.12 at fast (the PMOS follower's gate nearer x leaks more); vm_margin_mv at fs, 1.62 V, 85 C 70.8 to 68.0 | no |
 
 Fix (attempt 9): the PMOS follower 20 to 30 um and the NMOS replica 6.4 to 4.8 um. The narrower replica sinks less
 from yp at full-scale sourcing and loads ym less on a step, which pays back most of what the wider PMOS follower
