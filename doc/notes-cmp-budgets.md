@@ -25,7 +25,7 @@ is gone: x sits 80 mV (sf) and 111 mV (fs) from V_M there.
 
 The price of a wider follower is its gate capacitance on ym and yp: the first inverter slews ym and yp together
 through the triode pairs, so the peak excursion on a 51.2 uA step grows in both directions with the NMOS follower
-(cmp_resolve at ff, 1.98 V, -40 C, xfp 30: xfn 40, 60, 80 give 99.1, 99.9, 100.7 mV). A shorter NMOS does not help:
+(cmp_resolve at ff, 1.98 V, -40 C, xfp 30: xfn 40, 60, 80 give 99.1, 99.9, 101.1 mV). A shorter NMOS does not help:
 the lvt NMOS has a reverse short-channel threshold, and its current per um2 of gate is nearly the same at
 L = 0.25 and 0.35 um (scratch .op at fs, 1.62 V, 85 C, W/L = 10, V_GS 0.65 V, V_SB 0.78 V: 1.58, 2.91, 4.44, 8.66 uA
 at L = 0.25, 0.35, 0.5, 1 um, that is 2.5, 2.4, 1.8, 0.9 uA/um2). The lvt PMOS is the opposite (at sf, 1.62 V,
@@ -69,7 +69,12 @@ cmp_vm, schematic), before and after:
 | idd_ua / idd_reset_ua, worst (budget 120 uA) | 106.7 / 109.7 (fast) | 106.3 / 109.3 (fast) |
 | vm_margin_mv, sf, 1.62 V, -40 C / fs, 1.62 V, 85 C | 63.1 / 70.7 | 63.1 / 70.8 |
 
-Still open: 114.1 mV at fs, 1.62 V, 85 C. Attempt 4 meets 100 mV at both crossings (97.8 mV) but only by a NMOS
+In the whole converter (schematic): the comparator row's resolve_ns at slow is 49.0 ns (the cmp bench of the
+sign-off configuration; row 200 ns, plan 100 ns; 35.3 ns before), the worst case a half-LSB decision after the
+overdriven cycle at code 254; the loops row stays 48.25 / 49.94 / 47.38 deg at tt / slow / fast, the DAC's gate line being the
+least, with the comparator's loops at 56.0 / 59.3 / 55.1 deg.
+
+Still open: 114.1 mV at fs, 1.62 V, 85 C. Attempt 4 meets 100 mV at both crossings (97.8 mV) but only by an NMOS
 follower whose gate capacitance pushes the peak at ff, 1.98 V, -40 C over 100 mV and at slow 6 mV further; the
 peak and the settled excursion on the sourcing side trade against each other through that one device. What would
 lift the trade: an NMOS follower in its own p-well (deep n-well, body on x, as the PMOS follower has its own
