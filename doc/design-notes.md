@@ -152,7 +152,8 @@ full scale was -0.25 LSB at fast and -0.27 LSB at fs, 1.98 V, 85 C (th_hold); a 
 **Booster load in triode at zero input.** With the drain one sense V_SG above the gate, the booster's output
 sits only V_SD(memory) + V_SG(cascode) below vdda: 0.24 V at zero input at fs, 85 C. The 8/8 um load needed
 0.31 V, and the booster's DC gain in hold fell to 8 (th_loop, fs, 1.62 V, 85 C). Fix: a 64/8 um load in weak
-inversion and a narrower cascode (64 um) whose V_SG leaves more room.
+inversion and a narrower cascode (64 um) whose V_SG leaves more room. (The cascode is 128/0.7 um since the
+headroom work below.)
 
 **Slow settling when the booster follows the gate.** Each full-scale step now moves the booster's output by the
 memory's V_SG change, and the track loop rang at slow (track loop margin 42 deg): th_track at slow gave 450 ns
@@ -175,16 +176,12 @@ above 100 kHz. By device (th_loop at tt with passives high, noise power above 10
 noise reaches the held current through the sense current. Attempts: a 2/4 um mirror in place of 4/1 um gave
 0.138 LSB at tt and 0.141 at slow, with the booster's margin down to 47 deg; a 4 uA booster gave 0.16-0.17 LSB; a
 20 uA J gave 0.185-0.197 LSB; 6.7 pF of hold capacitance gave 0.127-0.136 LSB with settling up to 186 ns at tt
-(th_loop, th_track at tt, slow and fs, 1.62 V, 85 C). None reaches 0.1 LSB; the design keeps 4/1 um, 2 uA,
-10 uA and 5 pF, and the budget stays open at its best figure.
+(th_loop, th_track at tt, slow and fs, 1.62 V, 85 C). None reaches 0.1 LSB; the design kept 4/1 um, 2 uA,
+10 uA and 5 pF, and the budget stays open at its best figure. (Since the headroom work below: a 4/1.5 um
+mirror and a second vbn decoupling unit, 0.117-0.137 LSB rms over the crossings.)
 
-**Still open: headroom.** The memory sits at its saturation edge at every corner (V_DS - V_DSsat from -0.021 to
-+0.039 V; scratch operating points of the th_loop deck at slow, sf, 1.62 V, -40 C, ff and fs at 1.62 V, 85 C),
-and the booster keeps its drain the same in both phases. The cascode in track keeps 0.080 V at zero input and
--0.024 V at full scale at fs, 1.62 V, 85 C (0.144 and 0.052 V at ff, 1.62 V, 85 C). The J units' lower device
-keeps 0.045-0.077 V, set by the cascode bias vcasn. The plan's 100 mV above V_DSsat is therefore not met for the
-memory, for the cascode in track at hot corners, or for J. At ss, 1.62 V, -40 C and full scale the input node
-sits at 0.710 V (th_track, slow), with 0.47 V on J's cascode and 0.54 V on the memory's cascode.
+**Headroom.** The figures and the attempts are in "Track-and-hold headroom" below: the J stacks now keep
+100 mV above V_DSsat, the memory and its cascode in track cannot in this cell.
 
 ### Unit-current mirror (ambsar_iunit)
 
@@ -266,7 +263,8 @@ may move 120 mV, while a CMOS inverter's V_M follows the NMOS-PMOS skew one for 
 An lvt NMOS in the first inverter did not narrow the spread (175-225 mV). Sizing can only centre it.
 
 **x's settled excursion at 1.62 V crossings**: 106 mV at sf, -40 C (sinking, reset) and 117 mV at fs, 85 C
-(sourcing) under 51.2 uA (cmp_resolve x_settled_mv, cmp_loop operating points).
+(sourcing) under 51.2 uA with the sizing above; see "Comparator budgets at the crossings" below (91 and 114 mV
+since).
 
 ## DAC drawn and extracted
 
@@ -395,6 +393,368 @@ as n instances would (40 seeds, w 2 um, l 8 um: sigma(I)/I 1.36 % for one unit, 
 0.135 % for 160 instances; scratch run). iunit_trim at tt is unchanged to the printed digit. The same 12 us
 then take 102 s with the extracted DAC, against 110 s for the schematic before. The mismatch draws differ
 from those before the change (other devices draw other numbers), as they do between the DAC's two views.
+
+## DAC budgets at the crossings
+
+Design notes on the DAC's MSB ratio, supply and headroom budgets at the crossings of process, supply and
+temperature. Each entry gives the failure, its cause and the fix, with the bench, corner and view that showed
+it. The crossings are named as in the sweep configuration (process, vdda, temperature).
+
+### MSB ratio error at hot corners
+
+**Bits 2-7 0.15 % weak against bit 0 at 85 C.** dac_bits (schematic) gave ratio_err_lsb_b7 0.150 LSB at
+ss_1v98_85, 0.196 at sf_1v62_85 and 0.172 at sf_1v98_85, against 0.1 LSB. At sf_1v62_85 bits 2-7 held their
+ratio of 2 to 1e-4, while bit 0 carried 0.30 nA and bit 1 0.41 nA more than their shares of bit 7. Operating
+points of the same deck showed no leakage to speak of: every junction current was near 1 pA and every off switch
+under 1e-19 A. The stage-2 mirrors copied to within 0.01 % (diode and output drains within 1.3 mV). The error lay
+in stage 1. Each bit's cascode was one lvt PMOS of 2 um per 200 nA, so its width grew with the bit (2 um for bit 0
+and the reference, 4 um for bit 1, 8 to 64 um above). The lvt PMOS threshold moves with width (0.557 V at 2 um,
+0.571 V at 4 um, 0.600 V at 8 um and more, sf_1v62_85), so the cascode sources, which are the stage-1 units'
+drains, sat at 1.296 V for bit 0, 1.305 V for bit 1 and 1.320 V for bits 2-7. The units of bits 2-7 thus had
+25 mV less drain voltage than the reference unit. At hot corners with a fast PMOS a unit sits only about 0.08 V
+above its saturation voltage, and its output conductance (2-3e-8 S) turned that into 0.3 nA a unit.
+
+Fix: one cascode a stage-1 unit, each the reference cascode's size (w 2, l 1 um), and 87 of them in place of eight
+(layout: single devices beside the array's bottom row, which grew from 444 to 591 um and left the cell's size
+unchanged). Every stage-1 drain now sits within 0.2 mV of the others, 1.7 mV from the reference unit's.
+
+| case (dac_bits, schematic) | ratio_err_lsb_b7 before | after |
+|---|---|---|
+| ff_1v62_85 | 0.0380 | 0.0043 |
+| ff_1v98_m40 | 0.0217 | 0.0040 |
+| ss_1v98_85 | 0.1503 | 0.0011 |
+| sf_1v62_m40 | 0.0638 | 0.0050 |
+| sf_1v62_85 | 0.1962 | 0.0039 |
+| sf_1v98_85 | 0.1724 | 0.0036 |
+| fs_1v62_m40 | 0.0177 | 0.00004 |
+| fs_1v62_85 | 0.0335 | 0.0020 |
+| fs_1v98_85 | 0.0317 | 0.0016 |
+| tt_passives_high, tt_passives_low | 0.0451 | 0.0024 |
+| tt_vdda_low | 0.0472 | 0.0028 |
+| tt_vddd_low | 0.0434 | 0.0022 |
+
+On the extraction (dac_bits, the msb_ratio row) the error fell from 0.0448 to 0.0022 LSB at tt, from 0.0568 to
+0.0015 at slow and from 0.0346 to 0.0031 at fast. The other dac_bits figures moved by less than 0.3 mV and
+0.001 LSB at every crossing. idd_code0 rose by 0.01-0.10 uA, since bits
+2-7 now carry the reference unit's current. dac_loop moved by less than 0.2 deg (least margin 45.4 deg,
+tt_passives_low, schematic), and its extracted figures were 50.9 deg at tt, 52.2 at slow and 50.6 at fast.
+dac_settle on the extraction gave 48.6 ns at tt and 58.3 ns at fast against 47.5 and 56.8 ns on the former
+layout, and 41.1 ns at slow (40.6 ns on the former layout, from the entry on the drawn DAC in the design notes,
+not rerun), so the budget of 60 ns is still met at fast, by 1.7 ns. The extra 0.5-1.5 ns was not taken apart; the 87 cascodes
+bring more wiring onto the stage-1 drains and the stage-2 gate lines n0-n7. The worst step is still 192 to 255,
+which turns bits 0-5 on at once. The gate line settled in 8.9-9.5 us after a trim step (tt, slow, fast,
+extracted).
+
+### Supply
+
+**idd_code0 71.4-72.4 uA against 70 uA** (dac_bits, schematic, every crossing). Where the current goes at code 0
+(operating points of the dac_bits deck, schematic, with the cascodes above):
+
+| branch | tt | ff_1v98_m40 | sf_1v62_85 |
+|---|---|---|---|
+| steered, 255 units through the dump device | 51.27 | 51.32 | 51.21 |
+| stage-2 diodes, 87 units | 17.49 | 17.51 | 17.47 |
+| reference unit into itr | 0.20 | 0.20 | 0.20 |
+| follower | 2.00 | 2.70 | 1.91 |
+| cascode bias (vcp) | 0.47 | 0.52 | 0.53 |
+| follower-sink bias (vsn) | 0.11 | 0.15 | 0.11 |
+| total, uA | 71.55 | 72.39 | 71.43 |
+
+The unit current is 0.4 % above 200 nA in this deck, since its stand-in for the unit mirror has 1 Gohm on itr.
+The steered current, the stage-2 diodes and the reference unit follow from the unit current and the ratios
+k1 = 1 2 4 8 8 16 16 32 (87 stage-1 units besides the reference) and take 68.9-69.0 uA, which leaves about 1 uA
+for the follower and the bias branches, against 2.6-3.4 uA now. Three attempts, on the schematic:
+
+| attempt | idd_code0 | what else moved |
+|---|---|---|
+| follower at half its current (one sink device of two) | 70.46 uA (sf_1v62_85) | gate-line loop 35.4 deg (dac_loop, ff_1v62_85) |
+| the same and twice the itr capacitor (two 26 x 26 um MIM units) | 70.54 uA (dac_settle, tt) | loop 49.9 deg (ff_1v62_85), gate line 16.2 us to 0.04 % after a trim step (dac_settle, tt) against its 10 us budget |
+| cascode bias at a quarter (xpb 4/1 um, xpbd 0.5/16 um, xsm 3.5/1 um) | 71.23 uA (sf_1v62_85) | vcp 14 mV higher, so the stage-1 units lose 14 mV of their 101 mV at sf_1v62_85 |
+
+The gate line's pole is the follower's transconductance over the stage-1 gates' capacitance, so less follower
+current needs more capacitance on itr, and the gate line then settles more slowly after a trim write. None of the
+attempts reaches 70 uA without losing loop margin, trim settling or headroom, and the design keeps its sizes. The
+budget stays open at 71.4 uA (sf_1v62_85) to 72.4 uA (ff_1v98_m40). Reaching it needs less stage-1 current, for
+example the large ratios moved into stage 2 (k1 = 1 2 4 8 8 8 16 16, k2 = 1 1 1 1 2 4 4 8 takes 12.6 uA of
+diodes in place of 17.4 uA), which changes the mismatch budget and the stage-2 layout.
+
+### Headroom
+
+V_DS above V_DSsat, device by device from operating points of the dac_bits deck (schematic), at code 255 with x
+at 0.55 V and at vdda - 0.6 V, and at code 0 with x at 0.8 V. A unit's two series halves count as one device
+and are judged by the drain half. The switches work in triode and are left out. Least margin in mV, before
+and after the cascode fix:
+
+| case | stage-1 unit | stage-1 cascode | stage-2 unit | stage-2 output cascode | worst after |
+|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C | 141 / 161 | 405 / 405 | 119 / 119 | 199 / 199 | 119, stage-2 unit of bit 0 |
+| tt | 181 / 203 | 271 / 271 | 122 / 122 | 170 / 170 | 122, stage-2 unit of bit 0 |
+| ff, 1.98 V, 85 C | 226 / 248 | 138 / 138 | 113 / 113 | 148 / 148 | 113, stage-2 unit of bit 1 |
+| ff_1v62_85 | 221 / 250 | 191 / 191 | 113 / 113 | 143 / 143 | 113, stage-2 unit of bit 1 |
+| ff_1v98_m40 | 281 / 298 | 225 / 225 | 98 / 98 | 250 / 250 | 98, stage-2 unit of bit 0 |
+| ss_1v98_85 | 92 / 111 | 266 / 266 | 145 / 145 | 97 / 97 | 97, bit 4's output cascode |
+| sf_1v62_m40 | 131 / 150 | 505 / 505 | 104 / 104 | 239 / 239 | 104, stage-2 unit of bit 0 |
+| sf_1v62_85 | 78 / 101 | 419 / 419 | 122 / 122 | 132 / 132 | 101, reference unit |
+| sf_1v98_85 | 83 / 101 | 365 / 365 | 122 / 122 | 137 / 137 | 101, reference unit |
+| fs_1v62_m40 | 289 / 313 | 173 / 173 | 112 / 112 | 208 / 208 | 112, stage-2 unit of bit 0 |
+| fs_1v62_85 | 233 / 260 | 88 / 88 | 134 / 134 | 100 / 100 | 88, reference cascode |
+| fs_1v98_85 | 239 / 256 | 36 / 36 | 134 / 134 | 111 / 111 | 36, reference cascode |
+| tt_vdda_low | 178 / 203 | 299 / 299 | 122 / 122 | 166 / 166 | 122, stage-2 unit of bit 0 |
+
+The diode cascodes keep 265 mV or more, the follower and its sink 231 mV or more and the dump device 195 mV or
+more in every case. Still open: the reference cascode at fs and 85 C (36 mV at 1.98 V, 88 mV at 1.62 V), bit 4's
+output cascode at ss_1v98_85 (97 mV) and bit 0's stage-2 unit at ff_1v98_m40 (98 mV). The reference cascode
+drains into itr, which sits one follower V_GS above the gate line. The follower's body effect grows with the gate
+line's voltage, so its V_GS is 0.458 V at fs_1v62_85 and 0.511 V at fs_1v98_85, and the cascode's drain rises
+with it. A higher vcp would serve the reference cascode there but takes the same voltage from the stage-1 units,
+which keep only 101 mV at sf and 85 C. A wider follower lowers its V_GS: 80 um gave the reference cascode
+65 mV and 160 um gave 93 mV at fs_1v98_85 (operating points, schematic), the latter with the gate-line loop at
+47.9 deg at ff_1v62_85 and 46.8 deg at tt_passives_low (dac_loop, schematic). Neither reaches 100 mV, and the
+design keeps 40 um. The fix needs a follower without body effect (its own p-well on its source) or a cascode
+bias that tracks the gate line rather than vdda; neither was tried.
+
+## Track-and-hold headroom
+
+The plan's headroom budget asks every stack for at least 100 mV of V_DS above its V_DSsat. th_loop prints the
+margin of each stack device (vds_margin_DEVICE_PHASE, V_DS - V_DSsat from the device's operating point) in
+track and in hold (gate held at its track level, x at 0.8 V), at zero input (0) and full scale (1), and the
+least of them as vds_margin_worst. Diodes are left out. The figures below are from th_loop with --schematic at
+each corner named; ss, 1.62 V, -40 C is the slow corner. Each cell gives the margin in volts before the mends
+below, then after them.
+
+| device | phase | slow | fast | ff_1v62_85 | fs_1v62_85 | sf_1v62_85 | sf_1v62_m40 |
+|---|---|---|---|---|---|---|---|
+| memory | track, zero | 0.003 / 0.022 | -0.012 / 0.012 | -0.017 / 0.007 | -0.021 / 0.003 | -0.012 / 0.012 | 0.005 / 0.025 |
+| memory | track, full scale | 0.036 / 0.056 | 0.030 / 0.055 | 0.024 / 0.049 | 0.020 / 0.046 | 0.032 / 0.056 | 0.039 / 0.059 |
+| memory | hold, zero | 0.003 / 0.022 | -0.012 / 0.012 | -0.017 / 0.007 | -0.021 / 0.004 | -0.012 / 0.012 | 0.005 / 0.025 |
+| memory | hold, full scale | 0.036 / 0.056 | 0.030 / 0.055 | 0.024 / 0.049 | 0.020 / 0.046 | 0.032 / 0.056 | 0.039 / 0.059 |
+| cascode | track, zero | 0.599 / 0.588 | 0.139 / 0.130 | 0.145 / 0.137 | 0.080 / 0.073 | 0.383 / 0.372 | 0.656 / 0.644 |
+| cascode | track, full scale | 0.543 / 0.552 | 0.046 / 0.067 | 0.052 / 0.073 | -0.024 / 0.002 | 0.308 / 0.322 | 0.603 / 0.611 |
+| cascode | hold, zero | 0.676 / 0.668 | 0.978 / 0.971 | 0.619 / 0.613 | 0.614 / 0.610 | 0.635 / 0.627 | 0.679 / 0.669 |
+| cascode | hold, full scale | 0.343 / 0.353 | 0.622 / 0.641 | 0.246 / 0.267 | 0.226 / 0.250 | 0.276 / 0.291 | 0.350 / 0.359 |
+| J cascode | track, zero | 0.579 / 0.486 | 1.267 / 1.161 | 0.906 / 0.802 | 0.935 / 0.835 | 0.678 / 0.577 | 0.551 / 0.454 |
+| J cascode | track, full scale | 0.470 / 0.376 | 1.115 / 1.008 | 0.755 / 0.649 | 0.780 / 0.678 | 0.538 / 0.435 | 0.444 / 0.346 |
+| J cascode | hold, zero | 0.503 / 0.407 | 0.440 / 0.333 | 0.440 / 0.333 | 0.412 / 0.308 | 0.429 / 0.325 | 0.528 / 0.429 |
+| J cascode | hold, full scale | 0.667 / 0.571 | 0.557 / 0.449 | 0.570 / 0.462 | 0.547 / 0.443 | 0.569 / 0.465 | 0.693 / 0.593 |
+| J lower | track, zero | 0.077 / 0.174 | 0.050 / 0.159 | 0.048 / 0.156 | 0.073 / 0.177 | 0.055 / 0.158 | 0.054 / 0.154 |
+| J lower | track, full scale | 0.076 / 0.172 | 0.049 / 0.158 | 0.047 / 0.154 | 0.072 / 0.176 | 0.054 / 0.157 | 0.053 / 0.153 |
+| J lower | hold, zero | 0.076 / 0.173 | 0.045 / 0.151 | 0.045 / 0.151 | 0.070 / 0.172 | 0.053 / 0.156 | 0.054 / 0.154 |
+| J lower | hold, full scale | 0.077 / 0.175 | 0.046 / 0.152 | 0.046 / 0.153 | 0.071 / 0.173 | 0.054 / 0.157 | 0.054 / 0.156 |
+| dump J lower | track, zero | 0.077 / 0.174 | 0.050 / 0.160 | 0.048 / 0.156 | 0.073 / 0.177 | 0.055 / 0.158 | 0.054 / 0.154 |
+| dump J lower | track, full scale | 0.077 / 0.174 | 0.050 / 0.160 | 0.048 / 0.156 | 0.073 / 0.177 | 0.055 / 0.158 | 0.054 / 0.154 |
+| dump J lower | hold, zero | 0.077 / 0.174 | 0.050 / 0.159 | 0.048 / 0.156 | 0.073 / 0.177 | 0.055 / 0.158 | 0.054 / 0.154 |
+| dump J lower | hold, full scale | 0.076 / 0.172 | 0.049 / 0.158 | 0.047 / 0.154 | 0.072 / 0.176 | 0.054 / 0.157 | 0.053 / 0.153 |
+| booster sense | track, zero | 0.799 / 0.779 | 1.218 / 1.195 | 0.861 / 0.838 | 0.810 / 0.790 | 0.888 / 0.864 | 0.848 / 0.826 |
+| booster sense | track, full scale | 0.691 / 0.670 | 1.067 / 1.043 | 0.711 / 0.687 | 0.656 / 0.634 | 0.749 / 0.724 | 0.742 / 0.719 |
+| booster sense | hold, zero | 0.799 / 0.779 | 1.218 / 1.195 | 0.861 / 0.838 | 0.810 / 0.790 | 0.888 / 0.864 | 0.848 / 0.826 |
+| booster sense | hold, full scale | 0.691 / 0.670 | 1.068 / 1.043 | 0.711 / 0.687 | 0.656 / 0.634 | 0.749 / 0.724 | 0.742 / 0.719 |
+| booster mirror out | track, zero | 0.157 / 0.148 | 0.163 / 0.148 | 0.161 / 0.146 | 0.188 / 0.174 | 0.169 / 0.155 | 0.133 / 0.123 |
+| booster mirror out | track, full scale | 0.155 / 0.146 | 0.160 / 0.146 | 0.158 / 0.144 | 0.185 / 0.171 | 0.166 / 0.152 | 0.131 / 0.121 |
+| booster mirror out | hold, zero | 0.157 / 0.148 | 0.163 / 0.148 | 0.161 / 0.147 | 0.188 / 0.174 | 0.169 / 0.155 | 0.133 / 0.123 |
+| booster mirror out | hold, full scale | 0.155 / 0.146 | 0.161 / 0.146 | 0.159 / 0.144 | 0.185 / 0.171 | 0.166 / 0.152 | 0.131 / 0.121 |
+| booster mirror cascode | track, zero | 0.546 / 0.559 | 1.204 / 1.220 | 0.850 / 0.868 | 0.875 / 0.893 | 0.629 / 0.646 | 0.519 / 0.532 |
+| booster mirror cascode | track, full scale | 0.304 / 0.327 | 0.867 / 0.904 | 0.515 / 0.552 | 0.524 / 0.565 | 0.318 / 0.350 | 0.281 / 0.303 |
+| booster mirror cascode | hold, zero | 0.548 / 0.562 | 1.232 / 1.250 | 0.868 / 0.886 | 0.896 / 0.916 | 0.637 / 0.655 | 0.519 / 0.532 |
+| booster mirror cascode | hold, full scale | 0.298 / 0.321 | 0.890 / 0.926 | 0.526 / 0.562 | 0.546 / 0.583 | 0.317 / 0.349 | 0.274 / 0.296 |
+| booster load | track, zero | 0.696 / 0.683 | 0.288 / 0.271 | 0.281 / 0.264 | 0.223 / 0.205 | 0.508 / 0.490 | 0.752 / 0.739 |
+| booster load | track, full scale | 0.939 / 0.915 | 0.625 / 0.587 | 0.618 / 0.580 | 0.575 / 0.533 | 0.820 / 0.787 | 0.991 / 0.968 |
+| booster load | hold, zero | 0.694 / 0.680 | 0.259 / 0.240 | 0.264 / 0.245 | 0.202 / 0.182 | 0.499 / 0.481 | 0.751 / 0.738 |
+| booster load | hold, full scale | 0.944 / 0.921 | 0.602 / 0.565 | 0.606 / 0.570 | 0.553 / 0.515 | 0.821 / 0.788 | 0.998 / 0.976 |
+| load unit cascode | track, zero | 0.574 / 0.478 | 1.245 / 1.135 | 0.886 / 0.776 | 0.913 / 0.807 | 0.666 / 0.560 | 0.548 / 0.447 |
+| load unit cascode | track, full scale | 0.574 / 0.478 | 1.245 / 1.135 | 0.886 / 0.776 | 0.913 / 0.807 | 0.666 / 0.560 | 0.548 / 0.447 |
+| load unit cascode | hold, zero | 0.574 / 0.478 | 1.245 / 1.135 | 0.886 / 0.776 | 0.913 / 0.807 | 0.666 / 0.560 | 0.548 / 0.447 |
+| load unit cascode | hold, full scale | 0.574 / 0.478 | 1.245 / 1.135 | 0.886 / 0.776 | 0.913 / 0.807 | 0.666 / 0.560 | 0.548 / 0.447 |
+| load unit lower | track, zero | 0.077 / 0.174 | 0.050 / 0.159 | 0.048 / 0.156 | 0.073 / 0.177 | 0.055 / 0.158 | 0.054 / 0.154 |
+| load unit lower | track, full scale | 0.077 / 0.174 | 0.050 / 0.159 | 0.048 / 0.156 | 0.073 / 0.177 | 0.055 / 0.158 | 0.054 / 0.154 |
+| load unit lower | hold, zero | 0.077 / 0.174 | 0.050 / 0.159 | 0.048 / 0.156 | 0.073 / 0.177 | 0.055 / 0.158 | 0.054 / 0.154 |
+| load unit lower | hold, full scale | 0.077 / 0.174 | 0.050 / 0.159 | 0.048 / 0.156 | 0.073 / 0.177 | 0.055 / 0.158 | 0.054 / 0.154 |
+
+The J stacks now meet the budget at every corner above. The memory and its cascode in track do not (best
+figure +0.002 V, the cascode at full scale at fs, 1.62 V, 85 C; -0.006 V at fs, 1.98 V, 85 C).
+
+### J stacks under vcasn
+
+**J units 0.045-0.077 V above V_DSsat.** The lower device of every unit on vbn (J, the input dump's replica J
+and the booster load's unit) gets vcasn less its cascode's V_GS, and a standard-Vt 2/1 um cascode at 2 uA
+left it 0.045 V (ff, 1.62 V, 85 C, hold) to 0.077 V (slow). Fix: lvt cascodes in all twelve units, which leaves
+0.15-0.18 V on the lower devices at the six corners above and 0.31 V on J's cascode in hold at x = 0.8 V (about
+0.13 V at the low end of x's window, 0.62 V, by the 0.18 V difference; not run at 0.62 V).
+
+**The mended J units raised the noise.** Out of their saturation edge the units' current noise grows: with the
+lvt cascodes alone th_loop's noise_lsb_rms went from 0.1481 to 0.1507 at slow, 0.1409 to 0.1446 at fast, 0.1379
+to 0.1388 at fs, 1.62 V, 85 C and 0.1515 to 0.1549 at sf, 1.62 V, -40 C (estimated from .noise). Fix: the
+booster's NMOS mirror at 4/1.5 um in place of 4/1 um and a second 30 x 30 um MIM unit on vbn; 0.1465, 0.1429,
+0.1346 and 0.1511 at those corners, loop margins 61.4-63.2 deg (th_loop). A 4/2 um mirror gave 57.9 deg and
+0.1451 LSB at fast, and was not kept.
+
+### Memory and cascode
+
+**The memory at its saturation edge, the cascode in triode at full scale in track.** In track the gate switch
+ties the cascode's drain to the memory's gate, so the memory's V_SD and the cascode's V_SD add up to the
+memory's V_SG, whatever the booster's set point; the set point only shares it out. The old cell left the memory
+-0.021 V at zero input and the cascode -0.024 V at full scale (th_loop, fs, 1.62 V, 85 C). A sense device of
+64/1 um (set point about 40 mV lower) gave the memory +0.020 V and the cascode -0.081 V there, so the set point
+alone cannot serve. Fix: a 128/0.7 um cascode in place of 64/0.7 um for less V_DSsat (0.158 V at full scale at
+fs, 1.62 V, 85 C), a 48/1 um sense device in place of 32/1 um, which hands about 20 mV of that to the memory,
+and a 4 x 4 um booster compensation capacitor in place of 7 x 7 um, since the wider cascode's gate loads vcp
+(with 7 x 7 um, th_track gave 211.5 ns at fs, 1.62 V, 85 C). Worst margin of the cell from -0.024 V to +0.002 V
+at fs, 1.62 V, 85 C and from 0.003 V to 0.022 V at slow (th_loop).
+
+**Still open: the memory and cascode stack in track.** At fs, 1.62 V, 85 C (scratch operating point of the
+th_loop deck) the lvt memory's |V_th| is 0.20 V. At zero input (12.3 uA) its V_SG is 0.291 V, against V_DSsat of
+0.131 V for the memory and 0.083 V for the cascode; at full scale (63.5 uA) 0.449 V against 0.243 V and 0.158 V.
+Two devices 100 mV above V_DSsat need 0.414 V and 0.601 V, so the stack is short by 0.12 V and 0.15 V. The
+memory's V_SG - V_DSsat is about its |V_th| less a few kT/q, so the budget needs an lvt |V_th| of at least 0.2 V
+plus the cascode's V_DSsat, which the kit's lvt PMOS does not have at the hot corners. The supply does not
+enter: the stack hangs from vdda and its bottom follows the gate. Meeting the budget in track needs another
+arrangement of the cell, for example a level shift between the cascode's drain and the gate in track, whose
+noise would reach the hold node directly.
+
+### The cell at the crossings
+
+Every case of the crossings sweep, schematic, after the mends (th_hold, th_track, th_loop). Every block budget is
+met but the noise, which is 0.117-0.137 LSB rms (0.133-0.152 before) against 0.1 LSB, and the headroom of the
+memory and cascode in track (vds_margin_worst).
+
+| case | held_minus_iin_lsb_worst | pedestal_lsb_worst | droop_lsb_worst | rout_mohm | iin_move_mv_worst | settle_ns | pm_deg | dc_gain_track | dc_gain_boost | noise_lsb_rms | vds_margin_worst |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.3831 | 0.1072 | 0.00445 | 60.52 | 10.09 | 149.7 | 63.33 | 2555 | 366.8 | 0.1282 | 0.01899 |
+| slow | 0.2468 | 0.02752 | 0.000347 | 76 | 11.24 | 173.2 | 63.78 | 2974 | 364.6 | 0.1331 | 0.02222 |
+| fast | 0.4176 | 0.0122 | 0.01585 | 59.32 | 9.044 | 136.7 | 62.54 | 2098 | 227.9 | 0.1279 | 0.01235 |
+| ff_1v62_85 | 0.375 | 0.1022 | 0.00875 | 73.08 | 9.937 | 99.91 | 62 | 2128 | 231.2 | 0.1319 | 0.006658 |
+| ff_1v98_m40 | 0.4018 | 0.08504 | 0.0105 | 83.05 | 9.35 | 122 | 63.5 | 2936 | 385.2 | 0.1335 | 0.02599 |
+| ss_1v98_85 | 0.4055 | 0.08128 | 0.0059 | 73.95 | 10.37 | 185.8 | 63.15 | 2358 | 360.8 | 0.1257 | 0.0149 |
+| sf_1v62_m40 | 0.2218 | 0.03142 | 0.00115 | 64.41 | 11.44 | 119.2 | 63.61 | 3059 | 352.1 | 0.1369 | 0.02478 |
+| sf_1v62_85 | 0.3211 | 0.1025 | 0.00415 | 79.17 | 11.42 | 130 | 62.06 | 2435 | 365.9 | 0.1345 | 0.01166 |
+| sf_1v98_85 | 0.4189 | 0.1069 | 0.00945 | 135 | 10.55 | 158.7 | 62.56 | 2443 | 372.1 | 0.1326 | 0.01737 |
+| fs_1v62_m40 | 0.3508 | 0.1137 | 0.0023 | 84.44 | 10.04 | 133.5 | 62.54 | 2804 | 384.8 | 0.1282 | 0.01647 |
+| fs_1v62_85 | 0.3898 | 0.06909 | 0.01844 | 45.78 | 9.506 | 177.6 | 63.85 | 1058 | 149.1 | 0.1227 | 0.001562 |
+| fs_1v98_85 | 0.4697 | 0.04746 | 0.02688 | 72.95 | 8.584 | 115 | 64.44 | 890 | 144.3 | 0.117 | -0.005571 |
+| tt_passives_high | 0.3741 | 0.09822 | 0.00415 | 62.15 | 10.09 | 172.9 | 64.28 | 2482 | 366.8 | 0.1226 | 0.01899 |
+| tt_passives_low | 0.3991 | 0.1231 | 0.0048 | 58.96 | 10.09 | 125.5 | 62.4 | 2623 | 366.8 | 0.1344 | 0.01899 |
+| tt_vdda_low | 0.329 | 0.07538 | 0.00275 | 84.44 | 10.53 | 159.2 | 63.69 | 2550 | 364.7 | 0.1277 | 0.01593 |
+| tt_vddd_low | 0.3743 | 0.04482 | 0.0063 | 87.07 | 9.697 | 157.2 | 63.91 | 2557 | 368.3 | 0.1265 | 0.02193 |
+
+## Comparator budgets at the crossings
+
+Entries in the manner of the design notes: each is a budget of the comparator's row in the plan (ambsar
+architecture, "Blocks, ports, budgets") that was missed at a crossing, with what sets it, what was tried and the
+fix. Figures come from the schematic (the comparator is not drawn), from the benches named, at the corner named;
+the corners are those of the crossings sweep (Crossings, "Cases"). Follower and replica sizes are W in um at
+L = 0.35 um.
+
+### Settled excursion of x under 51.2 uA
+
+**x settled 106 mV from V_M at sf, 1.62 V, -40 C (sinking, in reset) and 117 mV at fs, 1.62 V, 85 C (sourcing)**
+(cmp_resolve x_settled_mv; budget 100 mV). Operating points under 51.2 uA with rst high (scratch .op of the cell
+at those corners, schematic; the same points as cmp_loop's cases 2 and 5):
+
+| corner, net current | first inverter's output | follower | x - V_M |
+|---|---|---|---|
+| sf, 1.62 V, -40 C, 51.2 uA sunk | y 0.141 V, yp 0.143 V: xn1 in triode, sinking 24.5 uA, of which 13.5 uA come through the reset switch and 8.6 uA through the PMOS replica | PMOS, 29.2 uA at V_SG 0.675 V (V_T 0.651 V) | 0.143 + 0.675 - 0.713 = +106 mV |
+| fs, 1.62 V, 85 C, 51.2 uA drawn | yp 1.472 V, ym 1.431 V: xp1 in triode, 148 mV under vdda, against the 18.6 uA that xn1 still draws at V_GS 0.78 V | NMOS, 40.8 uA at V_GS 0.649 V (V_T 0.645 V with 0.78 V of source-body bias) | 1.431 - 0.649 - 0.899 = -117 mV |
+
+In both cases the follower's gate is at the end of the first inverter's swing, so x sits one follower V_GS at
+51.2 uA from that end; more loop gain does not move it (the DC loop gain there is 1.3-1.9). What is left is the
+follower's V_GS at the current (its width, its threshold), the current that the inverter's output must carry
+besides (reset switch, replica) and the ceiling and floor of that output. In integration the reset switch's share
+is gone: x sits 80 mV (sf) and 111 mV (fs) from V_M there.
+
+The price of a wider follower is its gate capacitance on ym and yp: the first inverter slews ym and yp together
+through the triode pairs, so the peak excursion on a 51.2 uA step grows in both directions with the NMOS follower
+(cmp_resolve at ff, 1.98 V, -40 C, xfp 30: xfn 40, 60, 80 give 99.1, 99.9, 101.1 mV). A shorter NMOS does not help:
+the lvt NMOS has a reverse short-channel threshold, and its current per um2 of gate is nearly the same at
+L = 0.25 and 0.35 um (scratch .op at fs, 1.62 V, 85 C, W/L = 10, V_GS 0.65 V, V_SB 0.78 V: 1.58, 2.91, 4.44, 8.66 uA
+at L = 0.25, 0.35, 0.5, 1 um, that is 2.5, 2.4, 1.8, 0.9 uA/um2). The lvt PMOS is the opposite (at sf, 1.62 V,
+-40 C: 6.46 uA at L = 0.35 um, 1.18 uA at 0.5 um), so its follower stays at the least length.
+
+Attempts (cmp_resolve x_settled_mv at sf, 1.62 V, -40 C / fs, 1.62 V, 85 C; the peak from cmp_resolve x_peak_mv;
+the least margin from cmp_loop over the corners run; schematic):
+
+| attempt | x_settled_mv sf / fs | what else moved | kept |
+|---|---|---|---|
+| as before (xfp 20, xfn 40, xdp 7, xdn 6.4, reset switch L = 4 um) | 106.0 / 117.3 | peak 196.0 mV at slow, 98.9 mV at ff, 1.98 V, -40 C; least margin 53.5 deg | - |
+| 1. followers wider, replicas in proportion (xfp 30, xfn 64, xdp 10.5, xdn 10.24) | 97.4 / 108.9 | peak at sf, -40 C 195.8 to 199.9 mV; margins 55.6 / 56.7 deg at sf / fs | no |
+| 1b. followers wider, replicas kept (xfp 30, xfn 64) | 90.7 / 103.6 | margins 50.2 / 50.3 deg | no |
+| 2. as 1b, reset switch L = 6 um | 81.1 / 101.4 | resolve_ns at fs, 1.62 V, 85 C 0.15 to 20.6 ns (after the sourcing overdrive) | no |
+| 3. as 2, xfn 80 | 81.1 / 95.6 | resolve_ns at slow 12.4 to 90.9 ns; peak at slow 204.0 mV; least margin 47.9 deg | no |
+| 4. as 3, reset switch back to L = 4 um (xfp 30, xfn 80) | 90.7 / 97.8: both met | peak at ff, 1.98 V, -40 C 98.9 to 101.1 mV (met before), at slow 196.0 to 202.3 mV; least margin 47.9 deg (sf, -40 C, sourcing) | no: a met peak becomes a miss |
+| 5. as 4, xfn 57 at L = 0.25 um | 90.7 / 113.1 | peak 98.0 mV at ff, 1.98 V, -40 C, 199.3 mV at slow | no |
+| 6. as 4, xfp 24 | 98.8 / 97.8 | peak 101.9 mV at ff, 1.98 V, -40 C, 203.4 mV at slow | no |
+| 7. xfp 30 alone | 90.7 / 117.3 | peak 197.4 mV at slow (the sourcing side), 99.1 mV at ff, 1.98 V, -40 C | no |
+| 8. as 7, xfn 60 | - / 105.3 | peak 199.4 mV at slow, 99.9 mV at ff, 1.98 V, -40 C | no |
+| 9. xfp 30, xdn 4.8 (an eighth of xfn) | 90.7 / 114.1 | see below | yes |
+| 10. as 9, the upper triode pair (yp to ym) twice as wide, so ym sits nearer yp | 90.5 / 109.3 | peak 202.8 mV at slow, 101.3 mV at ff, 1.98 V, -40 C; flip_lsb 0.14 at fs, 1.62 V, 85 C and 0.12 at fast (the PMOS follower's gate nearer x leaks more); vm_margin_mv at fs, 1.62 V, 85 C 70.8 to 68.0 | no |
+
+Fix (attempt 9): the PMOS follower 20 to 30 um and the NMOS replica 6.4 to 4.8 um. The narrower replica sinks less
+from yp at full-scale sourcing and loads ym less on a step, which pays back most of what the wider PMOS follower
+costs on the sourcing side of the peak. Over tt, slow, fast and the thirteen crossings (cmp_resolve, cmp_loop,
+cmp_vm, schematic), before and after:
+
+| figure | before | after |
+|---|---|---|
+| x_settled_mv, sf, 1.62 V, -40 C | 106.0 | 90.7 (met) |
+| x_settled_mv, fs, 1.62 V, 85 C | 117.3 | 114.1 (open) |
+| x_settled_mv, elsewhere, worst | 97.2 (fs, 1.98 V, 85 C) | 95.1 (fs, 1.98 V, 85 C) |
+| x_peak_mv, worst (slow) | 196.0 | 196.9 |
+| x_peak_mv, ff, 1.98 V, -40 C (the one crossing that met it) | 98.89 | 98.88 |
+| x_peak_mv, sf, 1.62 V, -40 C / fs, 1.62 V, 85 C | 195.8 / 165.9 | 193.5 / 166.1 |
+| least phase margin | 53.5 deg (sf, 1.62 V, -40 C, sourcing) | 49.6 deg (fs, 1.62 V, 85 C, sinking) |
+| least DC loop gain (minimum 1) | 1.263 (sf, 1.62 V, -40 C, sinking) | 1.254 (fs, 1.62 V, 85 C, reset; 1.271 before) |
+| resolve_ns, worst | 23.95 (tt, vddd 1.62 V) | 37.6 (tt, vddd 1.62 V) |
+| flip_lsb, worst magnitude | 0.122 (slow) | 0.132 (slow) |
+| idd_ua / idd_reset_ua, worst (budget 120 uA) | 106.7 / 109.7 (fast) | 106.3 / 109.3 (fast) |
+| vm_margin_mv, sf, 1.62 V, -40 C / fs, 1.62 V, 85 C | 63.1 / 70.7 | 63.1 / 70.8 |
+
+In the whole converter (schematic): the comparator row's resolve_ns at slow is 49.0 ns (the cmp bench of the
+sign-off configuration; row 200 ns, plan 100 ns; 35.3 ns before), the worst case a half-LSB decision after the
+overdriven cycle at code 254; the loops row stays 48.25 / 49.94 / 47.38 deg at tt / slow / fast, the DAC's gate line being the
+least, with the comparator's loops at 56.0 / 59.3 / 55.1 deg.
+
+Still open: 114.1 mV at fs, 1.62 V, 85 C. Attempt 4 meets 100 mV at both crossings (97.8 mV) but only by an NMOS
+follower whose gate capacitance pushes the peak at ff, 1.98 V, -40 C over 100 mV and at slow 6 mV further; the
+peak and the settled excursion on the sourcing side trade against each other through that one device. What would
+lift the trade: an NMOS follower in its own p-well (deep n-well, body on x, as the PMOS follower has its own
+n-well) carries 6.2 times the current at the same V_GS (scratch .op at fs, 1.62 V, 85 C, W/L = 10, V_GS 0.65 V:
+18.2 against 2.9 uA), so a much smaller device would do; but it leaks 45 times more at V_GS = 0, and on ym (0.23 V
+above x at balance there) that is an offset of tens of nA, so it needs the gate tap and the triode pair redone.
+Not tried.
+
+### V_M in x's window at 1.62 V
+
+**V_M 63 mV from the window's floor at sf, 1.62 V, -40 C (0.713 V) and 71 mV from its top at fs, 1.62 V, 85 C
+(0.899 V)** (cmp_vm vm_margin_mv; the window at 1.62 V is 0.65-0.97 V, so with 100 mV each side V_M may move
+120 mV; it moves 186 mV). Recorded before: the first cut (74 / 71 mV), the present sizing (63 / 71 mV), an lvt
+NMOS in the first inverter (a spread of 175-225 mV).
+
+What moves it: the diode voltage of each flavour at 1 uA, at the first inverter's sizes (NMOS 6/2, PMOS 17.4/2;
+scratch .op, sf at 1.62 V and -40 C against fs at 1.62 V and 85 C):
+
+| device | sf, -40 C | fs, 85 C | moves | slow (ss, 1.62 V, -40 C) |
+|---|---|---|---|---|
+| nfet_01v8 | 0.598 V | 0.561 V | 37 mV | 0.641 V |
+| nfet_01v8_lvt | 0.480 V | 0.456 V | 24 mV | 0.529 V |
+| pfet_01v8 | 1.192 V | 0.895 V | 297 mV | 1.164 V |
+| pfet_01v8_lvt | 0.757 V | 0.244 V | 513 mV | 0.703 V |
+| pfet_01v8_hvt | 1.237 V | 0.963 V | 274 mV | 1.223 V |
+
+With equal slopes V_M is about (vdda + V_GSn - V_SGp)/2, so it moves (37 - 513)/2 = -238 mV from fs to sf; the
+first inverter alone moves 195 mV (0.713 to 0.908 V, scratch .op) and the cell 186 mV (cmp_vm). The lvt PMOS's own
+513 mV does it, and every NMOS flavour moves 24-37 mV the same way, so no NMOS flavour cancels it. The PMOS flavours
+that move about half as much need more than the supply at slow: 0.641 + 1.164 = 1.81 V for 1 uA with a standard
+NMOS, 0.529 + 1.164 = 1.69 V with an lvt NMOS. Self-biased, such inverters sit below the window and starve
+(scratch .op, V_M at sf, -40 C / fs, 85 C and the current at sf, -40 C: nfet with pfet 0.523 / 0.634 V and 125 nA;
+nfet_lvt with pfet 0.456 / 0.577 V and 0.55 uA; nfet_lvt with pfet_hvt 0.437 / 0.547 V and 0.32 uA).
+
+Attempt: the ratio. In strong inversion V_M moves (r dV_GSn - dV_SGp)/(1 + r), r = sqrt(beta_n/beta_p), so a
+stronger NMOS takes a smaller share of the PMOS's skew. First inverter's NMOS 6 to 24 um (cmp_vm, schematic): V_M
+0.660 V at sf, -40 C and 0.760 V at fs, 85 C, a spread of 100 mV, inside the 120 mV; but V_M falls with it, 9.8 mV
+above the window's floor at sf, -40 C (109.8 mV below its top at fs, 85 C), and the supply at fs, 1.62 V, 85 C
+rises from 54 to 66 uA. Not kept. Sizing moves V_M along one line: at the present ratio the midpoint of the two
+crossings is 0.806 V against the window's 0.81 V and the spread 186 mV; at four times the NMOS the spread fits and
+the midpoint is 100 mV low. Both together need a lift of about 100 mV between x and the first inverter that itself
+moves little over process (a level shift at the inverter's input, or its NMOS source raised), which changes the
+block's topology. Not tried; the margin stays 63 mV at sf, 1.62 V, -40 C (cmp_vm, schematic).
 
 ## Tools
 
