@@ -52,13 +52,17 @@ CORES ?= $(shell nproc)
 FULLSCALE_DRAWS ?= 40
 CODES_DRAWS ?= 8
 
-fullscale-draws: all
-	$(SIGNOFF) sim mismatch/draws.toml fullscale --corner slow,fast --samples $(FULLSCALE_DRAWS) -j $(CORES) \
-		--out build/draws_fullscale
+# one signoff sim a bench and corner, so that the corners can run apart (make -j2, or one after the other)
+fullscale-draws: fullscale-draws-slow fullscale-draws-fast
+codes-draws: codes-draws-slow codes-draws-fast
 
-codes-draws: all
-	$(SIGNOFF) sim mismatch/draws.toml codes --corner slow,fast --samples $(CODES_DRAWS) -j $(CORES) \
-		--out build/draws_codes
+fullscale-draws-%: all
+	$(SIGNOFF) sim mismatch/draws.toml fullscale --corner $* --samples $(FULLSCALE_DRAWS) -j $(CORES) \
+		--out build/draws_fullscale_$*
+
+codes-draws-%: all
+	$(SIGNOFF) sim mismatch/draws.toml codes --corner $* --samples $(CODES_DRAWS) -j $(CORES) \
+		--out build/draws_codes_$*
 
 mismatch-report: venv
 	$(VENV)/bin/python -m ambsar.mismatch $(wildcard build/draws_*) > doc/mismatch.md
