@@ -30,7 +30,7 @@ Each cell names the budgets that the bench misses at that case, or says that it 
 | drv_edges | met | met | met | met | met | met | met | met | met | met | met | met | met |
 | cmp_resolve | misses x_peak_mv | met | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv |
 | cmp_loop | met | met | met | met | met | met | met | met | met | met | met | met | met |
-| dac_bits | misses idd_code0 | misses idd_code0 | misses ratio_err_lsb_b7, idd_code0 | misses idd_code0 | misses ratio_err_lsb_b7, idd_code0 | misses ratio_err_lsb_b7, idd_code0 | misses idd_code0 | misses idd_code0 | misses idd_code0 | misses idd_code0 | misses idd_code0 | misses idd_code0 | misses idd_code0 |
+| dac_bits | misses idd_code0 | misses idd_code0 | misses idd_code0 | misses idd_code0 | misses idd_code0 | misses idd_code0 | misses idd_code0 | misses idd_code0 | misses idd_code0 | misses idd_code0 | misses idd_code0 | misses idd_code0 | misses idd_code0 |
 | dac_loop | met | met | met | met | met | met | met | met | met | met | met | met | met |
 | th_hold | met | met | met | met | met | met | met | met | met | met | met | met | met |
 | th_track | met | met | met | met | met | met | met | met | met | met | met | met | met |
@@ -84,19 +84,19 @@ Budgets: resolve_ns <= 100 (half-LSB decision); |flip_lsb| <= 0.3 (comparator of
 
 | case | vm_v | flip_lsb | x_peak_mv | resolve_ns | misses |
 |---|---|---|---|---|---|
-| ff_1v62_85 | 0.8583 | 0.03418 | 138.9 | 0.151 | x_peak_mv 138.9 |
-| ff_1v98_m40 | 0.9687 | 0.01465 | 98.89 | 5.162 | none |
-| ss_1v98_85 | 0.9876 | 0.01465 | 139.3 | 0.143 | x_peak_mv 139.3 |
-| sf_1v62_m40 | 0.7131 | -0.01465 | 195.8 | 13.75 | x_peak_mv 195.8 |
-| sf_1v62_85 | 0.7685 | 0.04395 | 159.4 | 0.1511 | x_peak_mv 159.4 |
-| sf_1v98_85 | 0.9424 | 0.08301 | 133.1 | 0.1433 | x_peak_mv 133.1 |
-| fs_1v62_m40 | 0.8516 | -0.02441 | 151.4 | 0.151 | x_peak_mv 151.4 |
-| fs_1v62_85 | 0.8993 | -0.004883 | 165.9 | 0.151 | x_peak_mv 165.9 |
-| fs_1v98_85 | 1.069 | -0.09277 | 136.5 | 0.1433 | x_peak_mv 136.5 |
-| tt_passives_high | 0.8937 | -0.004883 | 132.3 | 0.147 | x_peak_mv 132.3 |
-| tt_passives_low | 0.8937 | 0.004883 | 129.5 | 0.147 | x_peak_mv 129.5 |
-| tt_vdda_low | 0.8108 | 0.07324 | 150.1 | 8.914 | x_peak_mv 150.1 |
-| tt_vddd_low | 0.9804 | -0.03418 | 118.8 | 23.95 | x_peak_mv 118.8 |
+| ff_1v62_85 | 0.8583 | 0.05371 | 139.3 | 0.151 | x_peak_mv 139.3 |
+| ff_1v98_m40 | 0.9687 | 0.01465 | 98.88 | 5.304 | none |
+| ss_1v98_85 | 0.9876 | 0.01465 | 136.7 | 0.143 | x_peak_mv 136.7 |
+| sf_1v62_m40 | 0.7131 | -0.02441 | 193.5 | 13.92 | x_peak_mv 193.5 |
+| sf_1v62_85 | 0.7685 | 0.04395 | 155.9 | 0.1511 | x_peak_mv 155.9 |
+| sf_1v98_85 | 0.9424 | 0.08301 | 130.7 | 0.1433 | x_peak_mv 130.7 |
+| fs_1v62_m40 | 0.8516 | -0.02441 | 152.4 | 0.151 | x_peak_mv 152.4 |
+| fs_1v62_85 | 0.8993 | 0.01465 | 166.1 | 0.151 | x_peak_mv 166.1 |
+| fs_1v98_85 | 1.069 | -0.09277 | 136.6 | 0.1433 | x_peak_mv 136.6 |
+| tt_passives_high | 0.8937 | -0.004883 | 129.8 | 0.147 | x_peak_mv 129.8 |
+| tt_passives_low | 0.8937 | 0.004883 | 127.3 | 0.147 | x_peak_mv 127.3 |
+| tt_vdda_low | 0.8108 | 0.07324 | 149.6 | 8.998 | x_peak_mv 149.6 |
+| tt_vddd_low | 0.9804 | -0.03418 | 116.9 | 37.56 | x_peak_mv 116.9 |
 
 ### cmp_loop
 
@@ -104,19 +104,19 @@ Budgets: pm_deg >= 45 (every loop 45 deg, loops row); dc_gain_reset >= min_gain_
 
 | case | pm_deg_reset | dc_gain_reset | pm_deg_sink | dc_gain_sink | pm_deg_source | dc_gain_source | pm_deg | misses |
 |---|---|---|---|---|---|---|---|---|
-| ff_1v62_85 | 64.05 | 2.143 | 58.45 | 37.59 | 91.49 | 2.14 | 58.45 | none |
-| ff_1v98_m40 | 72.85 | 4.697 | 62.72 | 37.98 | 74.39 | 4.536 | 62.72 | none |
-| ss_1v98_85 | 72.11 | 3.344 | 69.35 | 16.73 | 85.9 | 3.324 | 69.35 | none |
-| sf_1v62_m40 | 57.95 | 1.869 | 81.02 | 1.263 | 53.54 | 31.84 | 53.54 | none |
-| sf_1v62_85 | 69.98 | 6.452 | 67.84 | 7.815 | 68.45 | 6.184 | 67.84 | none |
-| sf_1v98_85 | 74.98 | 6.369 | 74.41 | 8.773 | 72.79 | 6.024 | 72.79 | none |
-| fs_1v62_m40 | 66.58 | 1.39 | 58.83 | 40.38 | 100.1 | 1.456 | 58.83 | none |
-| fs_1v62_85 | 60.58 | 1.271 | 57.46 | 40.83 | 103.8 | 1.271 | 57.46 | none |
-| fs_1v98_85 | 64.6 | 1.926 | 61.58 | 43.47 | 90.87 | 1.93 | 61.58 | none |
-| tt_passives_high | 70.4 | 3.548 | 65.3 | 27.19 | 85.79 | 3.521 | 65.3 | none |
-| tt_passives_low | 68.43 | 3.548 | 61.81 | 27.19 | 82.64 | 3.521 | 61.81 | none |
-| tt_vdda_low | 71.25 | 3.116 | 61.85 | 25.8 | 94.13 | 2.97 | 61.85 | none |
-| tt_vddd_low | 68.29 | 3.623 | 65.47 | 26.71 | 80.54 | 3.775 | 65.47 | none |
+| ff_1v62_85 | 56.24 | 2.116 | 52.46 | 45.63 | 89.9 | 2.115 | 52.46 | none |
+| ff_1v98_m40 | 63.3 | 4.644 | 55.02 | 45.29 | 73.34 | 4.482 | 55.02 | none |
+| ss_1v98_85 | 64.05 | 3.291 | 59.85 | 21.86 | 84.68 | 3.272 | 59.85 | none |
+| sf_1v62_m40 | 52.84 | 2.413 | 69.58 | 1.689 | 51.45 | 33.58 | 51.45 | none |
+| sf_1v62_85 | 65.29 | 6.257 | 59.17 | 11.28 | 63.31 | 6.005 | 59.17 | none |
+| sf_1v98_85 | 69.53 | 6.245 | 65.32 | 11.53 | 67.01 | 5.903 | 65.32 | none |
+| fs_1v62_m40 | 58.33 | 1.378 | 52.15 | 48.38 | 99.05 | 1.446 | 52.15 | none |
+| fs_1v62_85 | 52.08 | 1.254 | 49.62 | 35.39 | 102.7 | 1.255 | 49.62 | none |
+| fs_1v98_85 | 58.27 | 1.908 | 54.56 | 39.16 | 89.72 | 1.913 | 54.56 | none |
+| tt_passives_high | 62.76 | 3.489 | 56.98 | 34.28 | 84.19 | 3.465 | 56.98 | none |
+| tt_passives_low | 60.7 | 3.489 | 55.14 | 34.28 | 80.6 | 3.465 | 55.14 | none |
+| tt_vdda_low | 63.58 | 3.068 | 54.7 | 32.65 | 91.1 | 2.919 | 54.7 | none |
+| tt_vddd_low | 60.63 | 3.567 | 57.04 | 33.42 | 79.21 | 3.723 | 57.04 | none |
 
 ### dac_bits
 
@@ -124,19 +124,19 @@ Budgets: |ratio_err_lsb_b7| <= 0.1 (MSB ratio error); idd_code0 <= 7e-05 (DAC su
 
 | case | ratio_err_lsb_b7 | fs_change_over_x_lsb | vds_out_unit_min_v | vds_out_cascode_min_v | idd_code0 | misses |
 |---|---|---|---|---|---|---|
-| ff_1v62_85 | 0.03799 | 0.02257 | 0.3192 | 0.2177 | 7.165e-05 | idd_code0 7.165e-05 |
-| ff_1v98_m40 | 0.02169 | 0.03788 | 0.2444 | 0.2994 | 7.238e-05 | idd_code0 7.238e-05 |
-| ss_1v98_85 | 0.1503 | 0.01643 | 0.364 | 0.175 | 7.139e-05 | ratio_err_lsb_b7 0.1503; idd_code0 7.139e-05 |
-| sf_1v62_m40 | 0.06383 | 0.02358 | 0.2507 | 0.2894 | 7.157e-05 | idd_code0 7.157e-05 |
-| sf_1v62_85 | 0.1962 | 0.0203 | 0.3288 | 0.2073 | 7.133e-05 | ratio_err_lsb_b7 0.1962; idd_code0 7.133e-05 |
-| sf_1v98_85 | 0.1724 | 0.02739 | 0.3288 | 0.2119 | 7.167e-05 | ratio_err_lsb_b7 0.1724; idd_code0 7.167e-05 |
-| fs_1v62_m40 | 0.01771 | 0.01527 | 0.2737 | 0.2632 | 7.154e-05 | idd_code0 7.154e-05 |
-| fs_1v62_85 | 0.03347 | 0.01607 | 0.3525 | 0.1802 | 7.134e-05 | idd_code0 7.134e-05 |
-| fs_1v98_85 | 0.03166 | 0.01744 | 0.3525 | 0.1871 | 7.165e-05 | idd_code0 7.165e-05 |
-| tt_passives_high | 0.04511 | 0.01854 | 0.3057 | 0.2343 | 7.153e-05 | idd_code0 7.153e-05 |
-| tt_passives_low | 0.04511 | 0.01854 | 0.3057 | 0.2343 | 7.153e-05 | idd_code0 7.153e-05 |
-| tt_vdda_low | 0.04721 | 0.01752 | 0.3057 | 0.2309 | 7.135e-05 | idd_code0 7.135e-05 |
-| tt_vddd_low | 0.04342 | 0.02288 | 0.3056 | 0.2359 | 7.17e-05 | idd_code0 7.17e-05 |
+| ff_1v62_85 | 0.004345 | 0.02258 | 0.3192 | 0.2177 | 7.166e-05 | idd_code0 7.166e-05 |
+| ff_1v98_m40 | 0.004001 | 0.03788 | 0.2444 | 0.2994 | 7.239e-05 | idd_code0 7.239e-05 |
+| ss_1v98_85 | 0.00108 | 0.01644 | 0.3639 | 0.175 | 7.147e-05 | idd_code0 7.147e-05 |
+| sf_1v62_m40 | 0.005043 | 0.02359 | 0.2507 | 0.2894 | 7.161e-05 | idd_code0 7.161e-05 |
+| sf_1v62_85 | 0.003872 | 0.02034 | 0.3288 | 0.2073 | 7.143e-05 | idd_code0 7.143e-05 |
+| sf_1v98_85 | 0.003595 | 0.02743 | 0.3287 | 0.212 | 7.176e-05 | idd_code0 7.176e-05 |
+| fs_1v62_m40 | 3.882e-05 | 0.01527 | 0.2737 | 0.2632 | 7.155e-05 | idd_code0 7.155e-05 |
+| fs_1v62_85 | 0.001996 | 0.01607 | 0.3525 | 0.1802 | 7.136e-05 | idd_code0 7.136e-05 |
+| fs_1v98_85 | 0.001563 | 0.01745 | 0.3525 | 0.1871 | 7.167e-05 | idd_code0 7.167e-05 |
+| tt_passives_high | 0.002366 | 0.01855 | 0.3056 | 0.2343 | 7.155e-05 | idd_code0 7.155e-05 |
+| tt_passives_low | 0.002366 | 0.01855 | 0.3056 | 0.2343 | 7.155e-05 | idd_code0 7.155e-05 |
+| tt_vdda_low | 0.002817 | 0.01753 | 0.3057 | 0.2309 | 7.137e-05 | idd_code0 7.137e-05 |
+| tt_vddd_low | 0.002246 | 0.02289 | 0.3056 | 0.236 | 7.172e-05 | idd_code0 7.172e-05 |
 
 ### dac_loop
 
@@ -144,19 +144,19 @@ Budgets: pm_deg_gline >= 45 (every loop 45 deg, loops row); dc_gain_gline >= min
 
 | case | pm_deg_gline | dc_gain_gline | ugf_hz | misses |
 |---|---|---|---|---|
-| ff_1v62_85 | 46.53 | 1275 | 1.314e+05 | none |
-| ff_1v98_m40 | 49.67 | 1703 | 1.827e+05 | none |
-| ss_1v98_85 | 49.08 | 1137 | 1.074e+05 | none |
-| sf_1v62_m40 | 49.18 | 1570 | 1.532e+05 | none |
-| sf_1v62_85 | 47.18 | 1131 | 1.15e+05 | none |
-| sf_1v98_85 | 48.11 | 1142 | 1.194e+05 | none |
-| fs_1v62_m40 | 49.43 | 1655 | 1.556e+05 | none |
-| fs_1v62_85 | 47.51 | 1221 | 1.173e+05 | none |
-| fs_1v98_85 | 48.42 | 1154 | 1.215e+05 | none |
-| tt_passives_high | 50.94 | 1413 | 1.222e+05 | none |
-| tt_passives_low | 45.38 | 1413 | 1.446e+05 | none |
-| tt_vdda_low | 47.72 | 1401 | 1.3e+05 | none |
-| tt_vddd_low | 48.76 | 1421 | 1.353e+05 | none |
+| ff_1v62_85 | 46.55 | 1275 | 1.314e+05 | none |
+| ff_1v98_m40 | 49.67 | 1703 | 1.826e+05 | none |
+| ss_1v98_85 | 49.22 | 1137 | 1.076e+05 | none |
+| sf_1v62_m40 | 49.24 | 1570 | 1.533e+05 | none |
+| sf_1v62_85 | 47.36 | 1131 | 1.153e+05 | none |
+| sf_1v98_85 | 48.27 | 1142 | 1.197e+05 | none |
+| fs_1v62_m40 | 49.44 | 1655 | 1.556e+05 | none |
+| fs_1v62_85 | 47.52 | 1221 | 1.173e+05 | none |
+| fs_1v98_85 | 48.44 | 1154 | 1.214e+05 | none |
+| tt_passives_high | 50.97 | 1413 | 1.223e+05 | none |
+| tt_passives_low | 45.42 | 1413 | 1.446e+05 | none |
+| tt_vdda_low | 47.76 | 1401 | 1.3e+05 | none |
+| tt_vddd_low | 48.79 | 1421 | 1.353e+05 | none |
 
 ### th_hold
 
@@ -164,19 +164,19 @@ Budgets: |pedestal_lsb_worst| <= 0.16 (pedestal 0.16 LSB); droop_lsb_worst <= 0.
 
 | case | held_minus_iin_lsb_worst | pedestal_lsb_worst | droop_lsb_worst | rout_mohm | iin_move_mv_worst | misses |
 |---|---|---|---|---|---|---|
-| ff_1v62_85 | 0.3813 | 0.1033 | 0.00605 | 30.89 | 15.15 | none |
-| ff_1v98_m40 | 0.4067 | 0.0901 | 0.00954 | 36.72 | 12.51 | none |
-| ss_1v98_85 | 0.4047 | 0.07568 | 0.00485 | 65.83 | 15.08 | none |
-| sf_1v62_m40 | 0.223 | 0.01846 | 0.0006 | 36.89 | 14.8 | none |
-| sf_1v62_85 | 0.3263 | 0.09846 | 0.00315 | 38.78 | 16.39 | none |
-| sf_1v98_85 | 0.4235 | 0.1118 | 0.0068 | 43.54 | 15.06 | none |
-| fs_1v62_m40 | 0.3479 | 0.1111 | 0.00173 | 46.91 | 13.77 | none |
-| fs_1v62_85 | 0.4026 | 0.07161 | 0.01479 | 40.43 | 15.01 | none |
-| fs_1v98_85 | 0.4766 | 0.05529 | 0.02356 | 40.9 | 13.63 | none |
-| tt_passives_high | 0.3722 | 0.09661 | 0.0028 | 45.99 | 14.26 | none |
-| tt_passives_low | 0.3891 | 0.1135 | 0.00375 | 46.93 | 14.26 | none |
-| tt_vdda_low | 0.3366 | 0.07225 | 0.00208 | 38 | 14.92 | none |
-| tt_vddd_low | 0.3914 | 0.0406 | 0.00495 | 42.51 | 13.66 | none |
+| ff_1v62_85 | 0.375 | 0.1022 | 0.00875 | 73.08 | 9.937 | none |
+| ff_1v98_m40 | 0.4018 | 0.08504 | 0.0105 | 83.05 | 9.35 | none |
+| ss_1v98_85 | 0.4055 | 0.08128 | 0.0059 | 73.95 | 10.37 | none |
+| sf_1v62_m40 | 0.2218 | 0.03142 | 0.00115 | 64.41 | 11.44 | none |
+| sf_1v62_85 | 0.3211 | 0.1025 | 0.00415 | 79.17 | 11.42 | none |
+| sf_1v98_85 | 0.4189 | 0.1069 | 0.00945 | 135 | 10.55 | none |
+| fs_1v62_m40 | 0.3508 | 0.1137 | 0.0023 | 84.44 | 10.04 | none |
+| fs_1v62_85 | 0.3898 | 0.06909 | 0.01844 | 45.78 | 9.506 | none |
+| fs_1v98_85 | 0.4697 | 0.04746 | 0.02688 | 72.95 | 8.584 | none |
+| tt_passives_high | 0.3741 | 0.09822 | 0.00415 | 62.15 | 10.09 | none |
+| tt_passives_low | 0.3991 | 0.1231 | 0.0048 | 58.96 | 10.09 | none |
+| tt_vdda_low | 0.329 | 0.07538 | 0.00275 | 84.44 | 10.53 | none |
+| tt_vddd_low | 0.3743 | 0.04482 | 0.0063 | 87.07 | 9.697 | none |
 
 ### th_track
 
@@ -184,19 +184,19 @@ Budgets: settle_ns <= 200 (track to 0.1 LSB in 200 ns).
 
 | case | settle_up_ns | settle_down_ns | settle_ns | misses |
 |---|---|---|---|---|
-| ff_1v62_85 | 93.32 | 161.7 | 161.7 | none |
-| ff_1v98_m40 | 62.72 | 95.2 | 95.2 | none |
-| ss_1v98_85 | 87.05 | 112 | 112 | none |
-| sf_1v62_m40 | 64.71 | 104 | 104 | none |
-| sf_1v62_85 | 74.97 | 159.5 | 159.5 | none |
-| sf_1v98_85 | 80.08 | 146.5 | 146.5 | none |
-| fs_1v62_m40 | 82.01 | 85.49 | 85.49 | none |
-| fs_1v62_85 | 109.1 | 191.8 | 191.8 | none |
-| fs_1v98_85 | 97.9 | 190.5 | 190.5 | none |
-| tt_passives_high | 81.08 | 110.6 | 110.6 | none |
-| tt_passives_low | 77.25 | 130.8 | 130.8 | none |
-| tt_vdda_low | 81.06 | 108.1 | 108.1 | none |
-| tt_vddd_low | 75.54 | 107.6 | 107.6 | none |
+| ff_1v62_85 | 71.63 | 99.91 | 99.91 | none |
+| ff_1v98_m40 | 59.24 | 122 | 122 | none |
+| ss_1v98_85 | 82.33 | 185.8 | 185.8 | none |
+| sf_1v62_m40 | 45.15 | 119.2 | 119.2 | none |
+| sf_1v62_85 | 72.72 | 130 | 130 | none |
+| sf_1v98_85 | 72.66 | 158.7 | 158.7 | none |
+| fs_1v62_m40 | 63.36 | 133.5 | 133.5 | none |
+| fs_1v62_85 | 91.39 | 177.6 | 177.6 | none |
+| fs_1v98_85 | 98.5 | 115 | 115 | none |
+| tt_passives_high | 78.89 | 172.9 | 172.9 | none |
+| tt_passives_low | 62.19 | 125.5 | 125.5 | none |
+| tt_vdda_low | 61.97 | 159.2 | 159.2 | none |
+| tt_vddd_low | 72.11 | 157.2 | 157.2 | none |
 
 ### th_loop
 
@@ -204,16 +204,16 @@ Budgets: pm_deg >= 45 (every loop 45 deg, loops row); dc_gain_track >= min_gain_
 
 | case | pm_deg_track | dc_gain_track | pm_deg_boost | dc_gain_boost | noise_lsb_rms | misses |
 |---|---|---|---|---|---|---|
-| ff_1v62_85 | 67.1 | 2006 | 64.62 | 221.4 | 0.1467 | noise_lsb_rms 0.1467 |
-| ff_1v98_m40 | 71.23 | 2691 | 66.73 | 350.7 | 0.1474 | noise_lsb_rms 0.1474 |
-| ss_1v98_85 | 70.73 | 2392 | 66.73 | 320.8 | 0.1379 | noise_lsb_rms 0.1379 |
-| sf_1v62_m40 | 74.77 | 2765 | 66.63 | 317.6 | 0.1515 | noise_lsb_rms 0.1515 |
-| sf_1v62_85 | 69.49 | 2302 | 64.87 | 321.5 | 0.1493 | noise_lsb_rms 0.1493 |
-| sf_1v98_85 | 71.82 | 2360 | 65.84 | 328.5 | 0.1426 | noise_lsb_rms 0.1426 |
-| fs_1v62_m40 | 66.52 | 2743 | 66.03 | 349 | 0.1435 | noise_lsb_rms 0.1435 |
-| fs_1v62_85 | 67.96 | 1134 | 65.99 | 154.2 | 0.1379 | noise_lsb_rms 0.1379 |
-| fs_1v98_85 | 70.68 | 956.2 | 66.81 | 150.4 | 0.1333 | noise_lsb_rms 0.1333 |
-| tt_passives_high | 70.09 | 2433 | 67.79 | 327.2 | 0.1369 | noise_lsb_rms 0.1369 |
-| tt_passives_low | 67.56 | 2555 | 65.41 | 327.2 | 0.1499 | noise_lsb_rms 0.1499 |
-| tt_vdda_low | 74.84 | 2470 | 66.62 | 324.7 | 0.1425 | noise_lsb_rms 0.1425 |
-| tt_vddd_low | 70.8 | 2503 | 67.07 | 329.2 | 0.1407 | noise_lsb_rms 0.1407 |
+| ff_1v62_85 | 67.09 | 2128 | 62 | 231.2 | 0.1319 | noise_lsb_rms 0.1319 |
+| ff_1v98_m40 | 71.46 | 2936 | 63.5 | 385.2 | 0.1335 | noise_lsb_rms 0.1335 |
+| ss_1v98_85 | 71.15 | 2358 | 63.15 | 360.8 | 0.1257 | noise_lsb_rms 0.1257 |
+| sf_1v62_m40 | 75.21 | 3059 | 63.61 | 352.1 | 0.1369 | noise_lsb_rms 0.1369 |
+| sf_1v62_85 | 69.57 | 2435 | 62.06 | 365.9 | 0.1345 | noise_lsb_rms 0.1345 |
+| sf_1v98_85 | 71.96 | 2443 | 62.56 | 372.1 | 0.1326 | noise_lsb_rms 0.1326 |
+| fs_1v62_m40 | 67.05 | 2804 | 62.54 | 384.8 | 0.1282 | noise_lsb_rms 0.1282 |
+| fs_1v62_85 | 67.96 | 1058 | 63.85 | 149.1 | 0.1227 | noise_lsb_rms 0.1227 |
+| fs_1v98_85 | 70.62 | 890 | 64.44 | 144.3 | 0.117 | noise_lsb_rms 0.117 |
+| tt_passives_high | 70.52 | 2482 | 64.28 | 366.8 | 0.1226 | noise_lsb_rms 0.1226 |
+| tt_passives_low | 67.57 | 2623 | 62.4 | 366.8 | 0.1344 | noise_lsb_rms 0.1344 |
+| tt_vdda_low | 75.43 | 2550 | 63.69 | 364.7 | 0.1277 | noise_lsb_rms 0.1277 |
+| tt_vddd_low | 71.07 | 2557 | 63.91 | 368.3 | 0.1265 | noise_lsb_rms 0.1265 |
