@@ -105,7 +105,7 @@ review of the first cut.
      - high
      - the booster's sense device takes its gate from the memory's gate, so the drain set point follows the memory's own V_SG; memory 128/2 um, cascode 64/0.7 um, gate-switch PMOS 4/0.5 um, hold capacitor 5 pF
      - ambsar_crossings.toml rows on th_hold, th_track and th_loop at fs/1.62 V/85 C, fs/1.98 V/85 C and ff/1.62 V/85 C; make crossings (doc/crossings.md); codes once at fs/1.62 V/85 C and sf/1.62 V/-40 C
-     - at the fix: th_hold at fs/1.62 V/85 C held minus Iin 0.40 LSB, at fs/1.98 V/85 C 0.48 LSB; codes err_lsb 1 at fs/1.62 V/85 C and at sf/1.62 V/-40 C (trim words 17). With the later headroom sizing (128/0.7 um cascode, 48/1 um sense device, lvt J cascodes; make crossings, schematic): held minus Iin 0.39 LSB at fs/1.62 V/85 C and 0.47 LSB at fs/1.98 V/85 C, output resistance at least 45.8 Mohm, droop at most 0.027 LSB, settling at most 186 ns over the crossings. ambsar_crossings.toml: SIGNOFF PASS
+     - at the fix: th_hold at fs/1.62 V/85 C held minus Iin 0.40 LSB, at fs/1.98 V/85 C 0.48 LSB; codes err_lsb 1 at fs/1.62 V/85 C and at sf/1.62 V/-40 C (trim words 17). With the later headroom sizing (128/0.7 um cascode, 48/1 um sense device, lvt J cascodes; make crossings, schematic): held minus Iin 0.39 LSB at fs/1.62 V/85 C and 0.47 LSB at fs/1.98 V/85 C, output resistance at least 45.8 Mohm, droop at most 0.027 LSB, settling at most 186 ns over the crossings; codes err_lsb 0 at fs/1.62 V/85 C and at sf/1.62 V/-40 C (trim words 16; `signoff sim crossings/sweep.toml codes`, schematic). ambsar_crossings.toml: SIGNOFF PASS
    * - V2
      - The loops figure passed a dead loop: th_loop printed 73.8 deg at fs, 85 C while the booster's DC loop gain was 0.0006
      - medium
