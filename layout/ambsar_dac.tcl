@@ -95,7 +95,7 @@ proc fingers {nf s d} {
 set r {}
 set casw {1 2 4 8 8 16 16 32}
 set ocw {1 2 4 8 16 32 64 128}
-set swv {0.42 0.42 0.42 0.42 0.42 0.84 1.68 3.36}
+set swv {0.42 0.42 0.42 0.42 0.84 0.84 1.68 3.36}
 for {set b 0} {$b < 8} {incr b} {
     set wd [lindex $casw $b]; set wo [lindex $ocw $b]
     set nfd [expr {$wd > 16 ? $wd/16 : 1}]; set nfo [expr {$wo > 16 ? $wo/16 : 1}]
@@ -166,7 +166,7 @@ proc mirror2d {b w nf} {
     return [list $lo $up]
 }
 # the cascodes and switches sit right of bit 0, whose 200 nA cascode is the slowest to recharge its source node
-lappend rows [list nmos 200 [concat [mirror 3 16 1 1] [mirror 2 8 1 1] [mirror 1 4 1 1] [mirror 0 2 1 1] $misc]]
+lappend rows [list nmos 200 [concat [mirror 3 16 1 1] [mirror 2 8 1 1] [mirror 1 4 1 1] [mirror 0 4 1 1] $misc]]
 lappend rows [list nmos 200 [concat [mirror 5 32 2 2] [mirror 4 16 1 2]]]
 lappend rows [list nmos 200 [mirror 6 32 2 4]]
 lassign [mirror2d 7 64 4] lo up

@@ -10,12 +10,8 @@ xa vdda g m vdda sky130_fd_pr__pfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.5
 xb m g d vdda sky130_fd_pr__pfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 .ends
 
-* stage 2 units: 2 x l=20 in series, w = 2 um per 200 nA; fingers of at most 16 um keep the mirror rows low
-.subckt ambsar_dac_nu2 d g vss
-xa d g m vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-xb m g vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-.ends
-
+* stage 2 units: 2 x l=20 in series, w = 2 um per 200 nA (bit 0: 4 um, see there); fingers of at most 16 um keep
+* the mirror rows low
 .subckt ambsar_dac_nu4 d g vss
 xa d g m vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 xb m g vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
@@ -259,9 +255,11 @@ xpc7_32 n7 vcp s7 vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.
 * stage 2, one mirror a bit: cascoded diode unit, k2 output units of the same size, one cascode, steering pair
 * cascodes at 1 um per 200 nA; switches lvt, wide enough to stay in triode at x = 0.55 v
 
-* bit 0, k1 = 1, k2 = 1
-xd0 d0 n0 vss ambsar_dac_nu2
-xo0 o0 n0 vss ambsar_dac_nu2
+* bit 0, k1 = 1, k2 = 1; units of 4 um at 200 nA: at 2 um the narrow-width vth of its unit and of its 1 um
+* cascode left the output unit 97.7 mv above v_dssat at ff, 1.98 v, -40 c; with 4 um no stage-2 unit keeps
+* less than 104 mv there
+xd0 d0 n0 vss ambsar_dac_nu4
+xo0 o0 n0 vss ambsar_dac_nu4
 xdc0 n0 vcasn d0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xoc0 c0 vcasn o0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xsx0 x b0 c0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
@@ -297,8 +295,10 @@ xo4_1 o4 n4 vss ambsar_dac_nu16
 xo4_2 o4 n4 vss ambsar_dac_nu16
 xdc4 n4 vcasn d4 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
 xoc4 c4 vcasn o4 vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812
-xsx4 x b4 c4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
-xsd4 dump b4n c4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+* switches 0.84 um, as bit 5's: at 0.42 um they dropped 15 mv at 3.2 ua and left the output cascode 97.5 mv
+* above v_dssat at ss, 1.98 v, 85 c; with 0.84 um every output cascode keeps 100 mv there
+xsx4 x b4 c4 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452
+xsd4 dump b4n c4 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452
 
 * bit 5, k1 = 16, k2 = 2
 xd5 d5 n5 vss ambsar_dac_nu32

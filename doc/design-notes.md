@@ -501,17 +501,91 @@ and after the cascode fix:
 | fs_1v98_85 | 239 / 256 | 36 / 36 | 134 / 134 | 111 / 111 | 36, reference cascode |
 | tt_vdda_low | 178 / 203 | 299 / 299 | 122 / 122 | 166 / 166 | 122, stage-2 unit of bit 0 |
 
-The diode cascodes keep 265 mV or more, the follower and its sink 231 mV or more and the dump device 195 mV or
-more in every case. Still open: the reference cascode at fs and 85 C (36 mV at 1.98 V, 88 mV at 1.62 V), bit 4's
-output cascode at ss_1v98_85 (97 mV) and bit 0's stage-2 unit at ff_1v98_m40 (98 mV). The reference cascode
-drains into itr, which sits one follower V_GS above the gate line. The follower's body effect grows with the gate
-line's voltage, so its V_GS is 0.458 V at fs_1v62_85 and 0.511 V at fs_1v98_85, and the cascode's drain rises
-with it. A higher vcp would serve the reference cascode there but takes the same voltage from the stage-1 units,
-which keep only 101 mV at sf and 85 C. A wider follower lowers its V_GS: 80 um gave the reference cascode
-65 mV and 160 um gave 93 mV at fs_1v98_85 (operating points, schematic), the latter with the gate-line loop at
-47.9 deg at ff_1v62_85 and 46.8 deg at tt_passives_low (dac_loop, schematic). Neither reaches 100 mV, and the
-design keeps 40 um. The fix needs a follower without body effect (its own p-well on its source) or a cascode
-bias that tracks the gate line rather than vdda; neither was tried.
+The stage-1 cascode column above holds the reference cascode too (its 36 and 88 mV at fs and 85 C).
+
+**Measured by a deck of its own.** dac_headroom (run with --schematic: it reads each device's operating point by
+name, which an extracted netlist renumbers) sets the conditions above with dac_bits' stand-ins and prints, for
+each kind of device, the least margin in mV (margin_KIND_mv) and, on the line after it, the device and
+condition that gave it; margin_worst_mv is the least of all. The kinds: stage-1 unit (the reference unit and
+the 87 bit units, judged by the drain half), stage-1 cascode (the 87 bit cascodes), reference cascode, stage-2
+unit (diode and output units, drain half), stage-2 output cascode, stage-2 diode cascode, follower, follower
+sink, dump device. It repeats the table above to the mV (fs_1v98_85: reference cascode 36.2 mV). No
+configuration lists it yet; it runs from one that adds it as a bench beside the crossings' cases.
+
+**Bit 4's output cascode 97.5 mV at ss_1v98_85, bit 0's stage-2 unit 97.7 mV at ff_1v98_m40** (dac_headroom,
+schematic). Operating points at code 255, x at 0.55 V: at ss_1v98_85 bit 4's switch dropped 15.3 mV at
+3.2 uA, against 11.0-12.6 mV for bits 5-7, so its cascode's drain sat lowest; at ff_1v98_m40 bit 0's 1 um
+cascode has a higher threshold than the wider ones (0.704 V against 0.698 V at 2 um and 0.690 V at 8 um, the
+narrow-width effect), and its 2 um unit a higher V_DSsat, so the unit kept 96.6 mV against 104.5 mV for bit 1.
+The split between a stage-2 unit and its output cascode is set by vcasn, from outside the block: cascodes of a
+lower current density give the unit more at -40 C but take as much from the cascode at 85 C, where bit 0's
+cascode keeps 114 mV at ss_1v98_85. Fix: bit 4's switches 0.84 um, as bit 5's (its drop 7.7 mV), and bit 0's
+stage-2 units 4 um wide at 200 nA (bit 1's unit), which lowers the unit's V_DSsat and leaves its cascode as it
+was. The layout draws both (the cell keeps its size, 718.3 x 373.8 um).
+
+Attempts on the four short cases, schematic (dac_headroom, dac_bits, dac_loop; dac_settle at tt and fast):
+
+| attempt | reference cascode, fs_1v98_85 / fs_1v62_85 | bit 4's output cascode, ss_1v98_85 | stage-2 unit, ff_1v98_m40 | what else moved | kept |
+|---|---|---|---|---|---|
+| as before | 36.2 / 87.8 mV | 97.5 mV | 97.7 mV (bit 0) | - | - |
+| 0. follower 80 um; 160 um (recorded before) | 65 mV; 93 mV (fs_1v98_85) | - | - | loop 47.9 deg at ff_1v62_85, 46.8 deg at tt_passives_low (160 um) | no |
+| 1. follower in a p-well of its own, body on its source (g1) | 165.3 / 169.5 mV | 97.5 mV | 97.7 mV | gate-line loop 38.8 deg at tt_passives_low, 39.6 at ff_1v62_85, 40.6 at fs_1v62_85, 41.6 at tt, 40.8 at fast, 43.2 at slow (45.4-50.0 before) | no: loop under 45 deg |
+| 2. as 1, itr capacitor 30 x 30 um (1.8 pF, 1.35 pF before) | 165.3 / 169.5 mV | 97.5 mV | 97.7 mV | loop 45.3 deg at tt_passives_low, 46.1 at ff_1v62_85, 47.0 at fs_1v62_85, 48.2 at tt, 47.4 at fast; trim_settle_us 10.26 at tt with 3 added (attempt 4; 3 alone leaves it at 8.85 us; budget 10 us) | no: trim settling |
+| 2b. as 1, itr capacitor 28 x 28 um (1.6 pF) | as 1 | - | - | loop 42.2 deg at tt_passives_low | no: loop under 45 deg |
+| 3. bit 4's switches 0.84 um, bit 0's stage-2 units 4 um | 36.2 / 87.8 mV | 100.0 mV (bit 5's cascode the least: 100.01 mV) | 104.2 mV (bit 2's unit the least) | ratio_err_lsb_b7 0.0060 at tt, 0.0082 at ss_1v98_85 (0.0024 and 0.0011 before); loop, superposition, idd_code0 unchanged | yes, drawn |
+| 4. 3 with 2 | 165.3 / 169.5 mV | 99.997 mV (bit 5's cascode) | 104.3 mV | loop as 2; ratio_err_lsb_b7 as 3; settle_ns 27.27 ns, trim_settle_us 10.26 at tt | no: trim settling |
+
+The follower in its own well loses its body effect, so itr sits 50 mV (slow) to 133 mV (fs_1v98_85) lower for the
+same gate line (v_itr, dac_loop), and the reference cascode gains as much. The follower's output conductance is
+then its gm alone (no gmb), the pole at the gate line falls, and the loop loses 6-7 deg. More capacitance on itr
+lowers the loop's unity-gain frequency and wins the margin back at 1.8 pF, not at 1.6 pF, but the gate line then
+takes 10.26 us to settle to 0.04 % after a trim step, over its 10 us budget. Attempt 4 met the headroom budget on
+the schematic at every case but one, which it missed by 3 uV (99.997 mV, bit 5's output cascode at ss_1v98_85), and
+fails the trim settling; it was not drawn. Drawn, the follower would need a p-well over deep n-well, with an n-well
+ring on vdda and a p-tap on g1, cut out of the vss tap strips of the bottom row.
+
+After (attempt 3, drawn), least margin in mV of each kind over the cases; worst device of all in brackets:
+
+| case | stage-1 unit | stage-1 cascode | reference cascode | stage-2 unit | stage-2 output cascode | worst before | worst after |
+|---|---|---|---|---|---|---|---|
+| tt | 203 | 599 | 271 | 127 | 172 | 122 (bit 0's unit) | 127 (bit 1's unit) |
+| slow | 161 | 466 | 405 | 135 | 203 | 119 (bit 0's unit) | 135 (bit 1's unit) |
+| fast | 248 | 729 | 138 | 113 | 149 | 113 (bit 1's unit) | 113 (bit 1's unit) |
+| ff_1v62_85 | 250 | 373 | 191 | 113 | 145 | 113 (bit 1's unit) | 113 (bit 1's unit) |
+| ff_1v98_m40 | 298 | 715 | 225 | 104 | 251 | 98 (bit 0's unit) | 104 (bit 2's unit) |
+| ss_1v98_85 | 111 | 838 | 266 | 149 | 100 | 97 (bit 4's cascode) | 100.01 (bit 5's cascode) |
+| sf_1v62_m40 | 150 | 525 | 505 | 111 | 240 | 104 (bit 0's unit) | 111 (bit 2's unit) |
+| sf_1v62_85 | 101 | 540 | 419 | 122 | 133 | 101 (reference unit) | 101 (reference unit) |
+| sf_1v98_85 | 101 | 896 | 365 | 122 | 138 | 101 (reference unit) | 101 (reference unit) |
+| fs_1v62_m40 | 313 | 294 | 173 | 127 | 212 | 112 (bit 0's unit) | 127 (bit 1's unit) |
+| fs_1v62_85 | 260 | 309 | 88 | 139 | 104 | 88 (reference cascode) | 88 (reference cascode) |
+| fs_1v98_85 | 256 | 666 | 36 | 138 | 113 | 36 (reference cascode) | 36 (reference cascode) |
+| tt_vdda_low | 203 | 421 | 299 | 127 | 168 | 122 (bit 0's unit) | 127 (bit 1's unit) |
+| tt_vddd_low | 203 | 777 | 245 | 127 | 173 | 122 (bit 0's unit) | 127 (bit 1's unit) |
+
+tt_passives_high and tt_passives_low give the figures of tt. The diode cascodes keep 194 mV or more (265 before;
+bit 0's 4 um diode unit needs less gate voltage, so its cascode's drain, the gate line n0, sits lower), the
+follower 1069 mV, its sink 231 mV and the dump device 196 mV or more in every case.
+
+Other figures of attempt 3, schematic, before / after: ratio_err_lsb_b7 (dac_bits) 0.0024 / 0.0060 at tt, 0.0011 /
+0.0064 at slow, 0.0039 / 0.0065 at fast, 0.0040 / 0.0067 at ff_1v98_m40, 0.0011 / 0.0082 at ss_1v98_85, 0.0020 /
+0.0058 at fs_1v62_85, 0.0016 / 0.0050 at fs_1v98_85 (budget 0.1 LSB); superposition under 4e-8 LSB and idd_code0
+(71.26-72.39 uA) unchanged at those cases; pm_deg_gline (dac_loop) unchanged to 0.01 deg, least 45.42 deg at
+tt_passives_low with a DC gain of 1413 (minimum 100); settle_ns (dac_settle) 27.04 / 27.27 ns at tt and 25.76 /
+25.84 ns at fast, trim_settle_us 8.85 / 8.85 us at tt and 8.74 / 8.74 us at fast. Extracted (signoff on the DAC's
+own configuration: DRC, LVS, extraction and the msb_ratio row, SIGNOFF PASS): ratio_err_lsb_b7 0.0059 at tt, 0.0068
+at slow, 0.0057 at fast (0.0022, 0.0015, 0.0031 before); dac_settle settle_ns 48.66 ns at tt, 41.11 ns at slow,
+58.30 ns at fast (48.6, 41.1 and 58.3 ns before), trim_settle_us 8.87 us at slow, 9.47 us at tt and 9.38 us at
+fast.
+
+Still open: the reference cascode at fs and 85 C, 36.2 mV at 1.98 V and 87.8 mV at 1.62 V (dac_headroom,
+schematic, as drawn), after three recorded attempts at the follower's V_GS: its width (93 mV at 160 um, loop
+46.8 deg), its own well (165.3 mV, loop 38.8 deg) and its own well with 1.6 or 1.8 pF on itr (loop 42.2 deg, or
+trim settling 10.26 us). The best figure that keeps the loop and the trim settling is the drawn one. What is
+left: more follower current with its own well (the supply budget is already missed, 71.3-72.4 uA against
+70 uA), or less capacitance on the gate line for the same pole. Not run for attempts 1, 2 and 4: the unit
+mirror's output stack with itr 50-133 mV lower (these benches hold itr with a stand-in), and any bench on an
+extraction.
 
 ## Track-and-hold headroom
 
