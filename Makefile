@@ -69,7 +69,8 @@ mismatch-report: venv
 
 # each block's shortest bench at the crossings of process, supply, temperature and passives that the three
 # sign-off corners leave out (crossings/sweep.toml), one run folder each; then the table in doc/crossings.md
-CROSSING_BENCHES := iunit_trim drv_edges cmp_resolve cmp_loop dac_bits dac_loop th_hold th_track th_loop
+CROSSING_BENCHES := iunit_trim drv_edges cmp_resolve cmp_loop dac_bits dac_headroom dac_loop th_hold th_track \
+	th_loop
 CROSSING_CASES := ff_1v62_85 ff_1v98_m40 ss_1v98_85 sf_1v62_m40 sf_1v62_85 sf_1v98_85 fs_1v62_m40 fs_1v62_85 \
 	fs_1v98_85 tt_passives_high tt_passives_low tt_vdda_low tt_vddd_low
 CROSSING_JOBS ?= 3

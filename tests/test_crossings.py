@@ -15,10 +15,10 @@ def test_known_table_from_the_fixture():
     assert "| hot | fs, 1.62 V, 85 C, vddd 1.62 V |" in lines
     assert "| cold | sf, 1.62 V, -40 C, vddd 1.98 V |" in lines
     assert "| th_track | met | misses settle_ns |" in lines
-    assert "| th_loop | misses dc_gain_boost | misses pm_deg, noise_lsb_rms |" in lines
+    assert "| th_loop | misses dc_gain_boost | misses pm_deg, noise_lsb_rms, vds_margin_worst |" in lines
     assert "| hot | 160.5 | 190.2 | 190.2 | none |" in lines
     assert "| cold | 120 | 250 | 250 | settle_ns 250 |" in lines
-    assert "| hot | 70 | 900 | 66 | 60 | 0.08 | dc_gain_boost 60 |" in lines
+    assert "| hot | 70 | 900 | 66 | 60 | 0.08 | 0.15 | dc_gain_boost 60 |" in lines
     assert "python/ambsar/crossings.py" in text
 
 
@@ -76,5 +76,13 @@ def test_a_deck_that_does_not_say_where_it_ran_fails():
 
 def test_misses_lists_only_the_missed_budgets():
     values = {"pm_deg": 50.0, "dc_gain_track": 600.0, "min_gain_track": 512.0, "dc_gain_boost": 100.0,
-              "min_gain_boost": 80.0, "noise_lsb_rms": 0.2, "pm_deg_track": 50.0, "pm_deg_boost": 60.0}
+              "min_gain_boost": 80.0, "noise_lsb_rms": 0.2, "pm_deg_track": 50.0, "pm_deg_boost": 60.0,
+              "vds_margin_worst": 0.12}
     assert [budget.figure for budget in misses("th_loop", values)] == ["noise_lsb_rms"]
+
+
+@pytest.mark.parametrize("margin, missed", [(0.099, True), (0.101, False), (-0.02, True)])
+def test_a_stack_below_its_headroom_is_a_miss(margin, missed):
+    values = {"pm_deg": 50.0, "dc_gain_track": 600.0, "min_gain_track": 512.0, "dc_gain_boost": 100.0,
+              "min_gain_boost": 80.0, "noise_lsb_rms": 0.05, "vds_margin_worst": margin}
+    assert ("vds_margin_worst" in [budget.figure for budget in misses("th_loop", values)]) == missed

@@ -72,6 +72,10 @@ BENCHES = {
                   "idd_code0"), (
         Budget("ratio_err_lsb_b7", "max", 0.1, "MSB ratio error", magnitude=True),
         Budget("idd_code0", "max", 70e-6, "DAC supply 70 uA"))),
+    # dac_headroom names devices, so it runs on the schematic only (as every bench of the sweep does)
+    "dac_headroom": (("margin_s1_unit_mv", "margin_ref_cascode_mv", "margin_s2_unit_mv", "margin_s2_out_cascode_mv",
+                      "margin_worst_mv"), (
+        Budget("margin_worst_mv", "min", 100, "every stack 100 mV above V_DSsat"),)),
     "dac_loop": (("pm_deg_gline", "dc_gain_gline", "ugf_hz"), (
         Budget("pm_deg_gline", "min", 45, "every loop 45 deg, loops row"),
         Budget("dc_gain_gline", "min", None, "gate-line loop gain", against="min_gain_gline"))),
@@ -83,11 +87,13 @@ BENCHES = {
         Budget("iin_move_mv_worst", "max", 50, "input node within 50 mV"))),
     "th_track": (("settle_up_ns", "settle_down_ns", "settle_ns"), (
         Budget("settle_ns", "max", 200, "track to 0.1 LSB in 200 ns"),)),
-    "th_loop": (("pm_deg_track", "dc_gain_track", "pm_deg_boost", "dc_gain_boost", "noise_lsb_rms"), (
+    "th_loop": (("pm_deg_track", "dc_gain_track", "pm_deg_boost", "dc_gain_boost", "noise_lsb_rms",
+                 "vds_margin_worst"), (
         Budget("pm_deg", "min", 45, "every loop 45 deg, loops row"),
         Budget("dc_gain_track", "min", None, "track loop gain", against="min_gain_track"),
         Budget("dc_gain_boost", "min", None, "booster gain for 25 Mohm", against="min_gain_boost"),
-        Budget("noise_lsb_rms", "max", 0.1, "kT/C 0.1 LSB rms"))),
+        Budget("noise_lsb_rms", "max", 0.1, "kT/C 0.1 LSB rms"),
+        Budget("vds_margin_worst", "min", 0.1, "every stack 100 mV above V_DSsat"))),
 }
 
 _RUN_AT = re.compile(r"^\*\s*run at (.*)$")

@@ -31,10 +31,11 @@ Each cell names the budgets that the bench misses at that case, or says that it 
 | cmp_resolve | misses x_peak_mv | met | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv | misses x_peak_mv |
 | cmp_loop | met | met | met | met | met | met | met | met | met | met | met | met | met |
 | dac_bits | misses idd_code0 | misses idd_code0 | misses idd_code0 | misses idd_code0 | misses idd_code0 | misses idd_code0 | misses idd_code0 | misses idd_code0 | misses idd_code0 | misses idd_code0 | misses idd_code0 | misses idd_code0 | misses idd_code0 |
+| dac_headroom | met | met | met | met | met | met | met | misses margin_worst_mv | misses margin_worst_mv | met | met | met | met |
 | dac_loop | met | met | met | met | met | met | met | met | met | met | met | met | met |
 | th_hold | met | met | met | met | met | met | met | met | met | met | met | met | met |
 | th_track | met | met | met | met | met | met | met | met | met | met | met | met | met |
-| th_loop | misses noise_lsb_rms | misses noise_lsb_rms | misses noise_lsb_rms | misses noise_lsb_rms | misses noise_lsb_rms | misses noise_lsb_rms | misses noise_lsb_rms | misses noise_lsb_rms | misses noise_lsb_rms | misses noise_lsb_rms | misses noise_lsb_rms | misses noise_lsb_rms | misses noise_lsb_rms |
+| th_loop | misses noise_lsb_rms, vds_margin_worst | misses noise_lsb_rms, vds_margin_worst | misses noise_lsb_rms, vds_margin_worst | misses noise_lsb_rms, vds_margin_worst | misses noise_lsb_rms, vds_margin_worst | misses noise_lsb_rms, vds_margin_worst | misses noise_lsb_rms, vds_margin_worst | misses noise_lsb_rms, vds_margin_worst | misses noise_lsb_rms, vds_margin_worst | misses noise_lsb_rms, vds_margin_worst | misses noise_lsb_rms, vds_margin_worst | misses noise_lsb_rms, vds_margin_worst | misses noise_lsb_rms, vds_margin_worst |
 
 ## Figures
 
@@ -124,19 +125,39 @@ Budgets: |ratio_err_lsb_b7| <= 0.1 (MSB ratio error); idd_code0 <= 7e-05 (DAC su
 
 | case | ratio_err_lsb_b7 | fs_change_over_x_lsb | vds_out_unit_min_v | vds_out_cascode_min_v | idd_code0 | misses |
 |---|---|---|---|---|---|---|
-| ff_1v62_85 | 0.004345 | 0.02258 | 0.3192 | 0.2177 | 7.166e-05 | idd_code0 7.166e-05 |
-| ff_1v98_m40 | 0.004001 | 0.03788 | 0.2444 | 0.2994 | 7.239e-05 | idd_code0 7.239e-05 |
-| ss_1v98_85 | 0.00108 | 0.01644 | 0.3639 | 0.175 | 7.147e-05 | idd_code0 7.147e-05 |
-| sf_1v62_m40 | 0.005043 | 0.02359 | 0.2507 | 0.2894 | 7.161e-05 | idd_code0 7.161e-05 |
-| sf_1v62_85 | 0.003872 | 0.02034 | 0.3288 | 0.2073 | 7.143e-05 | idd_code0 7.143e-05 |
-| sf_1v98_85 | 0.003595 | 0.02743 | 0.3287 | 0.212 | 7.176e-05 | idd_code0 7.176e-05 |
-| fs_1v62_m40 | 3.882e-05 | 0.01527 | 0.2737 | 0.2632 | 7.155e-05 | idd_code0 7.155e-05 |
-| fs_1v62_85 | 0.001996 | 0.01607 | 0.3525 | 0.1802 | 7.136e-05 | idd_code0 7.136e-05 |
-| fs_1v98_85 | 0.001563 | 0.01745 | 0.3525 | 0.1871 | 7.167e-05 | idd_code0 7.167e-05 |
-| tt_passives_high | 0.002366 | 0.01855 | 0.3056 | 0.2343 | 7.155e-05 | idd_code0 7.155e-05 |
-| tt_passives_low | 0.002366 | 0.01855 | 0.3056 | 0.2343 | 7.155e-05 | idd_code0 7.155e-05 |
-| tt_vdda_low | 0.002817 | 0.01753 | 0.3057 | 0.2309 | 7.137e-05 | idd_code0 7.137e-05 |
-| tt_vddd_low | 0.002246 | 0.02289 | 0.3056 | 0.236 | 7.172e-05 | idd_code0 7.172e-05 |
+| ff_1v62_85 | 0.007232 | 0.02255 | 0.3192 | 0.2177 | 7.166e-05 | idd_code0 7.166e-05 |
+| ff_1v98_m40 | 0.006712 | 0.03791 | 0.2444 | 0.2994 | 7.239e-05 | idd_code0 7.239e-05 |
+| ss_1v98_85 | 0.008153 | 0.0164 | 0.3639 | 0.175 | 7.147e-05 | idd_code0 7.147e-05 |
+| sf_1v62_m40 | 0.009583 | 0.02356 | 0.2507 | 0.2894 | 7.161e-05 | idd_code0 7.161e-05 |
+| sf_1v62_85 | 0.01205 | 0.0203 | 0.3288 | 0.2073 | 7.143e-05 | idd_code0 7.143e-05 |
+| sf_1v98_85 | 0.0106 | 0.02744 | 0.3287 | 0.212 | 7.176e-05 | idd_code0 7.176e-05 |
+| fs_1v62_m40 | 0.004137 | 0.01542 | 0.2737 | 0.2632 | 7.155e-05 | idd_code0 7.155e-05 |
+| fs_1v62_85 | 0.005786 | 0.01611 | 0.3525 | 0.1802 | 7.136e-05 | idd_code0 7.136e-05 |
+| fs_1v98_85 | 0.004973 | 0.01741 | 0.3525 | 0.1871 | 7.167e-05 | idd_code0 7.167e-05 |
+| tt_passives_high | 0.006014 | 0.01852 | 0.3056 | 0.2343 | 7.155e-05 | idd_code0 7.155e-05 |
+| tt_passives_low | 0.006014 | 0.01852 | 0.3056 | 0.2343 | 7.155e-05 | idd_code0 7.155e-05 |
+| tt_vdda_low | 0.006674 | 0.01754 | 0.3057 | 0.2309 | 7.137e-05 | idd_code0 7.137e-05 |
+| tt_vddd_low | 0.00579 | 0.02296 | 0.3056 | 0.236 | 7.172e-05 | idd_code0 7.172e-05 |
+
+### dac_headroom
+
+Budgets: margin_worst_mv >= 100 (every stack 100 mV above V_DSsat).
+
+| case | margin_s1_unit_mv | margin_ref_cascode_mv | margin_s2_unit_mv | margin_s2_out_cascode_mv | margin_worst_mv | misses |
+|---|---|---|---|---|---|---|
+| ff_1v62_85 | 249.6 | 191.2 | 112.8 | 144.6 | 112.8 | none |
+| ff_1v98_m40 | 298.1 | 225 | 104.2 | 250.6 | 104.2 | none |
+| ss_1v98_85 | 110.7 | 265.6 | 149.5 | 100 | 100 | none |
+| sf_1v62_m40 | 149.7 | 505.2 | 110.9 | 240 | 110.9 | none |
+| sf_1v62_85 | 101.5 | 419.5 | 122.1 | 133.5 | 101.5 | none |
+| sf_1v98_85 | 101.2 | 364.9 | 121.8 | 137.8 | 101.2 | none |
+| fs_1v62_m40 | 312.7 | 173.4 | 126.8 | 211.6 | 126.8 | none |
+| fs_1v62_85 | 260.3 | 87.82 | 138.6 | 103.9 | 87.82 | margin_worst_mv 87.82 |
+| fs_1v98_85 | 255.9 | 36.25 | 138.3 | 112.7 | 36.25 | margin_worst_mv 36.25 |
+| tt_passives_high | 202.9 | 271 | 127.3 | 171.5 | 127.3 | none |
+| tt_passives_low | 202.9 | 271 | 127.3 | 171.5 | 127.3 | none |
+| tt_vdda_low | 203.1 | 298.9 | 127.4 | 167.5 | 127.4 | none |
+| tt_vddd_low | 202.7 | 245.1 | 127.2 | 173.4 | 127.2 | none |
 
 ### dac_loop
 
@@ -200,20 +221,20 @@ Budgets: settle_ns <= 200 (track to 0.1 LSB in 200 ns).
 
 ### th_loop
 
-Budgets: pm_deg >= 45 (every loop 45 deg, loops row); dc_gain_track >= min_gain_track (track loop gain); dc_gain_boost >= min_gain_boost (booster gain for 25 Mohm); noise_lsb_rms <= 0.1 (kT/C 0.1 LSB rms).
+Budgets: pm_deg >= 45 (every loop 45 deg, loops row); dc_gain_track >= min_gain_track (track loop gain); dc_gain_boost >= min_gain_boost (booster gain for 25 Mohm); noise_lsb_rms <= 0.1 (kT/C 0.1 LSB rms); vds_margin_worst >= 0.1 (every stack 100 mV above V_DSsat).
 
-| case | pm_deg_track | dc_gain_track | pm_deg_boost | dc_gain_boost | noise_lsb_rms | misses |
-|---|---|---|---|---|---|---|
-| ff_1v62_85 | 67.09 | 2128 | 62 | 231.2 | 0.1319 | noise_lsb_rms 0.1319 |
-| ff_1v98_m40 | 71.46 | 2936 | 63.5 | 385.2 | 0.1335 | noise_lsb_rms 0.1335 |
-| ss_1v98_85 | 71.15 | 2358 | 63.15 | 360.8 | 0.1257 | noise_lsb_rms 0.1257 |
-| sf_1v62_m40 | 75.21 | 3059 | 63.61 | 352.1 | 0.1369 | noise_lsb_rms 0.1369 |
-| sf_1v62_85 | 69.57 | 2435 | 62.06 | 365.9 | 0.1345 | noise_lsb_rms 0.1345 |
-| sf_1v98_85 | 71.96 | 2443 | 62.56 | 372.1 | 0.1326 | noise_lsb_rms 0.1326 |
-| fs_1v62_m40 | 67.05 | 2804 | 62.54 | 384.8 | 0.1282 | noise_lsb_rms 0.1282 |
-| fs_1v62_85 | 67.96 | 1058 | 63.85 | 149.1 | 0.1227 | noise_lsb_rms 0.1227 |
-| fs_1v98_85 | 70.62 | 890 | 64.44 | 144.3 | 0.117 | noise_lsb_rms 0.117 |
-| tt_passives_high | 70.52 | 2482 | 64.28 | 366.8 | 0.1226 | noise_lsb_rms 0.1226 |
-| tt_passives_low | 67.57 | 2623 | 62.4 | 366.8 | 0.1344 | noise_lsb_rms 0.1344 |
-| tt_vdda_low | 75.43 | 2550 | 63.69 | 364.7 | 0.1277 | noise_lsb_rms 0.1277 |
-| tt_vddd_low | 71.07 | 2557 | 63.91 | 368.3 | 0.1265 | noise_lsb_rms 0.1265 |
+| case | pm_deg_track | dc_gain_track | pm_deg_boost | dc_gain_boost | noise_lsb_rms | vds_margin_worst | misses |
+|---|---|---|---|---|---|---|---|
+| ff_1v62_85 | 67.09 | 2128 | 62 | 231.2 | 0.1319 | 0.006658 | noise_lsb_rms 0.1319; vds_margin_worst 0.006658 |
+| ff_1v98_m40 | 71.46 | 2936 | 63.5 | 385.2 | 0.1335 | 0.02599 | noise_lsb_rms 0.1335; vds_margin_worst 0.02599 |
+| ss_1v98_85 | 71.15 | 2358 | 63.15 | 360.8 | 0.1257 | 0.0149 | noise_lsb_rms 0.1257; vds_margin_worst 0.0149 |
+| sf_1v62_m40 | 75.21 | 3059 | 63.61 | 352.1 | 0.1369 | 0.02478 | noise_lsb_rms 0.1369; vds_margin_worst 0.02478 |
+| sf_1v62_85 | 69.57 | 2435 | 62.06 | 365.9 | 0.1345 | 0.01166 | noise_lsb_rms 0.1345; vds_margin_worst 0.01166 |
+| sf_1v98_85 | 71.96 | 2443 | 62.56 | 372.1 | 0.1326 | 0.01737 | noise_lsb_rms 0.1326; vds_margin_worst 0.01737 |
+| fs_1v62_m40 | 67.05 | 2804 | 62.54 | 384.8 | 0.1282 | 0.01647 | noise_lsb_rms 0.1282; vds_margin_worst 0.01647 |
+| fs_1v62_85 | 67.96 | 1058 | 63.85 | 149.1 | 0.1227 | 0.001562 | noise_lsb_rms 0.1227; vds_margin_worst 0.001562 |
+| fs_1v98_85 | 70.62 | 890 | 64.44 | 144.3 | 0.117 | -0.005571 | noise_lsb_rms 0.117; vds_margin_worst -0.005571 |
+| tt_passives_high | 70.52 | 2482 | 64.28 | 366.8 | 0.1226 | 0.01899 | noise_lsb_rms 0.1226; vds_margin_worst 0.01899 |
+| tt_passives_low | 67.57 | 2623 | 62.4 | 366.8 | 0.1344 | 0.01899 | noise_lsb_rms 0.1344; vds_margin_worst 0.01899 |
+| tt_vdda_low | 75.43 | 2550 | 63.69 | 364.7 | 0.1277 | 0.01593 | noise_lsb_rms 0.1277; vds_margin_worst 0.01593 |
+| tt_vddd_low | 71.07 | 2557 | 63.91 | 368.3 | 0.1265 | 0.02193 | noise_lsb_rms 0.1265; vds_margin_worst 0.02193 |
