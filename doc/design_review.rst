@@ -99,7 +99,7 @@ review of the first cut.
      - high
      - both rows instantiate the DAC netlist extracted in the same CI run once it is drawn, and fail if it is absent
      - dnl and cmp benches
-     - the DAC is drawn and extracted (ambsar_dac.toml: DRC, LVS, MSB row pass); on its extraction dnl gave 0.09-0.37 LSB over 4 draws at tt and the comparator 23.5 ns at slow (single sim runs). ambsar.toml still simulates the schematic, because the whole-macro codes run with the extraction did not finish within a run's 30 minutes: open (dac_layout on the pending list)
+     - every bench with the DAC in ambsar.toml simulates its capacitance extraction, made in the same run (the CI run's codes deck includes netlists/ambsar_dac.spice, not the schematic); once the unit mirror's parallel units became multipliers, a whole-macro run with the extraction takes as long as one with the schematic did. CI on a clean clone: dnl 0.60 LSB (slow, draw 26 of 40) and comparator 49.7 ns (slow), both met on the extracted DAC; ambsar_dac.toml SIGNOFF PASS
    * - V1
      - At fs and 85 C the booster's fixed set point (drain 0.26 V below vdda) asks for more V_SD than the lvt memory has at zero input; the booster rails and the T/H stops working (th_hold at fs, 1.62 V, 85 C: held minus Iin 18.7 LSB; codes 10, 25, 39 for 0.5, 17.5, 34.5 LSB)
      - high

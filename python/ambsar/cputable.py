@@ -32,6 +32,14 @@ def table(spec_folder):
     return rows
 
 
+HEADER = """# CPU table
+
+CPU per bench of the sign-off run of signoff/ambsar.toml in `.ci/run` on a clean clone with 8 cores (the DAC's
+capacitance extraction, the other blocks' schematics), written by `make cpu-table` (python/ambsar/cputable.py)
+from that run's folders (build/signoff/ambsar/spec). Each run is one ngspice thread.
+"""
+
+
 def markdown(rows):
     lines = ["| bench | runs | CPU (min) | longest run (min) |", "|---|---|---|---|"]
     for name, count, total, longest in rows:
@@ -45,7 +53,9 @@ def main(argv):
     if len(argv) != 2:
         raise SystemExit("usage: python3 -m ambsar.cputable SPEC_FOLDER")
     try:
-        print(markdown(table(argv[1])), end="")
+        rows = table(argv[1])
+        print(HEADER)
+        print(markdown(rows), end="")
     except (OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -28,34 +28,41 @@ is 32 rather than 128 and every unit can be long enough to match. Gain is trimme
 
 ## Results
 
-Figures are from the schematic unless marked extracted; each names its run. CI is `.ci/run` on a clean clone with an
-empty HOME (25 min on 8 cores; SIGNOFF OPEN on ambsar with only the pending list failing, SIGNOFF PASS on
-ambsar_dac and ambsar_crossings). The drawn DAC (718 x 374 um,
-268,480 um2 from the CI run's lvs figure, doc/ambsar_dac_layout.png) passes DRC in KLayout and Magic, LVS and its own MSB-ratio row on its
-extraction in signoff/ambsar_dac.toml; signoff/ambsar.toml still simulates the DAC's schematic (see the pending
-list). The trim word is searched at the row's process, 1.8 V and 27 C, then held at the row's supply and temperature.
+Every bench that instantiates the DAC (dnl, codes, cmp, fullscale, loops, trim_settle) simulates the capacitance
+extraction of the drawn DAC, made in the same run; the other blocks are not drawn and run from their schematics
+(signoff's report marks these rows "on the schematic" for that reason). Figures are from the CI run: `.ci/run` on a
+clean clone with an empty HOME, 28 min on 8 cores (1693 s), SIGNOFF OPEN on ambsar with only the pending list
+failing, SIGNOFF PASS on ambsar_dac and ambsar_crossings. Its codes run at tt includes
+build/signoff/ambsar/netlists/ambsar_dac.spice, the extraction (1972 wiring capacitors), beside the other
+blocks' *.schematic.spice. The drawn DAC is 718.3 x 373.8 um (268,480 um2, ambsar_dac.toml's area figure;
+21.1 pF of extracted wiring; doc/ambsar_dac_layout.png); it passes DRC in KLayout and Magic, LVS, and its own
+MSB-ratio row (0.0068 LSB worst of tt, slow, fast) in signoff/ambsar_dac.toml. The trim word is searched at the
+row's process, 1.8 V and 27 C, then held at the row's supply and temperature.
 
 | row | limit | figure | where, run | view | status |
 |---|---|---|---|---|---|
-| dnl: worst of 40 draws at each corner | <= 0.9 LSB | 0.52 LSB (slow, draw 24); 0.09-0.37 LSB over 4 draws at tt | CI; `signoff sim ... dnl --samples 4` | schematic; extracted | met on the schematic; the 40-draw run on the extraction is pending |
-| codes_tt | <= 1 LSB | 0 LSB | tt, CI | schematic | met |
-| codes_all | <= 2 LSB | 1 LSB | tt at -40 C, CI | schematic | met |
-| supply | <= 400 uA | 185 uA | tt, CI | schematic | met |
-| comparator | <= 200 ns | 35.3 ns; 23.5 ns with the extracted DAC | slow, CI; `signoff sim ... cmp` with the extraction | schematic; extracted | met on the schematic; the CI run with the extraction is pending |
-| gain_fast | <= 2 LSB | 0.02 LSB | fast, CI | schematic | met |
-| loops: worst phase margin | >= 45 deg | 47.4 deg, every loop's DC gain above its minimum | fast, CI | schematic | met |
-| trim_settle (project row) | <= 20 us | 10.3 us | tt, CI | schematic | met |
+| dnl: worst of 40 draws at each corner | <= 0.9 LSB | 0.60 LSB (slow, draw 26; 120 values 0.067-0.60) | CI | extracted DAC | met |
+| codes_tt | <= 1 LSB | 0 LSB | tt, CI | extracted DAC | met |
+| codes_all | <= 2 LSB | 0 LSB at every corner and temperature end | CI | extracted DAC | met |
+| supply | <= 400 uA | 186 uA | tt, CI | extracted DAC | met |
+| comparator | <= 200 ns | 49.7 ns | slow, CI | extracted DAC | met |
+| gain_fast | <= 2 LSB | 0.45 LSB | fast, CI | extracted DAC | met |
+| loops: worst phase margin | >= 45 deg | 50.6 deg (fast), every loop's DC gain above its minimum | CI | extracted DAC | met |
+| trim_settle (project row) | <= 20 us | 11.4 us (fast); 10.7-11.4 us | CI | extracted DAC | met |
 | sndr, model_t255 | | | | model | pending: the model is not built |
 | logic_bench, logic_reset, flow rows | | | | | pending: not built |
-| codes_800k (stretch) | <= 1 LSB | 1 LSB | tt, 8 MHz, CI | schematic | met |
-| gain_all (stretch) | <= 1 LSB | 0.63 LSB at slow (nominal, CI); 1.1 LSB worst of 20 draws at slow | CI; make fullscale-draws | schematic | met nominally; draw 8 at slow misses |
+| codes_800k (stretch) | <= 1 LSB | 0 LSB | tt, 8 MHz, CI | extracted DAC | met |
+| gain_all (stretch) | <= 1 LSB | 0.45 LSB (fast; 0.12-0.45 over tt, slow, fast) | CI, nominal draw | extracted DAC | met nominally; draws in doc/mismatch.md |
 
-Crossings (doc/crossings.md, `make crossings`): every block's shortest bench at 13 crossings of process, supply,
-temperature and passives; the unit mirror, drivers, comparator loops, DAC loop and T/H meet their budgets there but
-for the T/H's noise, the comparator's peak excursion, and the DAC's supply and MSB ratio (schematic, make crossings),
-and signoff/ambsar_crossings.toml holds the cases that once failed (SIGNOFF PASS in the CI run). Mismatch over the whole
-converter: doc/mismatch.md. Block budgets still missed are on the pending list, the failures met while designing
-in doc/design-notes.md, the review findings with their runs in doc/design_review.rst.
+Crossings (doc/crossings.md, `make crossings`, schematic): every block's shortest bench at 13 crossings of
+process, supply, temperature and passives. The unit mirror, drivers, comparator loops, DAC loop and
+track-and-hold's hold and track benches meet their budgets there; still missed are the track-and-hold's noise
+(0.117-0.137 LSB rms against 0.1) and the headroom of its memory and cascode in track, the comparator's peak
+excursion of x, the DAC's supply (71-72 uA against 70) and its reference cascode's headroom at fs and 85 C
+(36 and 88 mV against 100). signoff/ambsar_crossings.toml holds the cases that once failed (SIGNOFF PASS in the
+CI run). Mismatch over the whole converter: doc/mismatch.md. Block budgets still missed are on the pending list
+with their attempts in doc/design-notes.md, and the review findings with their runs in doc/design_review.rst.
+CPU per bench: doc/cpu.md.
 
 ## Getting started
 

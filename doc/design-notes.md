@@ -392,7 +392,9 @@ kit scales each device's mismatch by 1/sqrt(w l mult), so a group of n units dra
 as n instances would (40 seeds, w 2 um, l 8 um: sigma(I)/I 1.36 % for one unit, 0.147 % for m = mult = 160,
 0.135 % for 160 instances; scratch run). iunit_trim at tt is unchanged to the printed digit. The same 12 us
 then take 102 s with the extracted DAC, against 110 s for the schematic before. The mismatch draws differ
-from those before the change (other devices draw other numbers), as they do between the DAC's two views.
+from those before the change (other devices draw other numbers), as they do between the DAC's two views. In the CI run that
+followed, with the DAC's unit cascodes added since, the longest codes run took 11.0 minutes and ambsar.toml 155 CPU
+minutes in all (doc/cpu.md), against 10.2 and 143 on the schematic before.
 
 ## DAC budgets at the crossings
 
