@@ -4,9 +4,10 @@ Runs of `make fullscale-draws` and `make codes-draws` (mismatch/draws.toml), one
 
 Views simulated, from each run folder's netlists:
 
-- build/draws_fullscale: extracted ambsar_dac; schematic ambsar_cmp, ambsar_drv, ambsar_iunit, ambsar_th
+- build/draws_codes_fast: extracted ambsar_dac; schematic ambsar_cmp, ambsar_drv, ambsar_iunit, ambsar_th
+- build/draws_codes_slow: extracted ambsar_dac; schematic ambsar_cmp, ambsar_drv, ambsar_iunit, ambsar_th
 
 | bench | corner | draws | worst (LSB) | worst draw | trim words | at the end of the range | failed runs |
 |---|---|---|---|---|---|---|---|
-| fullscale | fast | 20 | 0.82 | 10 | 12-19 | none | none |
-| fullscale | slow | 20 | 1.1 | 8 | 13-19 | none | none |
+| codes | fast | 8 | 1 | 1 | 12-22 | none | none |
+| codes | slow | 8 | 2 | 1 | 12-22 | none | none |
