@@ -372,6 +372,12 @@ a scratch profile of the codes bench at tt took 149 s for the trim search and 25
 0.0006. Fix: every loop deck prints each loop's DC gain and the least its block needs, and the loops bench counts
 a loop below its minimum as no margin (python/ambsar/loops.py).
 
+**The comparator's planted fault stopped applying.** After the bound follower was widened and the replica's comment
+rewritten, tests/faults/cmp_replica_to_vss.patch no longer matched its context lines, and the CI run on a clean clone
+ended SIGNOFF FAIL (faults: patch exited with 1) although every row held. Fix: the patch made again against the
+present netlist (the same one-node slip), checked on a copy: the loops row misses with it, 33.7-40.1 deg at tt,
+slow and fast (sinking bound; cmp_loop and loops, schematic); the next CI run passed its faults check.
+
 **The flip-point search failed when a trial fell on the flip point.** With one floor plan of the DAC, a bisection
 step landed within a few nA of the comparator's flip point at code 127, cmp ended between the bridge's thresholds,
 and the cmp bench stopped with no figure. Fix: an undecided trial at the bisection's middle is taken as the flip
