@@ -63,13 +63,13 @@ review of the first cut.
      - high
      - steps 0.39 +- 0.08 %, T255 change budget
      - fullscale prints residual_lsb at the trim point and t255 at the corner; make fullscale-draws (40 draws at slow and fast)
-     - fullscale, nominal draw: residual at the trim point 0.21 (tt), 0.30 (slow), 0.21 (fast) LSB; gain error at the row 0.21, 0.26, 0.12 LSB. make fullscale-draws has not been run yet
+     - fullscale in the CI run (extracted DAC), nominal draw: gain error at the row 0.12-0.45 LSB over tt, slow and fast. make fullscale-draws (extracted DAC): worst gain error after trim 1.52 LSB at slow and 1.10 LSB at fast over 40 draws each (limit 2), residual at the trim point at most 0.54 LSB, trim words 12-22, none at the end of the range; four draws above the stretch 1 LSB are on the pending list
    * - R9
      - CI time 40-150 min as first planned
      - medium
      - DNL from bit currents (one op run a draw), trim in one transient, faults on short benches
      - the CPU table, from the CI run's logs
-     - first cut: 24 min of wall time, 148 min of CPU on 8 cores; this round's CI run on a clean clone (schematic view in ambsar.toml): 1489 s of wall time for all three configurations, 143 min of CPU for ambsar.toml's benches
+     - first cut: 24 min of wall time, 148 min of CPU on 8 cores; the CI run on a clean clone with the extracted DAC in ambsar.toml: 1693 s of wall time for all three configurations, 155 min of CPU for ambsar.toml's benches, longest run 13.1 min (cmp; doc/cpu.md)
    * - R10
      - The same 40 draws depend on instantiation order
      - medium

@@ -52,7 +52,7 @@ row's process, 1.8 V and 27 C, then held at the row's supply and temperature.
 | sndr, model_t255 | | | | model | pending: the model is not built |
 | logic_bench, logic_reset, flow rows | | | | | pending: not built |
 | codes_800k (stretch) | <= 1 LSB | 0 LSB | tt, 8 MHz, CI | extracted DAC | met |
-| gain_all (stretch) | <= 1 LSB | 0.45 LSB (fast; 0.12-0.45 over tt, slow, fast) | CI, nominal draw | extracted DAC | met nominally; the 40-draw run is pending |
+| gain_all (stretch) | <= 1 LSB | 0.45 LSB (fast; 0.12-0.45 over tt, slow, fast) | CI, nominal draw | extracted DAC | met on the nominal draw; over 40 draws 4 of 80 are above 1 LSB (worst 1.52 LSB, slow), listed as pending |
 
 Crossings (doc/crossings.md, `make crossings`, schematic): every block's shortest bench at 13 crossings of
 process, supply, temperature and passives. The unit mirror, drivers, comparator loops, DAC loop and
@@ -61,8 +61,12 @@ track-and-hold's hold and track benches meet their budgets there; still missed a
 excursion of x, the DAC's supply (71-72 uA against 70) and its reference cascode's headroom at fs and 85 C
 (36 and 88 mV against 100). signoff/ambsar_crossings.toml holds the cases that once failed (SIGNOFF PASS in the
 CI run). Mismatch over the whole converter (doc/mismatch.md, extracted DAC): `make codes-draws`, 8 draws at slow
-and at fast, gives a worst code error of 2 LSB at slow and 1 LSB at fast (limit 2), trim words 12-22; the 40
-fullscale draws at slow and fast are still to be run on the present blocks. Block budgets still missed are on the pending list
+and at fast, gives a worst code error of 2 LSB at slow and 1 LSB at fast (limit 2), trim words 12-22; `make
+fullscale-draws`, 40 draws at slow and at fast, gives a worst gain error after trim of 1.52 LSB at slow and 1.10 LSB
+at fast (both draw 1; limit 2), trim words 12-22, none at the end of the range. Both ran on the blocks of the CI
+run's commit (43a74bf; later commits change documents, the pending list and a report printer only). make
+fullscale-draws ends with an error because its configuration includes the model_t255 row on fullscale, which no
+run measures until the model is built. Block budgets still missed are on the pending list
 with their attempts in doc/design-notes.md, and the review findings with their runs in doc/design_review.rst.
 CPU per bench: doc/cpu.md.
 

@@ -838,6 +838,25 @@ the midpoint is 100 mV low. Both together need a lift of about 100 mV between x 
 moves little over process (a level shift at the inverter's input, or its NMOS source raised), which changes the
 block's topology. Not tried; the margin stays 63 mV at sf, 1.62 V, -40 C (cmp_vm, schematic).
 
+## Gain after trim over the mismatch draws
+
+**Draws that trim far from word 16 drift past the stretch limit.** `make fullscale-draws` (40 draws at slow and at
+fast, extracted DAC, schematic of the other blocks; doc/mismatch.md) meets the 40-draw row of 2 LSB (worst
+1.52 LSB at slow, 1.10 LSB at fast, both draw 1, trim word 22), but four draws are over the 1 LSB of the stretch
+row gain_all, which the configuration judges on the nominal draw only (0.45 LSB): at slow draws 1, 30 and 15
+(1.52, 1.34 and 1.05 LSB), at fast draw 1 (1.10 LSB). Cause, from the same runs: every draw lands within
+0.54 LSB at the trim point (ss or ff at 1.8 V, 27 C), and the error comes from the move of T255 between the
+trim point and the corner, which follows the trim word: a straight-line fit over the 40 draws gives
+-0.21 LSB a word at slow (r = -0.97) and +0.14 LSB a word at fast (r = 0.98), with -0.36 and +0.34 LSB at
+word 16. The trim cancels the mirrors' threshold mismatch at 27 C, but a threshold error makes a current error
+in proportion to gm/I, which in strong inversion goes as the square root of the mobility, about T^-0.75: up
+21 % from 27 C to -40 C and down 12 % to 85 C, close to the slopes measured (one word is one LSB of trimmed
+error). A draw that needs six words more than nominal therefore moves about 1.2 LSB more than nominal over
+temperature. Not mended: the stretch row holds at every corner on the nominal draw, and meeting it on every draw
+asks for about 1.6 times less current mismatch in the unit mirror and DAC (more area), or a lower gm/I (less
+headroom, already short at fs and 85 C; see the DAC and track-and-hold budgets). Listed on the pending list
+(gain_all_draws); no attempt made.
+
 ## Tools
 
 - In ngspice control blocks, a vector made after an analysis lives in that analysis's plot and is gone after the
