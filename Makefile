@@ -100,4 +100,4 @@ layout-png: build/layout/ambsar_dac.gds
 	klayout -zz -r layout/plot.py -rd gds=build/layout/ambsar_dac.gds -rd png=doc/ambsar_dac_layout.png
 
 cpu-table:
-	$(PYTHON) -m ambsar.cputable build/signoff/ambsar/spec > doc/cpu.md
+	PYTHONPATH=python $(PYTHON) -m ambsar.cputable build/signoff/ambsar/spec > doc/cpu.md

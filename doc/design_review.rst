@@ -69,7 +69,7 @@ review of the first cut.
      - medium
      - DNL from bit currents (one op run a draw), trim in one transient, faults on short benches
      - the CPU table, from the CI run's logs
-     - first cut: 24 min of wall time, 148 min of CPU on 8 cores; the CI run on a clean clone with the extracted DAC in ambsar.toml: 1693 s of wall time for all three configurations, 155 min of CPU for ambsar.toml's benches, longest run 13.1 min (cmp; doc/cpu.md)
+     - first cut: 24 min of wall time, 148 min of CPU on 8 cores; the CI run on a clean clone with the extracted DAC in ambsar.toml: 1609 s of wall time for all three configurations, 152 min of CPU for ambsar.toml's benches, longest run 12.4 min (cmp; doc/cpu.md)
    * - R10
      - The same 40 draws depend on instantiation order
      - medium

@@ -31,7 +31,7 @@ is 32 rather than 128 and every unit can be long enough to match. Gain is trimme
 Every bench that instantiates the DAC (dnl, codes, cmp, fullscale, loops, trim_settle) simulates the capacitance
 extraction of the drawn DAC, made in the same run; the other blocks are not drawn and run from their schematics
 (signoff's report marks these rows "on the schematic" for that reason). Figures are from the CI run: `.ci/run` on a
-clean clone with an empty HOME, 28 min on 8 cores (1693 s), SIGNOFF OPEN on ambsar with only the pending list
+clean clone with an empty HOME, 27 min on 8 cores (1609 s), SIGNOFF OPEN on ambsar with only the pending list
 failing, SIGNOFF PASS on ambsar_dac and ambsar_crossings. Its codes run at tt includes
 build/signoff/ambsar/netlists/ambsar_dac.spice, the extraction (1972 wiring capacitors), beside the other
 blocks' *.schematic.spice. The drawn DAC is 718.3 x 373.8 um (268,480 um2, ambsar_dac.toml's area figure;

@@ -6,10 +6,10 @@ from that run's folders (build/signoff/ambsar/spec). Each run is one ngspice thr
 
 | bench | runs | CPU (min) | longest run (min) |
 |---|---|---|---|
-| cmp | 1 | 13.1 | 13.1 |
-| codes | 8 | 80.4 | 11.0 |
-| dnl | 120 | 27.4 | 0.4 |
-| fullscale | 3 | 30.6 | 10.3 |
-| loops | 3 | 1.0 | 0.4 |
-| trim_settle | 3 | 2.2 | 0.9 |
-| all | 138 | 154.7 | |
+| cmp | 1 | 12.4 | 12.4 |
+| codes | 8 | 83.2 | 12.0 |
+| dnl | 120 | 29.0 | 0.4 |
+| fullscale | 3 | 24.3 | 8.8 |
+| loops | 3 | 0.9 | 0.3 |
+| trim_settle | 3 | 2.0 | 0.7 |
+| all | 138 | 151.7 | |
