@@ -31,10 +31,10 @@ is 32 rather than 128 and every unit can be long enough to match. Gain is trimme
 Every bench that instantiates the DAC (dnl, codes, cmp, fullscale, loops, trim_settle) simulates the capacitance
 extraction of the drawn DAC, made in the same run; the other blocks are not drawn and run from their schematics
 (signoff's report marks these rows "on the schematic" for that reason). Figures are from the CI run: `.ci/run` on a
-clean clone with an empty HOME, 27 min on 8 cores (1609 s), SIGNOFF OPEN on ambsar with only the pending list
-failing, SIGNOFF PASS on ambsar_dac and ambsar_crossings. Its codes run at tt includes
-build/signoff/ambsar/netlists/ambsar_dac.spice, the extraction (1972 wiring capacitors), beside the other
-blocks' *.schematic.spice. The drawn DAC is 718.3 x 373.8 um (268,480 um2, ambsar_dac.toml's area figure;
+clean clone of commit 4a19ddb with an empty HOME, 27 min on 8 cores (1609 s), SIGNOFF OPEN on ambsar with only the
+pending list failing, SIGNOFF PASS on ambsar_dac and ambsar_crossings. Its codes deck at tt holds ambsar_dac as
+Magic extracted it (build/signoff/ambsar/netlists/ambsar_dac.spice, 1972 wiring capacitors) beside the other
+blocks' schematics. The drawn DAC is 718.3 x 373.8 um (268,480 um2, ambsar_dac.toml's area figure;
 21.1 pF of extracted wiring; doc/ambsar_dac_layout.png); it passes DRC in KLayout and Magic, LVS, and its own
 MSB-ratio row (0.0068 LSB worst of tt, slow, fast) in signoff/ambsar_dac.toml. The trim word is searched at the
 row's process, 1.8 V and 27 C, then held at the row's supply and temperature.
@@ -52,7 +52,7 @@ row's process, 1.8 V and 27 C, then held at the row's supply and temperature.
 | sndr, model_t255 | | | | model | pending: the model is not built |
 | logic_bench, logic_reset, flow rows | | | | | pending: not built |
 | codes_800k (stretch) | <= 1 LSB | 0 LSB | tt, 8 MHz, CI | extracted DAC | met |
-| gain_all (stretch) | <= 1 LSB | 0.45 LSB (fast; 0.12-0.45 over tt, slow, fast) | CI, nominal draw | extracted DAC | met on the nominal draw; over 40 draws 4 of 80 are above 1 LSB (worst 1.52 LSB, slow), listed as pending |
+| gain_all (stretch) | <= 1 LSB | 0.45 LSB (fast; 0.12-0.45 over tt, slow, fast) | CI, nominal draw | extracted DAC | met on the nominal draw; in make fullscale-draws (extracted DAC) 4 of 80 draws are above 1 LSB (worst 1.52 LSB, slow), listed as pending |
 
 Crossings (doc/crossings.md, `make crossings`, schematic): every block's shortest bench at 13 crossings of
 process, supply, temperature and passives. The unit mirror, drivers, comparator loops, DAC loop and

@@ -1,7 +1,8 @@
 # Design notes
 
-Each entry is a failure met while designing, with its cause and the fix. Figures come from the schematic
-(pre-layout) benches named in each entry, run at the corner named.
+Each entry is a failure met while designing, with its cause and the fix (or the reason there is none). Figures
+come from the benches named in each entry, run at the corner named, on the schematic unless the entry names the
+extracted DAC.
 
 ## Unit-current mirror (ambsar_iunit)
 
