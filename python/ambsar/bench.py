@@ -10,6 +10,7 @@ from .converter import TRIM_TEMP, TRIM_VDD, Converter, environment
 from .decision import Decisions, flip_point
 from .ngspice import SimulationError
 from .transfer import find_transition, gain_error_lsb, worst_code_error
+from .trim import NOMINAL
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 
@@ -23,10 +24,18 @@ def show(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def trimmed(converter, env):
-    """Trim at the row's process, 1.8 V and 27 C; returns the word and the frames it used."""
+def trimmed(converter, env, untrimmed=False):
+    """Trim at the row's process, 1.8 V and 27 C; returns the word and the frames it used.
+
+    With untrimmed, the 255th transition at the nominal word is searched first, as the tester sees it before
+    trimming, and its gain error printed."""
     frames = converter.search_frames() + converter.settle_frames() + SEARCH_STEPS + 4
-    converter.start(TRIM_VDD, TRIM_VDD, TRIM_TEMP, frames, 16, T255_IDEAL)
+    if untrimmed:
+        frames += SEARCH_STEPS + 3
+    converter.start(TRIM_VDD, TRIM_VDD, TRIM_TEMP, frames, NOMINAL, T255_IDEAL)
+    if untrimmed:
+        converter.convert(T255_IDEAL)
+        show("gain_err_untrimmed_lsb", gain_error_lsb(t255(converter, NOMINAL)))
     word, conversions = converter.search_trim()
     show("trim_word", word)
     show("trim_conversions", len(conversions))
@@ -98,7 +107,7 @@ def measure_codes(converter, env):
 
 
 def measure_fullscale(converter, env):
-    word = trimmed(converter, env)
+    word = trimmed(converter, env, untrimmed=True)
     at_trim = t255(converter, word)
     show("residual_lsb", gain_error_lsb(at_trim))
     converter.start(env["vdd"], env["vddd"], env["temp"], SEARCH_STEPS + 4, word, T255_IDEAL)
