@@ -5,7 +5,7 @@ CONFIG := signoff/ambsar.toml
 COSIM := build/cosim/ambsar_cosim.so
 RTL := rtl/ambsar_cosim.sv rtl/ambsar_ctrl.sv
 
-.PHONY: all cosim netlists layout layout-png venv test signoff typical clean
+.PHONY: all cosim netlists layout layout-png venv test signoff typical clean logic logic-reset flow
 
 all: cosim netlists layout
 
@@ -40,6 +40,16 @@ typical: all
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+
+# the register's benches in Icarus and its stock flow; MODEL_DIR points the logic bench at another model folder
+logic:
+	tb/run.sh logic
+
+logic-reset:
+	tb/run.sh logic_reset
+
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf build
