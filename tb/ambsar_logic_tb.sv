@@ -179,7 +179,7 @@ module ambsar_logic_tb;
         $finish;
     end
 
-    // bounds the run if the model stops the clock's consequences; the figure is then never printed
+    // a bound on simulated time, past which the figure is never printed
     initial begin
         #10_000_000;
         $display("time limit reached");
