@@ -26,6 +26,7 @@ class Decisions:
 .include {self.env['header']}
 .include {self.env['netlist']}
 .include {root / 'spice' / 'ambsar.spice'}
+.option klu
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vddd}}
 iref vdda iref 2u
@@ -74,7 +75,9 @@ ccmp cmp 0 5f
                 level = new
             self._pwl(f"vb{k}", points + [(end + t, level)])
         self.session.command(f"alter iin dc={current:.6e}")
-        self.session.command(f"tran {t / 500:.4e} {end:.6e}")
+        # steps of at most a hundredth of a clock: the decision's edge is found by the step control, and the
+        # tracking clocks before it need no finer grid
+        self.session.command(f"tran {t / 500:.4e} {end:.6e} 0 {t / 100:.4e}")
         release = end - t / 2 + EDGE / 2
         level = self.session.measure(f"find v(cmp) at={end - 1e-9:.6e}")
         return release, level
