@@ -27,7 +27,7 @@ netlists: spice/ambsar_iunit.spice
 $(VENV)/installed: pyproject.toml
 	rm -rf $(VENV)
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e ".[test]"
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e ".[test,plot]"
 	touch $@
 
 venv: $(VENV)/installed
@@ -101,3 +101,26 @@ layout-png: build/layout/ambsar_dac.gds
 
 cpu-table:
 	PYTHONPATH=python $(PYTHON) -m ambsar.cputable build/signoff/ambsar/spec > doc/cpu.md
+
+# the trim report from the fullscale runs of sign-off run folders (every corner from exactly one folder)
+.PHONY: trim-report plots
+TRIM_RUNS ?= build/signoff/ambsar
+TRIM_LABEL ?=
+
+trim-report:
+	PYTHONPATH=python $(PYTHON) -m ambsar.trimreport $(TRIM_RUNS) --label "$(TRIM_LABEL)" --out doc/trim.md
+
+# the datasheet's plots: transfer, DNL and INL of the worst dnl draw, and the model's spectrum; until the model
+# bench writes its codes, the spectrum is drawn from a synthetic record and titled so
+PLOTS ?= doc
+DNL_RUNS ?= build/signoff/ambsar
+SPECTRUM_CODES ?= build/plots/coherent_sine.codes
+SPECTRUM_TITLE ?= Synthetic record (coherent sine with seeded noise), not a measurement
+
+build/plots/coherent_sine.codes: tests/cases/spectrum/coherent_sine.py
+	mkdir -p build/plots
+	$(PYTHON) $< $@
+
+plots: venv $(SPECTRUM_CODES)
+	$(VENV)/bin/python -m ambsar.plots --dnl $(DNL_RUNS) --codes $(SPECTRUM_CODES) --out $(PLOTS) \
+		--spectrum-title "$(SPECTRUM_TITLE)"
