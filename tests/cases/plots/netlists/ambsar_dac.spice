@@ -1,0 +1,1 @@
+* stand-in: an extracted netlist

@@ -1,0 +1,1 @@
+* stand-in: a schematic netlist
