@@ -108,7 +108,7 @@ TRIM_RUNS ?= build/signoff/ambsar
 TRIM_LABEL ?=
 
 trim-report:
-	PYTHONPATH=python $(PYTHON) -m ambsar.trimreport $(TRIM_RUNS) --label "$(TRIM_LABEL)" --out doc/trim.md
+	PYTHONPATH=python $(PYTHON) -m ambsar.trimreport $(TRIM_RUNS) --label '$(TRIM_LABEL)' --out doc/trim.md
 
 # the datasheet's plots: transfer, DNL and INL of the worst dnl draw, and the model's spectrum; until the model
 # bench writes its codes, the spectrum is drawn from a synthetic record and titled so
@@ -123,4 +123,4 @@ build/plots/coherent_sine.codes: tests/cases/spectrum/coherent_sine.py
 
 plots: venv $(SPECTRUM_CODES)
 	$(VENV)/bin/python -m ambsar.plots --dnl $(DNL_RUNS) --codes $(SPECTRUM_CODES) --out $(PLOTS) \
-		--spectrum-title "$(SPECTRUM_TITLE)"
+		--spectrum-title '$(SPECTRUM_TITLE)'

@@ -159,8 +159,8 @@ def report(folders, label, limits=LIMITS, corners=CORNERS):
     if not model:
         notes.append("The model's 255th transition is not in this run (fullscale printed no t255_model_ua), so the "
                      "model's agreement with the transistors is not measured here.")
-    source = (f"Written by `make trim-report` (python/ambsar/trimreport.py) from the fullscale runs of {label}, "
-              f"one ngspice run a corner on the nominal draw. Run folders and views: {'; '.join(seen)}.")
+    source = (f"Written by `make trim-report` (python/ambsar/trimreport.py) from {label}, the fullscale "
+              f"bench a corner, one ngspice run each on the nominal draw. Run folders and views: {'; '.join(seen)}.")
     return ("# Gain trim\n\n" + paragraphs(PROCEDURE) + "\n## Results\n\n" + paragraphs(RESULTS) + "\n" + body
             + "\n\n" + paragraphs([" ".join(notes + [source])]))
 
