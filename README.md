@@ -83,7 +83,9 @@ reads SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the lis
 `make signoff` runs every check of the configuration, and `.ci/run` is what CI runs: it builds, runs `make test`,
 then `signoff run` on each configuration in signoff/ (ambsar, ambsar_dac, ambsar_crossings), and prints the open
 items. Longer runs are make targets whose results are in doc/: `make crossings`, `make fullscale-draws`,
-`make codes-draws` with `make mismatch-report`, and `make layout-png`.
+`make codes-draws` with `make mismatch-report`, and `make layout-png`. `make trim-report` (TRIM_RUNS) and
+`make plots` (DNL_RUNS, SPECTRUM_CODES, PLOTS) write the trim report and the datasheet's plots from sign-off run
+folders, by default build/signoff/ambsar.
 
 ## Ports
 
@@ -112,4 +114,4 @@ items. Longer runs are make targets whose results are in doc/: `make crossings`,
 | signoff/ | the locked limits, the configurations (ambsar, ambsar_dac, ambsar_crossings) and the pending list |
 | layout/ | the DAC's Magic script (make layout writes build/layout) and its plot script |
 | crossings/, mismatch/ | configurations of the sweeps outside CI |
-| doc/ | design notes, the review table (design_review.rst), the crossings and mismatch tables, the CPU table, the layout plot |
+| doc/ | the datasheet with its plots, the trim report, design notes, the review table (design_review.rst), the crossings and mismatch tables, the CPU table, the layout plot |

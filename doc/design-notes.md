@@ -858,6 +858,18 @@ asks for about 1.6 times less current mismatch in the unit mirror and DAC (more 
 headroom, already short at fs and 85 C; see the DAC and track-and-hold budgets). Listed on the pending list
 (gain_all_draws); no attempt made.
 
+## Power-up
+
+**The full-scale current needs about 80 us after the supply comes up.** powerup at tt (extracted DAC, unit
+mirror on its schematic; vdda and the reference ramped from zero in 10 us, word 16, every bit to x) gives 79.1 us
+from the end of the ramp to within 0.5 LSB of the final 51.05 uA, and 98.3 us to within 0.05 LSB. Cause, from a
+scratch run of the same deck that probed the unit mirror's nodes: the gate line gs of the mirror that splits one
+unit current in sixteenths for the trim bits charges from its 12.5 nA diode and reaches its 0.36 V only about
+90 us after the ramp. Until then the word's share of itr is missing, one unit of sixteen at word 16, and the
+full-scale current sits near 47.8 uA, 6 % low. Four microseconds after the ramp the current also overshoots, to
+about 155 uA. Not mended: the specification sets no power-up time, and the datasheet gives the figure; a start-up
+current into gs is the likely fix and has not been tried.
+
 ## Tools
 
 - In ngspice control blocks, a vector made after an analysis lives in that analysis's plot and is gone after the
