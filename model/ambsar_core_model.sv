@@ -19,9 +19,10 @@ module ambsar_core_model (
     real    th_droop;
     real    noise_rms;
     real    cmp_threshold;
-    real    cmp_delay;
-    real    cmp_charge;
-    integer cmp_reset_state;
+    real    cmp_delay_one;
+    real    cmp_charge_one;
+    real    cmp_delay_zero;
+    real    cmp_charge_zero;
     integer noise_seed;
 
     function automatic real argument(input string name, input real fallback);
@@ -42,13 +43,14 @@ module ambsar_core_model (
         th_droop        = argument("th_droop", 0.0);
         noise_rms       = argument("noise_rms", 0.0);
         cmp_threshold   = argument("cmp_threshold", 0.0);
-        cmp_delay       = argument("cmp_delay", 0.0);
-        cmp_charge      = argument("cmp_charge", 0.0);
-        cmp_reset_state = int'(argument("cmp_reset_state", 2.0));
+        cmp_delay_one   = argument("cmp_delay_one", 0.0);
+        cmp_charge_one  = argument("cmp_charge_one", 0.0);
+        cmp_delay_zero  = argument("cmp_delay_zero", 0.0);
+        cmp_charge_zero = argument("cmp_charge_zero", 0.0);
         noise_seed      = int'(argument("noise_seed", 1.0));
     end
 
-    // unit current of the trim mirror, relative to word 16
+    // trim mirror's unit current, relative to word 16
     function automatic real unit_current(input real word);
         return 1.0 + (word - 16.0) / 256.0;
     endfunction
@@ -62,12 +64,12 @@ module ambsar_core_model (
         return zero_current + sum * unit_current(real'(trim)) / unit_current(measured_word);
     endfunction
 
-    // one gaussian sample per conversion; $dist_normal is integer, so it is drawn in millionths
+    // $dist_normal is integer, so the sample is drawn in millionths
     function automatic real gaussian();
         return $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
     endfunction
 
-    // track-and-hold
+    // track-and-hold: one noise sample a conversion
     real held;
     real hold_time;
 
@@ -76,9 +78,15 @@ module ambsar_core_model (
         held = th_offset + th_gain * iin + th_square * iin * iin + noise_rms * gaussian();
     end
 
-    // comparator: integrates from reset release; an undecided output shows its reset state, or the last
-    // decision where the reset state lies between the logic's thresholds
+    function automatic real held_now();
+        return held + th_droop * ($realtime - hold_time) * 1e-9;
+    endfunction
+
+    // comparator: time to decide grows as the overdrive shrinks, and may be negative where the decision is
+    // already made in reset. An undecided output leaves cmp where the last decision put it, as the logic's
+    // input bridge passes no level between its thresholds
     real    overdrive;
+    real    decision_time;
     integer releases = 0;
 
     initial cmp = 1'b0;
@@ -90,15 +98,14 @@ module ambsar_core_model (
 
     always @(negedge rst) begin
         releases++;
-        overdrive = held + th_droop * ($realtime - hold_time) * 1e-9 - dac_current(b) - cmp_threshold;
-        if (cmp_reset_state == 0)
-            cmp = 1'b0;
-        else if (cmp_reset_state == 1)
-            cmp = 1'b1;
+        overdrive = held_now() - dac_current(b) - cmp_threshold;
+        if (overdrive > 0.0)
+            decision_time = cmp_delay_one + cmp_charge_one / overdrive;
+        else if (overdrive < 0.0)
+            decision_time = cmp_delay_zero - cmp_charge_zero / overdrive;
         if (overdrive != 0.0)
             fork
-                resolve(releases, overdrive > 0.0,
-                        1e9 * (cmp_delay + cmp_charge / (overdrive > 0.0 ? overdrive : -overdrive)));
+                resolve(releases, overdrive > 0.0, decision_time > 0.0 ? 1e9 * decision_time : 0.0);
             join_none
     end
 

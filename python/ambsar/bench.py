@@ -1,4 +1,5 @@
-"""Command benches: codes and fullscale on the whole macro, cmp on the analog core with forced codes.
+"""Command benches: codes and fullscale on the whole macro (fullscale then the model at the same trim word), cmp
+on the analog core with forced codes.
 
     python3 -m ambsar.bench codes|fullscale|cmp|excursion     (run by signoff, from the project's root)
 """
@@ -7,7 +8,9 @@ import sys
 
 from . import LSB, T255_IDEAL
 from .converter import TRIM_TEMP, TRIM_VDD, Converter, environment
+from . import model
 from .decision import Decisions, flip_point
+from .icarus import Model, ModelError
 from .ngspice import SimulationError
 from .transfer import find_transition, gain_error_lsb, worst_code_error
 from .trim import NOMINAL
@@ -59,7 +62,23 @@ def codes(env):
 
 def fullscale(env):
     with Converter(ROOT, env) as converter:
-        measure_fullscale(converter, env)
+        word, at_row = measure_fullscale(converter, env)
+    model_t255(env, word, at_row)
+
+
+def model_t255(env, word, transistors):
+    """The model's 255th transition at this corner and draw, at the transistors' trim word, by the same
+    bisection; noise off, since the transistors' transient has none."""
+    values, _, _ = model.extract(env, word)
+    values["noise_rms"] = 0.0
+    converter = Model(env["folder"], values, env["fclk"], word)
+
+    def reaches(current):
+        return converter.convert([current], "t255")[0] == 255
+
+    found = find_transition(reaches, T255_IDEAL - SEARCH_SPAN, T255_IDEAL + SEARCH_SPAN, SEARCH_STEPS)
+    show("t255_model_ua", found * 1e6)
+    show("t255_diff_lsb", abs(found - transistors) / LSB)
 
 
 FLIP_STEPS = 8
@@ -116,6 +135,7 @@ def measure_fullscale(converter, env):
     show("t255_ua", at_row * 1e6)
     show("t255_trim_ua", at_trim * 1e6)
     show("gain_err_lsb", gain_error_lsb(at_row))
+    return word, at_row
 
 
 MSB_LINE = "v(xdut.xcore.xdac.n7)"
@@ -160,7 +180,7 @@ def main(argv):
     env = environment()
     try:
         BENCHES[argv[1]](env)
-    except (SimulationError, ValueError) as error:
+    except (SimulationError, ModelError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,82 @@
+import pytest
+
+from ambsar import LSB
+from ambsar.model import model_parameters
+from ambsar.parameters import fit_decision_time, fit_transfer, threshold_from
+
+
+def test_transfer_fit_recovers_a_known_quadratic():
+    inputs = [x * LSB for x in (0.5, 85.5, 170.5, 255.5, 128.5)]
+    helds = [0.36 * LSB + 1.002 * i + 3.0 * i * i for i in inputs]
+    offset, gain, square, residual = fit_transfer(inputs, helds)
+    assert offset == pytest.approx(0.36 * LSB, rel=1e-6)
+    assert gain == pytest.approx(1.002, rel=1e-9)
+    assert square == pytest.approx(3.0, rel=1e-6)
+    assert residual < 1e-15
+
+
+def test_transfer_fit_keeps_the_offset_sign():
+    inputs = [x * LSB for x in (0.5, 100.5, 200.5)]
+    offset, _, _, _ = fit_transfer(inputs, [i - 0.4 * LSB for i in inputs])
+    assert offset == pytest.approx(-0.4 * LSB, rel=1e-6)
+
+
+@pytest.mark.parametrize("inputs, helds", [([1e-6, 2e-6], [1e-6, 2e-6]), ([1e-6, 2e-6, 3e-6], [1e-6, 2e-6])])
+def test_transfer_fit_with_too_few_points_fails(inputs, helds):
+    with pytest.raises(ValueError):
+        fit_transfer(inputs, helds)
+
+
+def test_decision_time_fit_recovers_delay_and_charge():
+    overdrives = [0.5 * LSB, 0.1 * LSB, 0.03 * LSB, 0.01 * LSB]
+    times = [40e-9 + 2e-17 / o for o in overdrives]
+    delay, charge = fit_decision_time(overdrives, times)
+    assert delay == pytest.approx(40e-9, rel=1e-6)
+    assert charge == pytest.approx(2e-17, rel=1e-6)
+
+
+def test_decision_time_fit_takes_magnitudes_and_skips_unresolved():
+    overdrives = [-0.5 * LSB, -0.1 * LSB, -0.001 * LSB]
+    times = [40e-9 + 2e-17 / abs(o) for o in overdrives[:2]] + [None]
+    assert fit_decision_time(overdrives, times) == pytest.approx((40e-9, 2e-17), rel=1e-6)
+
+
+def test_decision_time_that_falls_with_overdrive_has_no_charge():
+    delay, charge = fit_decision_time([0.5 * LSB, 0.01 * LSB], [50e-9, 40e-9])
+    assert charge == 0
+    assert delay == pytest.approx(45e-9)
+
+
+def test_decision_time_fit_needs_two_resolved_decisions():
+    with pytest.raises(ValueError):
+        fit_decision_time([0.5 * LSB, 0.1 * LSB], [40e-9, None])
+
+
+@pytest.mark.parametrize("pairs", [[(-2e-9, 0), (1e-9, 1), (5e-9, 1)], [(5e-9, 1), (1e-9, 1), (-2e-9, 0)]])
+def test_threshold_lies_between_the_nearest_opposite_decisions_in_any_order(pairs):
+    assert threshold_from(pairs) == pytest.approx(-0.5e-9)
+
+
+def test_threshold_not_bracketed_fails():
+    with pytest.raises(ValueError):
+        threshold_from([(1e-9, 1), (2e-9, 1)])
+
+
+DAC = {f"i_b{x}": 2 ** x * LSB for x in range(8)}
+DAC.update({"i_zero": 0.0, "trim_word": 18, "i_fs": 255 * LSB, "i_fs_word": 255 * LSB * 0.99, "dac_noise": 3e-8})
+CORE = {"th_gain": 1.0, "th_offset": 0.3 * LSB, "th_square": 0.0, "th_droop": 0.0, "cmp_threshold": 0.0,
+        "cmp_delay_one": 40e-9, "cmp_charge_one": 0.0, "cmp_delay_zero": 40e-9, "cmp_charge_zero": 0.0,
+        "th_noise": 4e-8}
+
+
+def test_model_parameters_add_the_noises_in_power():
+    values = model_parameters(DAC, CORE)
+    assert values["noise_rms"] == pytest.approx(5e-8)
+    assert values["trim_word"] == 18
+    assert values["i_b7"] == pytest.approx(128 * LSB)
+
+
+def test_model_parameters_at_another_word_scale_the_bits():
+    values = model_parameters(DAC, CORE, word=20)
+    assert values["trim_word"] == 20
+    assert values["i_b7"] == pytest.approx(128 * LSB * 0.99)
