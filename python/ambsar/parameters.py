@@ -37,11 +37,9 @@ PHASES = ("smp", "smpn", "trk", "trkn", "hld", "hldn")
 
 TRANSFER_INPUTS = [0.5, 85.5, 170.5, 255.5, 128.5]
 COMPARATOR_INPUT = 128.5
-# overdrives of the timing frame in LSB, each reversed at reset release and alternating, so that the comparator
-# decides from the wrong side every time
-OVERDRIVES = [0.5, -0.5, 0.1, -0.1, 0.03, -0.03, 0.01, -0.01]
+# overdrives of the timing frame in LSB about the threshold, held from the cycle's rising edge as the dac's are
+OVERDRIVES = [2.0, -2.0, 0.5, -0.5, 0.1, -0.1, 0.03, -0.03]
 THRESHOLD_SPAN = 0.5
-THRESHOLD_STEPS = 7
 # the dac's current noise counts up to the comparator's integration bandwidth, 1 / (2 * T / 2) at 4 MHz, and
 # down to the record's length; the held noise counts over the whole band, as it is sampled
 NOISE_LOW = 100.0
@@ -252,17 +250,11 @@ rrstn rstns rstn 200
         self._pwl("idac", self.dac_points, stop)
         self.session.command("save v(x) v(cmp) i(vsense)")
 
-    def set_dac(self, frame, decision, current, before=None):
-        """The dac's current for one decision, switched at the rising edge; back to zero for the next track.
-        With before, the current is that until reset release and changes to current there, so that the
-        comparator must reverse what it settled to in reset."""
+    def set_dac(self, frame, decision, current):
+        """The dac's current for one decision, switched at the rising edge; back to zero for the next track."""
         edge = self.cycle_start(frame, decision) + DAC_DELAY
         level = self.dac_points[-1][1]
-        first = current if before is None else before
-        self.dac_points += [(edge, level), (edge + DAC_EDGE, first)]
-        if before is not None:
-            release = self.release(frame, decision)
-            self.dac_points += [(release, before), (release + DAC_EDGE, current)]
+        self.dac_points += [(edge, level), (edge + DAC_EDGE, current)]
         if decision == DECISIONS:
             end = self.sample_time(frame, decision) + DAC_DELAY
             self.dac_points += [(end, current), (end + DAC_EDGE, 0.0)]
@@ -411,8 +403,8 @@ def held_noise(machine):
 def core_transient(machine):
     inputs = [x * LSB for x in TRANSFER_INPUTS] + [COMPARATOR_INPUT * LSB] * 2
     transfer_frames = len(TRANSFER_INPUTS)
-    timing_frame = transfer_frames
-    threshold_frame = transfer_frames + 1
+    threshold_frame = transfer_frames
+    timing_frame = transfer_frames + 1
     stop = machine.frame_start(len(inputs))
     machine.session.command("reset")
     machine.start(inputs, stop)
@@ -420,7 +412,7 @@ def core_transient(machine):
     for frame in range(transfer_frames):
         for decision in range(1, DECISIONS + 1):
             machine.set_dac(frame, decision, inputs[frame])
-    machine.run_to(machine.frame_start(timing_frame) - 1e-9, first=True)
+    machine.run_to(machine.frame_start(threshold_frame) - 1e-9, first=True)
 
     helds = [[machine.held(frame, d) for d in range(1, DECISIONS + 1)] for frame in range(transfer_frames)]
     offset, gain, square, residual = fit_transfer(inputs[:transfer_frames], [h[0] for h in helds])
@@ -428,38 +420,35 @@ def core_transient(machine):
     droop = sum(droops) / len(droops)
     reference = helds[TRANSFER_INPUTS.index(COMPARATOR_INPUT)]
 
-    commanded = []
-    for decision, overdrive in enumerate(OVERDRIVES, start=1):
-        current = reference[decision - 1] - overdrive * LSB
-        commanded.append(current)
-        machine.set_dac(timing_frame, decision, current, before=reference[decision - 1] + overdrive * LSB)
-
-    # threshold: bisection on the overdrive, one decision a step, each read at its sampling edge
+    # threshold: bisection on the net current, one decision a step, each read at its sampling edge
     low, high = -THRESHOLD_SPAN * LSB, THRESHOLD_SPAN * LSB
     trials = []
-    for decision in range(1, THRESHOLD_STEPS + 1):
+    for decision in range(1, DECISIONS + 1):
         middle = 0.5 * (low + high)
         current = reference[decision - 1] - middle
         machine.set_dac(threshold_frame, decision, current)
-        machine.run_to(machine.sample_time(threshold_frame, decision) - 0.5e-9, first=False)
+        machine.run_to(machine.sample_time(threshold_frame, decision) - 0.5e-9)
         answer = machine.decision(threshold_frame, decision)
         trials.append((decision, current, answer))
         if answer == 1:
             high = middle
         elif answer == 0:
             low = middle
-        else:
-            break
-    machine.run_to(stop - 1e-9, first=False)
-
+    machine.run_to(machine.frame_start(timing_frame) - 1e-9)
     pairs = []
     for decision, current, answer in trials:
         net = machine.held(threshold_frame, decision) - current
-        if answer is None:
-            pairs += [(net, 0), (net, 1)]
-        else:
-            pairs.append((net, answer))
+        pairs += [(net, 0), (net, 1)] if answer is None else [(net, answer)]
     threshold = threshold_from(pairs)
+
+    # decision time: alternate signs about the threshold, so that every decision moves the output
+    reference = [machine.held(threshold_frame, d) for d in range(1, DECISIONS + 1)]
+    commanded = []
+    for decision, overdrive in enumerate(OVERDRIVES, start=1):
+        current = reference[decision - 1] - threshold - overdrive * LSB
+        commanded.append(current)
+        machine.set_dac(timing_frame, decision, current)
+    machine.run_to(stop - 1e-9)
     timing_nets = [machine.held(timing_frame, d) - commanded[d - 1] for d in range(1, DECISIONS + 1)]
 
     ones, zeros = ([], []), ([], [])
