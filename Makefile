@@ -45,7 +45,8 @@ clean:
 	rm -rf build
 
 # longer runs kept out of CI; their results and failures are recorded in doc/
-.PHONY: fullscale-draws codes-draws mismatch-report crossings crossings-table cpu-table
+.PHONY: fullscale-draws codes-draws mismatch-report crossings crossings-table cpu-table model-run model-histogram \
+	model-spectrum
 CORES ?= $(shell nproc)
 
 # mismatch over the whole converter (mismatch/draws.toml): 40 draws of fullscale and 8 of codes at slow and fast
@@ -98,6 +99,24 @@ layout: build/layout/ambsar_dac.gds
 # the layout plot in doc/ (committed): KLayout in batch
 layout-png: build/layout/ambsar_dac.gds
 	klayout -zz -r layout/plot.py -rd gds=build/layout/ambsar_dac.gds -rd png=doc/ambsar_dac_layout.png
+
+# long records on the model (doc/model.md): the model bench once at MODEL_CORNER, nominal draw, then a ramp of
+# 65536 conversions for the code histogram and a 65536-point sine, both with the parameters that run printed
+MODEL_CORNER ?= tt
+MODEL_RUN := build/model_$(MODEL_CORNER)
+MODEL_LOG := $(MODEL_RUN)/spec/model/$(MODEL_CORNER)/command.log
+
+$(MODEL_LOG): all
+	$(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNER) --samples 0 -j 1 --out $(MODEL_RUN)
+	@test -f $@
+
+model-run: $(MODEL_LOG)
+
+model-histogram: $(MODEL_LOG)
+	PYTHONPATH=python $(PYTHON) -m ambsar.records histogram $(MODEL_LOG) $(MODEL_RUN)/records
+
+model-spectrum: $(MODEL_LOG)
+	PYTHONPATH=python $(PYTHON) -m ambsar.records spectrum $(MODEL_LOG) $(MODEL_RUN)/records
 
 cpu-table:
 	PYTHONPATH=python $(PYTHON) -m ambsar.cputable build/signoff/ambsar/spec > doc/cpu.md

@@ -69,7 +69,8 @@ def main():
                 show(name, value)
         model = Model(env["folder"], values, env["fclk"], int(values["trim_word"]), noise_seed())
         codes = model.convert(sine_record(POINTS, CYCLES, AMPLITUDE, CENTRE), "sine")
-        (env["folder"] / "codes.txt").write_text("".join(f"{code}\n" for code in codes))
+        # the record's codes stay for the datasheet's spectrum
+        (env["folder"] / "sine_codes.txt").replace(env["folder"] / "codes.txt")
         sndr = sndr_db(codes, CYCLES)
     except (SimulationError, ModelError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)

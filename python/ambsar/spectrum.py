@@ -32,6 +32,18 @@ def sine_record(points, cycles, amplitude, centre, phase=0.5):
     return [centre + amplitude * math.sin(2 * math.pi * cycles * n / points + phase) for n in range(points)]
 
 
+def coherent_cycles(points, near=0.249):
+    """An odd count of cycles near the given share of points that makes a coherent plan."""
+    cycles = int(points * near) | 1
+    while cycles > 1:
+        try:
+            _check_plan(points, cycles)
+            return cycles
+        except ValueError:
+            cycles -= 2
+    raise ValueError(f"no coherent plan in {points} points")
+
+
 def alias(bin_index, points):
     """Bin of a frequency of bin_index after sampling, folded into 0..points/2."""
     folded = bin_index % points
