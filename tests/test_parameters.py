@@ -2,7 +2,7 @@ import pytest
 
 from ambsar import LSB
 from ambsar.model import model_parameters
-from ambsar.parameters import fit_decision_time, fit_transfer, threshold_from
+from ambsar.parameters import fit_decision_time, fit_transfer, threshold_from, trials_for
 
 
 def test_transfer_fit_recovers_a_known_quadratic():
@@ -80,3 +80,10 @@ def test_model_parameters_at_another_word_scale_the_bits():
     values = model_parameters(DAC, CORE, word=20)
     assert values["trim_word"] == 20
     assert values["i_b7"] == pytest.approx(128 * LSB * 0.99)
+
+
+@pytest.mark.parametrize("lsb, trials", [(0.5, [128, 64, 32, 16, 8, 4, 2, 1]),
+                                         (255.5, [128, 192, 224, 240, 248, 252, 254, 255]),
+                                         (170.5, [128, 192, 160, 176, 168, 172, 170, 171])])
+def test_trials_follow_an_ideal_register(lsb, trials):
+    assert trials_for(lsb * LSB) == trials

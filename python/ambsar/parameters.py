@@ -307,6 +307,18 @@ rrstn rstns rstn 200
         self.session.close()
 
 
+def trials_for(current):
+    """Trial codes of the eight decisions that an ideal register makes for this input, MSB first."""
+    code = 0
+    trials = []
+    for bit in reversed(range(DECISIONS)):
+        trial = code | 1 << bit
+        trials.append(trial)
+        if current >= trial * LSB:
+            code = trial
+    return trials
+
+
 def fit_transfer(inputs, helds):
     """Least-squares held = offset + gain * iin + square * iin^2, with inputs in A; also the worst residual."""
     if len(inputs) < 3 or len(inputs) != len(helds):
@@ -409,15 +421,19 @@ def core_transient(machine):
     machine.session.command("reset")
     machine.start(inputs, stop)
 
+    # the dac follows the trials that an ideal register makes for each input, so x swings as in a conversion
     for frame in range(transfer_frames):
-        for decision in range(1, DECISIONS + 1):
-            machine.set_dac(frame, decision, inputs[frame])
+        for decision, code in enumerate(trials_for(inputs[frame]), start=1):
+            machine.set_dac(frame, decision, code * LSB)
     machine.run_to(machine.frame_start(threshold_frame) - 1e-9, first=True)
 
+    # the transfer is taken at the last decision, which settles the LSB; the first decision's reset still
+    # holds the hand-over from track, so the droop runs from the second
     helds = [[machine.held(frame, d) for d in range(1, DECISIONS + 1)] for frame in range(transfer_frames)]
-    offset, gain, square, residual = fit_transfer(inputs[:transfer_frames], [h[0] for h in helds])
-    droops = [(h[-1] - h[0]) / ((DECISIONS - 1) * machine.period) for h in helds]
+    offset, gain, square, residual = fit_transfer(inputs[:transfer_frames], [h[-1] for h in helds])
+    droops = [(h[-1] - h[1]) / ((DECISIONS - 2) * machine.period) for h in helds]
     droop = sum(droops) / len(droops)
+    offset -= droop * (machine.release(0, DECISIONS) - machine.hold_time(0))
     reference = helds[TRANSFER_INPUTS.index(COMPARATOR_INPUT)]
 
     # threshold: bisection on the net current, one decision a step, each read at its sampling edge
@@ -477,7 +493,7 @@ def core_transient(machine):
         "cmp_charge_zero": charge_zero,
     }
     for frame, x in enumerate(TRANSFER_INPUTS):
-        values[f"held_error_lsb_{x:g}".replace(".", "p")] = helds[frame][0] / LSB - x
+        values[f"held_error_lsb_{x:g}".replace(".", "p")] = helds[frame][-1] / LSB - x
     for overdrive, time in times.items():
         label = f"{abs(overdrive):g}".replace(".", "p")
         sign = "plus" if overdrive > 0 else "minus"

@@ -858,6 +858,38 @@ asks for about 1.6 times less current mismatch in the unit mirror and DAC (more 
 headroom, already short at fs and 85 C; see the DAC and track-and-hold budgets). Listed on the pending list
 (gain_all_draws); no attempt made.
 
+## Model and its parameter extraction
+
+**The DAC's output conductance sank current of its own.** The model bench's track-and-hold and comparator deck
+first put the DAC's admittance at x (from an AC point of the dnl deck) as a resistor to ground, which sank
+V(x)/R, about 0.58 LSB at tt, as if it were signal: every decision at +0.36 LSB of net current came out 0. Cause:
+the conductance is a small-signal figure about the DAC's operating point, whose current is already in the bit
+currents. Fix: the resistor returns to a source at half the supply, where the dnl deck holds x while it measures
+the bits; decisions then follow the net current's sign at tt (model bench, tt, extracted DAC).
+
+**Phase sources at zero in the operating point.** The same deck's phases and input are PWL sources altered from
+Python; ngspice's operating point took their dc value (0) instead of the waveform's start, so the noise analysis
+ran with the track-and-hold neither tracking nor holding. Fix: each source's dc value is set with its waveform.
+
+**The DAC's .noise ended ngspice without a message.** With vdda, which has no AC value, as the analysis's input
+source, the dnl deck's added .noise made ngspice exit with status 1 and no error line. Fix: vx, with an AC
+magnitude, is the input source; the output noise does not depend on it.
+
+**Decision times could not be fitted at slow.** The first extraction reversed the net current at reset release
+and took overdrives about zero: at slow no overdrive under 0.5 LSB resolved within the half clock, and about zero
+the decisions were dominated by the threshold, leaving fewer than two points a sign. Cause: the comparator settles
+toward its answer during reset (the reset switch is long), so a reversal at release measures the worst case, not
+the converter's, whose DAC switches at the rising edge; and the threshold had not been found first. Fix: the
+threshold is bisected first, then eight decisions at 2, 0.5, 0.1 and 0.03 LSB about it with alternating signs,
+each held from the rising edge as the DAC's current is. A decision made in reset gives a negative time, which the
+model takes as an answer at release (model bench at tt, slow and fast).
+
+**A comparator model with a reset level did not describe this comparator.** The first core model set cmp to a
+fixed level at each release. In the transistor circuit the output moves toward the new answer during reset, and
+below about 0.01 LSB at tt the answer is erratic. An answer that is not ready at the sampling edge reaches the
+register as the last level the input bridge passed (the Verilator shim ignores an unknown input), so the model
+leaves cmp where the last decision put it.
+
 ## Tools
 
 - In ngspice control blocks, a vector made after an analysis lives in that analysis's plot and is gone after the
@@ -865,3 +897,7 @@ headroom, already short at fs and 85 C; see the DAC and track-and-hold budgets).
   output redirection (use gt).
 - A transient stopped at a breakpoint while the event-driven logic is mid-step reports "too many iterations without
   convergence"; the breakpoint's own "condition met" line tells it apart from a real failure.
+- A PWL source altered during a paused transient with a time point out of order only warns ("non-increasing PWL
+  time points"), and the resumed transient then aborts with "breakpoint in the past".
+- `signoff sim` takes `--samples 0` or 2 and more, not 1; draw 1 comes from `--samples 2`. Without `-j` it runs draws on
+  several cores at once.

@@ -1,0 +1,114 @@
+# Real-number model
+
+The model (model/) is the macro's register, rtl/ambsar_ctrl.sv unchanged, around a real-valued analog core,
+model/ambsar_core_model.sv. It runs in Icarus (`iverilog -g2012`) and has the macro's interface with a real input
+current:
+
+    module ambsar_model (input logic clk, input logic rst_n, input real iin, input logic [4:0] trim,
+                         output logic [7:0] dout, output logic valid);
+
+model/ambsar_record_tb.sv converts one input current a line from a file (`+inputs=`) and writes one code a line
+(`+codes=`). Every figure in this document comes from the model, with parameters taken from block simulations
+of the extracted DAC and the schematics of the other blocks, unless it is named as the transistors'.
+
+## Equations
+
+At the falling edge of trk the track-and-hold holds
+
+    I_held = offset + gain * I_in + square * I_in^2 + noise_rms * n,   n ~ N(0, 1), one sample a conversion
+
+and the held current then moves by droop * (t - t_hold). The DAC sinks
+
+    I_dac(code) = i_zero + (1 + (trim - 16)/256) / (1 + (trim_word - 16)/256) * sum(b_x * i_bx)
+
+where the bit currents were measured at trim_word and the trim mirror is taken at its nominal step. At each reset
+release the comparator takes
+
+    overdrive = I_held(t) - I_dac(b) - threshold
+
+and sets cmp to overdrive > 0 after delay + charge / |overdrive| (delay and charge for each answer; a negative
+time means the answer was ready in reset and is given at release). An answer that is not ready when reset rises
+again is lost, and cmp stays where the last decision put it, as the logic's input bridge passes no level between
+its thresholds and the register keeps its last input.
+
+| plusarg | unit | default | meaning |
+|---|---|---|---|
+| i_b0 .. i_b7 | A | 2^x * 200 nA | bit currents into x |
+| i_zero | A | 0 | current into x at code 0 |
+| trim_word | | 16 | word at which the bit currents were taken |
+| th_gain, th_offset, th_square | 1, A, 1/A | 1, 0, 0 | held transfer |
+| th_droop | A/s | 0 | change of the held current after hold |
+| noise_rms | A | 0 | noise of the held current, one sample a conversion |
+| noise_seed | | 1 | seed of $dist_normal |
+| cmp_threshold | A | 0 | net current at which the answer turns |
+| cmp_delay_one, cmp_charge_one | s, C | 0, 0 | decision time of a 1 |
+| cmp_delay_zero, cmp_charge_zero | s, C | 0, 0 | decision time of a 0 |
+
+## Parameters from the blocks
+
+The model bench (python/ambsar/model.py, python/ambsar/parameters.py) runs once for each corner and mismatch
+draw and takes every parameter from simulations made in the same run:
+
+- The DAC deck is the body of benches/dnl.sp as it stands, the unit mirror and the DAC instantiated first, so a
+  draw gives the dnl and model benches the same devices. It searches its own trim word and prints the bit currents
+  as the dnl bench does. With every bit on it then adds an AC point for the DAC's capacitance and conductance at x,
+  and .noise of the DAC's current into x from 100 Hz (the record's length) to 4 MHz (the comparator integrates
+  for half a clock).
+- The track-and-hold and comparator deck holds a unit mirror of its own, which biases the track-and-hold, the
+  track-and-hold with the bench's 20 MOhm || 0.5 pF source, and the comparator on x, loaded by the DAC's
+  capacitance and conductance from the DAC deck and 100 fF of wire. The DAC's current is a source switched at
+  each rising edge. Phases follow the converter's timing: two clocks of track, then eight decisions, each in reset
+  while the clock is high. Five frames at 0.5, 85.5, 170.5, 255.5 and 128.5 LSB give the transfer (held current
+  late in each decision's reset, fitted by least squares) and the droop (first against eighth decision). A frame
+  at 128.5 LSB bisects the threshold, one decision a step, and a last one takes decision times at 2, 0.5, 0.1 and
+  0.03 LSB about it, alternating in sign, fitted to delay + charge / |overdrive| for each answer.
+- The held noise is the gate noise of the track-and-hold in track at full scale from .noise (1 kHz to 10 GHz),
+  referred to the held current by the memory's gm, as benches/th_loop.sp does. ngspice has no periodic noise
+  analysis and its devices are silent in transient, so this and the DAC's noise are estimates. Both are taken at
+  full scale and added in power as one sample a conversion, which overstates the noise of a mid-scale input.
+
+The track-and-hold and comparator deck draws its mismatch after its unit mirror, from the run's seed, so those
+two blocks get a draw of their own, not the one that the converter's decks give them. The SV model then converts a
+4096-point coherent sine (1021 cycles, 0.26 dB below full scale, centred at 25.6 uA) with the noise seed of the
+run's draw, and the bench prints sndr_db and enob with every parameter it used. The record's codes stay in the
+run folder as codes.txt. SNDR is the signal bin against everything else except DC (python/ambsar/spectrum.py);
+a record that is short, not coherent or garbled fails.
+
+Parameters at tt, nominal draw (`signoff sim signoff/ambsar.toml model --corner tt --samples 0`, model bench):
+
+| figure | value |
+|---|---|
+| trim word (dnl deck) | 16 |
+| held minus input | 0.355 LSB at 0.5 LSB, 0.389 LSB at 255.5 LSB |
+| th_gain, th_square | 1.00005, 1.77 / A (0.023 LSB at full scale) |
+| droop over the eight decisions | 0.0003 LSB |
+| comparator threshold | 0.46 nA (0.002 LSB) |
+| decision times | -99 to +23 ns from release at 2 to 0.03 LSB |
+| DAC at x | 0.294 pF, 0.115 uS |
+| held noise, DAC noise, total | 33.7, 43.2, 54.8 nA rms (0.17, 0.22, 0.27 LSB; estimated from .noise) |
+
+## Figures
+
+| figure | run | value |
+|---|---|---|
+| sndr_db, tt, nominal | model bench, `--samples 0` | 46.89 dB (ENOB 7.50) |
+| sndr_db, tt, draws 1-3 | model bench, `--samples 3` | 46.76, 46.93, 46.85 dB |
+| sndr_db, slow and fast, nominal | model bench, `--samples 0` | 46.62 dB, 46.87 dB |
+| DAC bits, draw 1 at tt | dnl bench `--samples 2` against the model bench | every bit and the trim word (22) equal to 10 digits |
+| T255 at tt | fullscale, `--samples 0` | transistors 51.0234 uA, model 50.9766 uA, 0.23 LSB apart |
+| histogram, 65536-point ramp, tt | `make model-histogram` | DNL 0.118 LSB (code 79), INL 0.105 LSB (transition 229), no missing code |
+| spectrum, 65536 points, 16319 cycles, tt | `make model-spectrum` | SNDR 46.84 dB, ENOB 7.49, SFDR 79.7 dB |
+| planted fault th_bias_in_track_only, tt | model bench on a patched copy | SNDR 15.3 dB, held 59 LSB above the input |
+
+The draws at slow and fast, and the 40 draws of the sndr row, were not run here; CI runs them. The histogram
+includes the model's noise, which smooths the DNL of the bit currents.
+
+`make model-histogram` and `make model-spectrum` run the model bench at MODEL_CORNER (default tt, nominal draw)
+into build/model_CORNER, then the ramp or the sine with the parameters that the run printed
+(python/ambsar/records.py).
+
+## Not modelled
+
+The held current does not depend on the previous sample (no track settling), the DAC's switching glitches and the comparator's memory of an overdriven cycle are
+left out, the trim mirror's step is nominal, and the T/H's output resistance enters only through the held currents
+measured with x at the comparator's balance.
