@@ -28,7 +28,7 @@ is 32 rather than 128 and every unit can be long enough to match. Gain is trimme
 
 ## Results
 
-Every bench that instantiates the DAC (dnl, codes, cmp, fullscale, loops, trim_settle) simulates the capacitance
+Every bench that instantiates the DAC (dnl, codes, cmp, fullscale, loops, trim_settle, model) simulates the capacitance
 extraction of the drawn DAC, made in the same run; the other blocks are not drawn and run from their schematics
 (signoff's report marks these rows "on the schematic" for that reason). Figures are from the CI run: `.ci/run` on a
 clean clone of commit 4a19ddb with an empty HOME, 27 min on 8 cores (1609 s), SIGNOFF OPEN on ambsar with only the
@@ -49,7 +49,9 @@ row's process, 1.8 V and 27 C, then held at the row's supply and temperature.
 | gain_fast | <= 2 LSB | 0.45 LSB | fast, CI | extracted DAC | met |
 | loops: worst phase margin | >= 45 deg | 50.6 deg (fast), every loop's DC gain above its minimum | CI | extracted DAC | met |
 | trim_settle (project row) | <= 20 us | 11.4 us (fast); 10.7-11.4 us | CI | extracted DAC | met |
-| sndr, model_t255 | | | | model | pending: the model is not built |
+| sndr: worst of 40 draws at each corner | >= 45 dB | 45.92 dB (slow, draw 40; 120 values 45.92-47.05) | model bench, `--samples 40` at tt, slow, fast | model, parameters from the extracted DAC and schematic blocks | met |
+| sndr_nominal (project row) | >= 45 dB | 46.90 dB | tt, model bench | model | met |
+| model_t255 | <= 0.5 LSB | 0.23 LSB at tt, 0.42 at slow, 0.14 at fast | fullscale, nominal draw | model against transistors (extracted DAC) | met |
 | logic_bench, logic_reset, flow rows | | | | | pending: not built |
 | codes_800k (stretch) | <= 1 LSB | 0 LSB | tt, 8 MHz, CI | extracted DAC | met |
 | gain_all (stretch) | <= 1 LSB | 0.45 LSB (fast; 0.12-0.45 over tt, slow, fast) | CI, nominal draw | extracted DAC | met on the nominal draw; in make fullscale-draws (extracted DAC) 4 of 80 draws are above 1 LSB (worst 1.52 LSB, slow), listed as pending |
@@ -64,15 +66,16 @@ CI run). Mismatch over the whole converter (doc/mismatch.md, extracted DAC): `ma
 and at fast, gives a worst code error of 2 LSB at slow and 1 LSB at fast (limit 2), trim words 12-22; `make
 fullscale-draws`, 40 draws at slow and at fast, gives a worst gain error after trim of 1.52 LSB at slow and 1.10 LSB
 at fast (both draw 1; limit 2), trim words 12-22, none at the end of the range. Both ran on the blocks of the CI
-run's commit (43a74bf; later commits change documents, the pending list and a report printer only). make
-fullscale-draws ends with an error because its configuration includes the model_t255 row on fullscale, which no
-run measures until the model is built. Block budgets still missed are on the pending list
+run's commit (43a74bf; later commits change documents, the pending list and a report printer only). When those
+draws ran, make fullscale-draws ended with an error because no run measured the model_t255 row on fullscale;
+fullscale now runs the model after the transistors, and the draws have not been rerun since. The real-number
+model, its parameters from the blocks and its long records are described in doc/model.md. Block budgets still missed are on the pending list
 with their attempts in doc/design-notes.md, and the review findings with their runs in doc/design_review.rst.
 CPU per bench: doc/cpu.md.
 
 ## Getting started
 
-The machine needs ngspice (with d_cosim), Verilator, Magic, Netgen, KLayout, Python 3 and the SKY130 kit under
+The machine needs ngspice (with d_cosim), Verilator, Icarus Verilog, Magic, Netgen, KLayout, Python 3 and the SKY130 kit under
 `PDK_ROOT`, and the
 project's sign-off command `signoff`, a tool the project needs but does not contain. Only a run whose last line
 reads SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the list in signoff/pending.
@@ -83,7 +86,8 @@ reads SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the lis
 `make signoff` runs every check of the configuration, and `.ci/run` is what CI runs: it builds, runs `make test`,
 then `signoff run` on each configuration in signoff/ (ambsar, ambsar_dac, ambsar_crossings), and prints the open
 items. Longer runs are make targets whose results are in doc/: `make crossings`, `make fullscale-draws`,
-`make codes-draws` with `make mismatch-report`, and `make layout-png`.
+`make codes-draws` with `make mismatch-report`, `make model-histogram` and `make model-spectrum` (doc/model.md), and
+`make layout-png`.
 
 ## Ports
 
@@ -106,8 +110,9 @@ items. Longer runs are make targets whose results are in doc/: `make crossings`,
 |---|---|
 | spice/ | one block a file (ambsar_iunit, ambsar_dac, ambsar_th, ambsar_cmp, ambsar_drv) and the macro (ambsar.spice) |
 | rtl/ | the sequencer and SAR register, and the wrapper that ngspice's d_cosim loads through Verilator |
+| model/ | the real-number model of the macro (Icarus) and its record testbench |
 | benches/ | ngspice decks of each block and of the rows |
-| python/ambsar/ | DNL, gain, trim and code measurements, the converter and comparator benches, the ngspice driver |
+| python/ambsar/ | DNL, gain, trim, code, SNDR and histogram measurements, the converter, comparator and model benches, the ngspice and Icarus drivers |
 | tests/ | pytest cases; inputs the project writes are in tests/cases/ |
 | signoff/ | the locked limits, the configurations (ambsar, ambsar_dac, ambsar_crossings) and the pending list |
 | layout/ | the DAC's Magic script (make layout writes build/layout) and its plot script |

@@ -58,8 +58,10 @@ draw and takes every parameter from simulations made in the same run:
   track-and-hold with the bench's 20 MOhm || 0.5 pF source, and the comparator on x, loaded by the DAC's
   capacitance and conductance from the DAC deck and 100 fF of wire. The DAC's current is a source switched at
   each rising edge. Phases follow the converter's timing: two clocks of track, then eight decisions, each in reset
-  while the clock is high. Five frames at 0.5, 85.5, 170.5, 255.5 and 128.5 LSB give the transfer (held current
-  late in each decision's reset, fitted by least squares) and the droop (first against eighth decision). A frame
+  while the clock is high. Five frames at 0.5, 85.5, 170.5, 255.5 and 128.5 LSB, each with the DAC stepping
+  through an ideal register's trials for that input, give the transfer (held current late in the last
+  decision's reset, where the LSB is settled, fitted by least squares) and the droop (second against eighth
+  decision, since the first decision's reset still holds the hand-over from track). A frame
   at 128.5 LSB bisects the threshold, one decision a step, and a last one takes decision times at 2, 0.5, 0.1 and
   0.03 LSB about it, alternating in sign, fitted to delay + charge / |overdrive| for each answer.
 - The held noise is the gate noise of the track-and-hold in track at full scale from .noise (1 kHz to 10 GHz),
@@ -79,10 +81,10 @@ Parameters at tt, nominal draw (`signoff sim signoff/ambsar.toml model --corner 
 | figure | value |
 |---|---|
 | trim word (dnl deck) | 16 |
-| held minus input | 0.355 LSB at 0.5 LSB, 0.389 LSB at 255.5 LSB |
-| th_gain, th_square | 1.00005, 1.77 / A (0.023 LSB at full scale) |
-| droop over the eight decisions | 0.0003 LSB |
-| comparator threshold | 0.46 nA (0.002 LSB) |
+| held minus input, last decision | 0.360 LSB at 0.5 LSB, 0.387 LSB at 255.5 LSB |
+| th_gain, th_square | 1.00001, 2.02 / A (0.026 LSB at full scale) |
+| droop over the eight decisions | 0.006 LSB |
+| comparator threshold | 0.39 nA (0.002 LSB) |
 | decision times | -99 to +23 ns from release at 2 to 0.03 LSB |
 | DAC at x | 0.294 pF, 0.115 uS |
 | held noise, DAC noise, total | 33.7, 43.2, 54.8 nA rms (0.17, 0.22, 0.27 LSB; estimated from .noise) |
@@ -91,21 +93,28 @@ Parameters at tt, nominal draw (`signoff sim signoff/ambsar.toml model --corner 
 
 | figure | run | value |
 |---|---|---|
-| sndr_db, tt, nominal | model bench, `--samples 0` | 46.89 dB (ENOB 7.50) |
-| sndr_db, tt, draws 1-3 | model bench, `--samples 3` | 46.76, 46.93, 46.85 dB |
-| sndr_db, slow and fast, nominal | model bench, `--samples 0` | 46.62 dB, 46.87 dB |
+| sndr_db, nominal draw | model bench, `--samples 40` | 46.90 dB at tt (ENOB 7.50), 46.59 at slow, 46.85 at fast |
+| sndr_db, 40 draws | model bench, `--samples 40` at tt, slow and fast | tt 46.28-47.05, slow 45.92-46.72, fast 46.42-46.95 dB; the worst is draw 40 at each |
+| sndr_db, tt, draws 1-3 | same runs | 46.78, 46.94, 46.82 dB |
 | DAC bits, draw 1 at tt | dnl bench `--samples 2` against the model bench | every bit and the trim word (22) equal to 10 digits |
-| T255 at tt | fullscale, `--samples 0` | transistors 51.0234 uA, model 50.9766 uA, 0.23 LSB apart |
-| histogram, 65536-point ramp, tt | `make model-histogram` | DNL 0.118 LSB (code 79), INL 0.105 LSB (transition 229), no missing code |
-| spectrum, 65536 points, 16319 cycles, tt | `make model-spectrum` | SNDR 46.84 dB, ENOB 7.49, SFDR 79.7 dB |
+| T255, nominal draw | fullscale, `--samples 0`, at tt, slow and fast | transistors 51.0234, 50.9578, 51.0891 uA; model 50.9766, 50.8734, 51.0609 uA; 0.23, 0.42, 0.14 LSB apart |
+| histogram, 65536-point ramp, tt | `make model-histogram` | DNL 0.118 LSB (code 79), INL 0.102 LSB (transition 229), no missing code |
+| spectrum, 65536 points, 16319 cycles, tt | `make model-spectrum`, same run | SNDR 46.83 dB, ENOB 7.49, SFDR 79.7 dB |
 | planted fault th_bias_in_track_only, tt | model bench on a patched copy | SNDR 15.3 dB, held 59 LSB above the input |
 
-The draws at slow and fast, and the 40 draws of the sndr row, were not run here; CI runs them. The histogram
-includes the model's noise, which smooths the DNL of the bit currents.
+The model's T255 at slow sits 0.42 LSB below the transistors', close to the row's 0.5 LSB. Of that, 0.23 LSB
+comes from the comparator's decision time at slow: 0-answers under about 0.24 LSB that follow a 1 are not ready at
+the sampling edge (the timing frame lost one at 0.1 LSB and resolved one at 0.5 LSB in 20 ns), so the model
+reaches code 255 early. Without that term the model reads 50.920 uA, 0.19 LSB low. The long records and the
+histogram include the model's noise, which smooths the DNL of the bit currents.
 
 `make model-histogram` and `make model-spectrum` run the model bench at MODEL_CORNER (default tt, nominal draw)
 into build/model_CORNER, then the ramp or the sine with the parameters that the run printed
 (python/ambsar/records.py).
+
+One model bench run takes 20 s of one core at tt and fast and 26 s at slow on average (36 s at most), from the
+40-draw runs above with three runs at a time; the DAC deck's dnl body is about 12 s of it. A fullscale run with the
+model took 12.9 min at tt on the shared machine (the model part about 25 s).
 
 ## Not modelled
 
