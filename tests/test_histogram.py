@@ -1,5 +1,3 @@
-import math
-
 import pytest
 
 from ambsar.histogram import dnl_inl, figures, ramp_inputs
