@@ -135,21 +135,19 @@ cpu-table:
 .PHONY: trim-report plots
 TRIM_RUNS ?= build/signoff/ambsar
 TRIM_LABEL ?=
+TRIM_OUT ?= doc/trim.md
 
 trim-report:
-	PYTHONPATH=python $(PYTHON) -m ambsar.trimreport $(TRIM_RUNS) --label '$(TRIM_LABEL)' --out doc/trim.md
+	PYTHONPATH=python $(PYTHON) -m ambsar.trimreport $(TRIM_RUNS) --label '$(TRIM_LABEL)' --out $(TRIM_OUT)
 
-# the datasheet's plots: transfer, DNL and INL of the worst dnl draw, and the model's spectrum; until the model
-# bench writes its codes, the spectrum is drawn from a synthetic record and titled so
+# the datasheet's plots: transfer, DNL and INL of the worst dnl draw, and the model's spectrum of the nominal
+# draw at typical (the sndr_nominal row's run)
 PLOTS ?= doc
 DNL_RUNS ?= build/signoff/ambsar
-SPECTRUM_CODES ?= build/plots/coherent_sine.codes
-SPECTRUM_TITLE ?= Synthetic record (coherent sine with seeded noise), not a measurement
+SPECTRUM_CODES ?= build/signoff/ambsar/spec/model/tt/codes.txt
+SPECTRUM_TITLE ?= Model, nominal draw at tt, 4096 points
 
-build/plots/coherent_sine.codes: tests/cases/spectrum/coherent_sine.py
-	mkdir -p build/plots
-	$(PYTHON) $< $@
-
-plots: venv $(SPECTRUM_CODES)
+plots: venv
+	mkdir -p $(PLOTS)
 	$(VENV)/bin/python -m ambsar.plots --dnl $(DNL_RUNS) --codes $(SPECTRUM_CODES) --out $(PLOTS) \
 		--spectrum-title '$(SPECTRUM_TITLE)'
