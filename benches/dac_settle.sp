@@ -1,4 +1,4 @@
-dac settle: current into x after code steps and after a trim step
+dac settle: current into x after code steps
 
 vdda vdda 0 {vdd}
 vbias vbias 0 {vdd}
@@ -10,8 +10,8 @@ xbd nbm vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 
 icas vbias vcasn 2u
 xbk vcasn vcasn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 
-* iunit stand-in, a trim step of 8 words (8/256 = +3.125 %) at 1.6 us
-iitr itr 0 pwl(0 200n 1600n 200n 1605n 206.25n)
+* iunit stand-in
+iitr itr 0 200n
 ritr itr 0 1g
 
 * codes 0, 128, 64, 192, 255, 0, 255 from 100 ns every 250 ns; make-before-break: the rising control
@@ -57,7 +57,8 @@ xdut vdda 0 itr itr vbn vcasn b0 b1 b2 b3 b4 b5 b6 b7 b0n b1n b2n b3n b4n b5n b6
 
 .control
 save i(vx) i(vdda) v(dump)
-tran 0.2n 20u
+* the trim step's settling is trim_settle's, with the unit mirror
+tran 0.2n 1.6u
 let idac = -i(vx)
 
 * settling to 0.1 lsb (20 nA) after each code step, final value from the step's last 20 ns
@@ -89,20 +90,6 @@ let s5 = 1e9*tset[5]
 echo "settle 0->128 $&s0 ns, 128->64 $&s1 ns, 64->192 $&s2 ns, 192->255 $&s3 ns, 255->0 $&s4 ns, 0->255 $&s5 ns"
 let sw = vecmax(tset)*1e9
 echo "settle_ns = $&sw"
-
-* trim step: full-scale current within 0.04 % (0.1 lsb) and within 0.05 lsb of its final value
-meas tran ifs0 avg idac from=1550n to=1600n
-meas tran ifs1 avg idac from=19.8u to=20u
-let errt = abs(idac - ifs1) - 4e-4*ifs1
-meas tran ttrim when errt=0 cross=last from=1600n to=20u
-let trim_us = (ttrim - 1600n)*1e6
-echo "trim_settle_us = $&trim_us"
-let errh = abs(idac - ifs1) - 0.05*ifs1/255
-meas tran ttrimh when errh=0 cross=last from=1600n to=20u
-let trim_h_us = (ttrimh - 1600n)*1e6
-echo "trim_settle_005lsb_us = $&trim_h_us"
-let trim_pct = 100*(ifs1 - ifs0)/ifs0
-echo "trim_step_pct = $&trim_pct"
 
 * supply, all bits dumped and all bits to x
 meas tran idd0 avg i(vdda) from=1300n to=1350n

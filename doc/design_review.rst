@@ -45,7 +45,7 @@ review of the first cut.
      - high
      - follower-buffered gate line; settle measured; two frames (5 us at 4 MHz) after each trim write
      - dac_settle (0.04 % settle after a 3 % trim step); converter bench waits two frames
-     - dac_settle: 8.9 us tt, 8.3 us slow, 8.8 us fast. The transient from a supply ramp and the 16-24-16 trim sequence at 51.0 uA are not run yet
+     - dac_settle: 8.9 us tt, 8.3 us slow, 8.8 us fast. The transient from a supply ramp is the powerup bench (not a row): 79.1 us at tt, 87.8 us at slow and 70.5 us at fast from a 10 us ramp to within 0.5 LSB of full scale (extracted DAC, unit mirror on its schematic); trim_settle, a row, gives 10.7-11.4 us after an 8-word step. The 16-24-16 sequence converting at 51.0 uA is not run
    * - R6
      - One clock of track at 8 MHz leaves about 2 LSB
      - medium
@@ -74,8 +74,8 @@ review of the first cut.
      - The same 40 draws depend on instantiation order
      - medium
      - iunit and DAC first, identically, in dnl and model
-     - bit currents of draw 1 in dnl and model
-     - waits for the model bench (not built)
+     - bit currents of draw 1 in dnl and model: the model bench runs the dnl deck's own body (iunit, then the DAC) before its other blocks
+     - draw 1 at tt (extracted DAC; dnl with --samples 2 against the model bench's draw 1): the same trim word (22) and bit currents to ten digits (i_b0 2.0170079480e-07 A, i_b7 2.5627584965e-05 A in both)
    * - R11
      - The track-to-hold drain step is unbudgeted
      - high
