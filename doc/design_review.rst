@@ -4,7 +4,7 @@ Design review table
 The plan was reviewed before design work and the first cut after it; each finding is named with the test or
 run that shows it and what that run gave. Figures are from the schematic unless marked, and name their bench
 and corner. The cases S1 and S2 come from a second reading of the plan and the specification, V1-V8 from the
-review of the first cut.
+review of the first cut, W1-W5 from the review of the drawn DAC.
 
 .. list-table::
    :header-rows: 1
@@ -148,3 +148,33 @@ review of the first cut.
      - the schematic lists twelve 29 x 29 um units and the layout draws them; the T/H's hold capacitor is four 25 x 25 um units
      - ambsar_dac.toml: LVS of the drawn DAC against its schematic
      - LVS match; SIGNOFF PASS on ambsar_dac.toml
+   * - W1
+     - Stage 2 of bit 7 and of bits 0-3 is not common-centroid where the threshold sensitivity lies (the drain halves of the series units); a gradient across the rows moves the 127 to 128 step, estimated 0.1 LSB at 1 mV/mm
+     - medium
+     - none yet: the floorplan of stage 2 is to be redrawn (drain halves paired with drain halves, or bit 7 in one row as bit 6); listed on the pending list (dac_stage2_centroid)
+     - the layout script's centroids of each bit's drain and source halves against its diode's, and a gradient run: neither is built
+     - open
+   * - W2
+     - Gain after trim leaves more than 1 LSB over temperature for 4 of 80 draws (the shared path's mismatch current follows gm/I over temperature)
+     - medium
+     - none yet: listed on the pending list (gain_all_draws) with the fit of the drift against the word
+     - make fullscale-draws, 40 draws at slow and fast
+     - 1.52, 1.34, 1.05 LSB at slow and 1.10 LSB at fast against the stretch row's 1 LSB (doc/mismatch.md); unchanged, no attempt made
+   * - W3
+     - The pending list was wrong about the extracted DAC's loop, and the DAC's code-step settling on the layout (41-58 ns against 60) ran in no CI run
+     - low
+     - the entry is removed: loops runs dac_loop on the extracted DAC in every CI run; dac_settle, cut to its code steps (its trim step is trim_settle's), is the row code_settle of ambsar_dac.toml at tt, slow and fast
+     - ambsar_dac.toml, row code_settle (extracted DAC)
+     - see the README's table for the CI run; 48.7 ns at tt in a single signoff sim run before it
+   * - W4
+     - The DNL statistic said more than it shows: the same 40 draws at three corners, threshold mismatch only, the word searched at the corner
+     - low
+     - documents say "40 draws at each of tt, slow and fast" and that the kit draws threshold mismatch only (no current-factor term); the word stays searched at the corner, because DNL is taken against the endpoint line, where the word's common scale of every bit cancels
+     - README and datasheet wording
+     - done in text; no run changes
+   * - W5
+     - Codes were never converted at sf or fs, where block-budget misses lie
+     - medium
+     - codes at fs/1.98 V/85 C and sf/1.62 V/-40 C as the row codes_crossings of ambsar_crossings.toml, on the extracted DAC, trimmed at the crossing's process, 1.8 V and 27 C
+     - ambsar_crossings.toml, row codes_crossings
+     - 1 LSB at fs/1.98 V/85 C (code 18 for 17.5 LSB) and 0 LSB at sf/1.62 V/-40 C in single signoff sim runs; see the README's table for the CI run

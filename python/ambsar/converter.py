@@ -71,8 +71,10 @@ class Converter:
 .include {self.env['netlist']}
 .include {self.root / 'spice' / 'ambsar.spice'}
 .model ambsar_logic d_cosim simulation="{cosim}"
-* klu: the same time points as sparse in a quarter less time on this netlist; the deck runs no .noise
-.option klu
+* klu: the same time points as sparse in a quarter less time on this netlist; the deck runs no .noise.
+* chgtol 1e-13: half the time points; fullscale's 255th transitions (0.05 lsb bisection) came out the same at tt
+* and fast with it as with the default 1e-14
+.option klu chgtol=1e-13
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vddd}}
 * reference: 2.0 uA with a real source's impedance

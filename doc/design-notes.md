@@ -913,3 +913,13 @@ leaves cmp where the last decision put it.
   time points"), and the resumed transient then aborts with "breakpoint in the past".
 - `signoff sim` takes `--samples 0` or 2 and more, not 1; draw 1 comes from `--samples 2`. Without `-j` it runs draws on
   several cores at once.
+- `alter @SOURCE[pwl] = [ ... ]` refuses a long vector ("alter: too many args"; seen with about 3,300 time points) and
+  leaves the source as it was, so a converter deck cannot build its clock as one PWL with gaps.
+- The converter deck runs with `.option klu chgtol=1e-13`. KLU gave the same 3,778 time points as the default
+  sparse solver on two frames of the whole macro, in 22 % less analysis time. chgtol 1e-13 halved the time points
+  (1,964) and moved x by at most 0.4 mV; fullscale at tt and fast then gave the same 255th transitions at every
+  step of its 0.05 LSB bisections (untrimmed, at the trim point, at the corner, and the model's) as the default
+  did, in about 70 % of the time. The comparator bench keeps the default chgtol, since its flip points are bisected
+  more finely; its step is capped at a hundredth of a clock instead of 0.5 ns (cmp at slow: 49.5 ns against
+  49.7 ns, in 4.7 CPU-min against 12.4).
+
