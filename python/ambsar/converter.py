@@ -134,9 +134,10 @@ coutv valid 0 10f
         saved = ["v(xdut.xcore.x)", "v(valid)", "i(vdda)", "i(vddd)"] + [f"v(dout{k})" for k in range(8)] + self.probes
         s.command("save " + " ".join(saved))
         s.run_to(self.result_time(0))
-        # the step is capped at a tenth of a clock: the edges of the clock and the logic set it during a
-        # conversion, and a settling wait in reset is static
-        output = s.command(f"tran {self.period / 100:.4e} {self.stop:.6e} 0 {self.period / 10:.4e}")
+        # the step is capped at a quarter clock: the edges of the clock and the logic set it during a
+        # conversion, and a settling wait in reset is static (fullscale gave the same transitions at tt, slow and
+        # fast with a tenth)
+        output = s.command(f"tran {self.period / 100:.4e} {self.stop:.6e} 0 {self.period / 4:.4e}")
         if f"TEMP = {float(temp):.6f}" not in output:
             raise SimulationError(f"the transient did not run at {temp} C")
         self.output_start = output

@@ -75,9 +75,9 @@ CPU per bench: doc/cpu.md.
 
 ## Getting started
 
-The machine needs ngspice (with d_cosim), Verilator, Icarus Verilog, Magic, Netgen, KLayout, Python 3 and the SKY130 kit under
-`PDK_ROOT`, and the
-project's sign-off command `signoff`, a tool the project needs but does not contain. Only a run whose last line
+The machine needs ngspice (with d_cosim), Verilator, Icarus Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 and the SKY130 kit under `PDK_ROOT`, and the project's sign-off
+command `signoff`, a tool the project needs but does not contain. Only a run whose last line
 reads SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the list in signoff/pending.
 
     make typical      # builds the logic and the layout, and runs the converter at typical: trim, then 16 codes
@@ -87,7 +87,8 @@ reads SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the lis
 then `signoff run` on each configuration in signoff/ (ambsar, ambsar_dac, ambsar_crossings), and prints the open
 items. Longer runs are make targets whose results are in doc/: `make crossings`, `make fullscale-draws`,
 `make codes-draws` with `make mismatch-report`, `make model-histogram` and `make model-spectrum` (doc/model.md), and
-`make layout-png`. `make trim-report` (TRIM_RUNS) and `make plots` (DNL_RUNS, SPECTRUM_CODES, PLOTS) write the trim
+`make layout-png`. `make logic`, `make logic-reset` and `make flow` run the register's benches and flow by hand.
+`make trim-report` (TRIM_RUNS) and `make plots` (DNL_RUNS, SPECTRUM_CODES, PLOTS) write the trim
 report and the datasheet's plots from sign-off run folders, by default build/signoff/ambsar.
 
 ## Ports
@@ -112,6 +113,8 @@ report and the datasheet's plots from sign-off run folders, by default build/sig
 | spice/ | one block a file (ambsar_iunit, ambsar_dac, ambsar_th, ambsar_cmp, ambsar_drv) and the macro (ambsar.spice) |
 | rtl/ | the sequencer and SAR register, and the wrapper that ngspice's d_cosim loads through Verilator |
 | model/ | the real-number model of the macro (Icarus) and its record testbench |
+| tb/ | the register's self-checking bench around the model and its reset test (Icarus), and their run script |
+| flow/ | the register's stock OpenROAD flow on sky130hd: configuration, constraints and the script that reads its slack |
 | benches/ | ngspice decks of each block and of the rows |
 | python/ambsar/ | DNL, gain, trim, code, SNDR and histogram measurements, the converter, comparator and model benches, the ngspice and Icarus drivers |
 | tests/ | pytest cases; inputs the project writes are in tests/cases/ |

@@ -919,7 +919,11 @@ leaves cmp where the last decision put it.
   sparse solver on two frames of the whole macro, in 22 % less analysis time. chgtol 1e-13 halved the time points
   (1,964) and moved x by at most 0.4 mV; fullscale at tt and fast then gave the same 255th transitions at every
   step of its 0.05 LSB bisections (untrimmed, at the trim point, at the corner, and the model's) as the default
-  did, in about 70 % of the time. The comparator bench keeps the default chgtol, since its flip points are bisected
+  did, in about 70 % of the time. Its step cap went from a tenth of a clock to a quarter, with the same
+  transitions at tt, slow and fast, in about 8 % less time.
+- Every `op` of the dnl deck starts from the junctions' voltages, fails its direct iteration and then converges by
+  gmin stepping. With `.option noopiter` it goes to gmin stepping at once: the same printed figures to seven digits
+  (draw 1 at tt, and in a bench run by hand) in two thirds of the analysis time. The model bench runs the same deck. The comparator bench keeps the default chgtol, since its flip points are bisected
   more finely; its step is capped at a hundredth of a clock instead of 0.5 ns (cmp at slow: 49.5 ns against
   49.7 ns, in 4.7 CPU-min against 12.4).
 
