@@ -69,7 +69,7 @@ review of the first cut, W1-W5 from the review of the drawn DAC.
      - medium
      - DNL from bit currents (one op run a draw), trim in one transient, faults on short benches
      - the CPU table, from the CI run's logs
-     - first cut: 24 min of wall time, 148 min of CPU on 8 cores; the CI run on a clean clone with the extracted DAC in ambsar.toml: 1609 s of wall time for all three configurations, 152 min of CPU for ambsar.toml's benches, longest run 12.4 min (cmp; doc/cpu.md)
+     - first cut: 24 min of wall time, 148 min of CPU on 8 cores; the CI run on a clean clone with the extracted DAC in ambsar.toml: 1609 s of wall time for all three configurations, 152 min of CPU for ambsar.toml's benches, longest run 12.4 min (cmp; doc/cpu.md). With the model (121 runs), the logic benches, the flow and the crossing and DAC rows added, and the converter's and dnl decks made cheaper (KLU, chgtol, step cap, noopiter; doc/design-notes.md, Tools), the CI run of commit 0d828f1 took 1894 s of wall time, 151 CPU-min for ambsar.toml's benches (longest run 9.7 min, codes), 10 for ambsar_crossings.toml's and 3 for ambsar_dac.toml's
    * - R10
      - The same 40 draws depend on instantiation order
      - medium
@@ -165,7 +165,7 @@ review of the first cut, W1-W5 from the review of the drawn DAC.
      - low
      - the entry is removed: loops runs dac_loop on the extracted DAC in every CI run; dac_settle, cut to its code steps (its trim step is trim_settle's), is the row code_settle of ambsar_dac.toml at tt, slow and fast
      - ambsar_dac.toml, row code_settle (extracted DAC)
-     - see the README's table for the CI run; 48.7 ns at tt in a single signoff sim run before it
+     - CI run of 0d828f1: 41.1 ns at slow, 48.7 ns at tt, 58.3 ns at fast (limit 60)
    * - W4
      - The DNL statistic said more than it shows: the same 40 draws at three corners, threshold mismatch only, the word searched at the corner
      - low
@@ -177,4 +177,4 @@ review of the first cut, W1-W5 from the review of the drawn DAC.
      - medium
      - codes at fs/1.98 V/85 C and sf/1.62 V/-40 C as the row codes_crossings of ambsar_crossings.toml, on the extracted DAC, trimmed at the crossing's process, 1.8 V and 27 C
      - ambsar_crossings.toml, row codes_crossings
-     - 1 LSB at fs/1.98 V/85 C (code 18 for 17.5 LSB) and 0 LSB at sf/1.62 V/-40 C in single signoff sim runs; see the README's table for the CI run
+     - CI run of 0d828f1: 1 LSB at fs/1.98 V/85 C (code 18 for 17.5 LSB) and 0 LSB at sf/1.62 V/-40 C (limit 2)

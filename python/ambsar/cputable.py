@@ -36,7 +36,8 @@ HEADER = """# CPU table
 
 CPU per bench of the sign-off run of signoff/ambsar.toml in `.ci/run` on a clean clone with 8 cores (the DAC's
 capacitance extraction, the other blocks' schematics), written by `make cpu-table` (python/ambsar/cputable.py)
-from that run's folders (build/signoff/ambsar/spec). Each run is one ngspice thread.
+from that run's folders (build/signoff/ambsar/spec). Each ngspice run is one thread; the flow runs on two cores, so
+its CPU is about twice the span shown.
 """
 
 

@@ -28,50 +28,57 @@ is 32 rather than 128 and every unit can be long enough to match. Gain is trimme
 
 ## Results
 
-Every bench that instantiates the DAC (dnl, codes, cmp, fullscale, loops, trim_settle, model) simulates the capacitance
-extraction of the drawn DAC, made in the same run; the other blocks are not drawn and run from their schematics
-(signoff's report marks these rows "on the schematic" for that reason). Figures are from the CI run: `.ci/run` on a
-clean clone of commit 4a19ddb with an empty HOME, 27 min on 8 cores (1609 s), SIGNOFF OPEN on ambsar with only the
-pending list failing, SIGNOFF PASS on ambsar_dac and ambsar_crossings. Its codes deck at tt holds ambsar_dac as
-Magic extracted it (build/signoff/ambsar/netlists/ambsar_dac.spice, 1972 wiring capacitors) beside the other
-blocks' schematics. The drawn DAC is 718.3 x 373.8 um (268,480 um2, ambsar_dac.toml's area figure;
-21.1 pF of extracted wiring; doc/ambsar_dac_layout.png); it passes DRC in KLayout and Magic, LVS, and its own
-MSB-ratio row (0.0068 LSB worst of tt, slow, fast) in signoff/ambsar_dac.toml. The trim word is searched at the
-row's process, 1.8 V and 27 C, then held at the row's supply and temperature.
+Figures are from the CI run: `.ci/run` on a clean clone of commit 0d828f1 with an empty HOME, 31.6 min (1894 s) on 8 cores,
+SIGNOFF PASS on all three configurations (ambsar, ambsar_dac, ambsar_crossings) with every planted fault caught.
+Every bench that instantiates the DAC (dnl, codes, cmp, fullscale, loops, trim_settle, model) simulates the
+capacitance extraction of the drawn DAC, made in the same run; the other blocks are not drawn and run from their
+schematics, so signoff's report marks these rows "on the schematic". The model's parameters come from block
+simulations in the same run at the same corner and draw. The trim word is searched at the row's process, 1.8 V and
+27 C, then held at the row's supply and temperature. The kit draws threshold mismatch only (no current-factor
+term), so the draw figures leave that term out.
 
-| row | limit | figure | where, run | view | status |
+| row | limit | figure | where | view | status |
 |---|---|---|---|---|---|
-| dnl: worst of 40 draws at each corner | <= 0.9 LSB | 0.60 LSB (slow, draw 26; 120 values 0.067-0.60) | CI | extracted DAC | met |
-| codes_tt | <= 1 LSB | 0 LSB | tt, CI | extracted DAC | met |
-| codes_all | <= 2 LSB | 0 LSB at every corner and temperature end | CI | extracted DAC | met |
-| supply | <= 400 uA | 186 uA | tt, CI | extracted DAC | met |
-| comparator | <= 200 ns | 49.7 ns | slow, CI | extracted DAC | met |
-| gain_fast | <= 2 LSB | 0.45 LSB | fast, CI | extracted DAC | met |
-| loops: worst phase margin | >= 45 deg | 50.6 deg (fast), every loop's DC gain above its minimum | CI | extracted DAC | met |
-| trim_settle (project row) | <= 20 us | 11.4 us (fast); 10.7-11.4 us | CI | extracted DAC | met |
-| sndr: worst of 40 draws at each corner | >= 45 dB | 45.92 dB (slow, draw 40; 120 values 45.92-47.05) | model bench, `--samples 40` at tt, slow, fast | model, parameters from the extracted DAC and schematic blocks | met |
-| sndr_nominal (project row) | >= 45 dB | 46.90 dB | tt, model bench | model | met |
-| model_t255 | <= 0.5 LSB | 0.23 LSB at tt, 0.42 at slow, 0.14 at fast | fullscale, nominal draw | model against transistors (extracted DAC) | met |
-| logic_bench, logic_reset, flow rows | | | | | pending: not built |
-| codes_800k (stretch) | <= 1 LSB | 0 LSB | tt, 8 MHz, CI | extracted DAC | met |
-| gain_all (stretch) | <= 1 LSB | 0.45 LSB (fast; 0.12-0.45 over tt, slow, fast) | CI, nominal draw | extracted DAC | met on the nominal draw; in make fullscale-draws (extracted DAC) 4 of 80 draws are above 1 LSB (worst 1.52 LSB, slow), listed as pending |
+| dnl: worst of 40 draws at each of tt, slow and fast | <= 0.9 LSB | 0.60 LSB (slow, draw 26; 120 values 0.067-0.60) | dnl | extracted DAC | met |
+| codes_tt | <= 1 LSB | 0 LSB | codes, tt | extracted DAC | met |
+| codes_all | <= 2 LSB | 0 LSB at every corner and temperature end | codes | extracted DAC | met |
+| supply | <= 400 uA | 186 uA | codes, tt | extracted DAC | met |
+| comparator | <= 200 ns | 49.5 ns | cmp, slow | extracted DAC | met |
+| gain_fast | <= 2 LSB | 0.45 LSB | fullscale, fast | extracted DAC | met |
+| loops: worst phase margin | >= 45 deg | 50.6 deg (fast), every loop's DC gain above its minimum | loops | extracted DAC | met |
+| sndr: worst of 40 draws at each of tt, slow and fast | >= 45 dB | 45.92 dB (slow, draw 40; 120 values 45.92-47.05) | model | model | met |
+| model_t255 | <= 0.5 LSB | 0.42 LSB (slow; 0.23 at tt, 0.14 at fast) | fullscale | model against extracted DAC | met |
+| logic_bench | 0 failures | 0 of 39,944 checks | logic (Icarus) | model and RTL | met |
+| logic_reset | 0 unknown outputs | 0 | logic_reset (Icarus) | RTL | met |
+| flow_route | 0 violations | 0 | flow (ORFS, sky130hd) | routed register | met |
+| flow setup and hold slack, slow and fast, 5 % derate | >= 0 ns | setup 22.92 / 24.31 ns, hold 1.077 / 0.200 ns (slow / fast) | flow | routed register | met |
+| codes_800k (stretch) | <= 1 LSB | 0 LSB | codes, tt, 8 MHz | extracted DAC | met |
+| gain_all (stretch) | <= 1 LSB | 0.45 LSB (fast; 0.12-0.45 over tt, slow, fast) | fullscale, nominal draw | extracted DAC | met on the nominal draw; over 40 draws 4 of 80 exceed 1 LSB (make fullscale-draws, pending) |
+| trim_settle (project row) | <= 20 us | 11.4 us (fast; 10.7-11.4 us) | trim_settle | extracted DAC | met |
+| sndr_nominal (project row) | >= 45 dB | 46.90 dB, ENOB 7.50 | model, tt | model | met |
+| msb_ratio (ambsar_dac.toml) | <= 0.1 LSB | 0.0068 LSB (slow) | dac_bits | extracted DAC | met |
+| code_settle (ambsar_dac.toml) | <= 60 ns | 58.3 ns (fast; 41.1 at slow) | dac_settle | extracted DAC | met |
+| codes_crossings (ambsar_crossings.toml) | <= 2 LSB | 1 LSB at fs/1.98 V/85 C, 0 at sf/1.62 V/-40 C | codes | extracted DAC | met |
+
+The drawn DAC is 718.3 x 373.8 um (268,480 um2, 21.1 pF of extracted wiring; doc/ambsar_dac_layout.png) and passes
+DRC in KLayout and Magic and LVS. The register routes on sky130hd in 1,967 um2 (flow, ss 1.60 V -40 C and ff
+1.95 V 100 C Liberty, the kit's nearest to the macro's range). The datasheet (doc/datasheet.md) gives the
+electrical characteristics with their runs, the trim report (doc/trim.md) the trim at each corner, and doc/model.md
+the real-number model, its parameters and its long records (65,536-point ramp: DNL 0.12 LSB, INL 0.10 LSB; sine:
+SNDR 46.8 dB, SFDR 79.7 dB at tt, model).
 
 Crossings (doc/crossings.md, `make crossings`, schematic): every block's shortest bench at 13 crossings of
-process, supply, temperature and passives. The unit mirror, drivers, comparator loops, DAC loop and
-track-and-hold's hold and track benches meet their budgets there; still missed are the track-and-hold's noise
-(0.117-0.137 LSB rms against 0.1) and the headroom of its memory and cascode in track, the comparator's peak
-excursion of x, the DAC's supply (71-72 uA against 70) and its reference cascode's headroom at fs and 85 C
-(36 and 88 mV against 100). signoff/ambsar_crossings.toml holds the cases that once failed (SIGNOFF PASS in the
-CI run). Mismatch over the whole converter (doc/mismatch.md, extracted DAC): `make codes-draws`, 8 draws at slow
-and at fast, gives a worst code error of 2 LSB at slow and 1 LSB at fast (limit 2), trim words 12-22; `make
-fullscale-draws`, 40 draws at slow and at fast, gives a worst gain error after trim of 1.52 LSB at slow and 1.10 LSB
-at fast (both draw 1; limit 2), trim words 12-22, none at the end of the range. Both ran on the blocks of the CI
-run's commit (43a74bf; later commits change documents, the pending list and a report printer only). When those
-draws ran, make fullscale-draws ended with an error because no run measured the model_t255 row on fullscale;
-fullscale now runs the model after the transistors, and the draws have not been rerun since. The real-number
-model, its parameters from the blocks and its long records are described in doc/model.md. Block budgets still missed are on the pending list
+process, supply, temperature and passives. Still missed there are the track-and-hold's noise and the headroom of
+its memory and cascode in track, the comparator's peak excursion of x, the DAC's supply (71-72 uA against 70) and
+its reference cascode's headroom at fs and 85 C. signoff/ambsar_crossings.toml holds the cases that once failed
+and the whole converter's codes at two crossings. Mismatch over the whole converter (doc/mismatch.md, extracted
+DAC): `make codes-draws` gives a worst code error of 2 LSB at slow and 1 LSB at fast over 8 draws each (limit 2);
+`make fullscale-draws` gives a worst gain error after trim of 1.52 LSB at slow and 1.10 LSB at fast over 40 draws
+each (limit 2), trim words 12-22. Both ran on the blocks of commit 43a74bf and have not been rerun since the
+converter's simulator options changed. Everything not met is on the pending list (signoff/pending), block budgets
 with their attempts in doc/design-notes.md, and the review findings with their runs in doc/design_review.rst.
-CPU per bench: doc/cpu.md.
+That run took 151 CPU-min for ambsar.toml's benches (doc/cpu.md), 10 for ambsar_crossings.toml's and 3 for
+ambsar_dac.toml's, and about 3 more for DRC, LVS, extraction and the planted faults' builds.
 
 ## Getting started
 

@@ -69,9 +69,11 @@ The corners are tt (typical process, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C) and 
 word is searched at the corner's process, 1.8 V and 27 C and then held at the corner's supply and temperature.
 Mismatch figures cover the fixed-seed draws named; elsewhere the nominal draw is used. The view "extracted DAC" is
 the DAC simulated from the capacitance extraction of its layout with the other blocks on their schematics. Runs
-named "CI" are the sign-off run of the project's CI on a clean clone of commit 4a19ddb. Runs named "BENCH at
+named "CI" are the sign-off run of the project's CI on a clean clone of commit 0d828f1. Runs named "BENCH at
 adcc4d2" were made for this datasheet, as `signoff sim signoff/ambsar.toml BENCH` at the corners named, on the
-blocks of commit adcc4d2, which are those of the CI run; the powerup bench was added after that commit.
+blocks of commit adcc4d2, whose circuits are those of the CI run (later commits change the simulator's options and step in
+the converter's and comparator's decks, which gave the same transitions and a decision time within 0.2 ns); the powerup bench was added after that commit. The kit
+draws threshold mismatch only, with no current-factor term, so the draw figures leave that term out.
 
 | parameter | conditions | min | typ | max | unit | run | view |
 |---|---|---|---|---|---|---|---|
@@ -81,27 +83,28 @@ blocks of commit adcc4d2, which are those of the CI run; the powerup bench was a
 | full scale | | | 51.2 | | uA | design | |
 | LSB | | | 200 | | nA | design | |
 | DNL, worst step of a draw | after trim, 40 draws at each of tt, slow and fast | 0.067 | | 0.60 | LSB | dnl, CI; dnl at adcc4d2 gives the same least and worst | extracted DAC |
-| INL, worst code of a draw | as DNL, endpoint line | 0.043 | | 0.34 | LSB | dnl at adcc4d2 | extracted DAC |
+| INL, worst code of a draw | as DNL, endpoint line | 0.043 | | 0.34 | LSB | dnl, CI | extracted DAC |
 | code error, 16 inputs at (k + 0.5) LSB | nominal draw; tt at 27 C, and tt, slow and fast each at -40 and 85 C | | 0 | 0 | LSB | codes, CI | extracted DAC |
 | code error, 16 inputs | 8 draws at slow and 8 at fast | | | 2 | LSB | make codes-draws | extracted DAC |
 | offset, first transition | flip point with code 1 on trial, less 1 LSB; word 16, tt | | -0.11 | | LSB | cmp at adcc4d2 | extracted DAC |
 | comparator flip-point offset | 13 crossings of process, supply and temperature | -0.093 | | 0.083 | LSB | cmp_resolve, make crossings | schematic |
-| gain error before trim | nominal draw, word 16, at the trim point | 0.12 | 0.12 | 0.12 | LSB | fullscale at adcc4d2, tt, slow and fast | extracted DAC |
-| trim residual | nominal draw, trimmed word, at the trim point | 0.12 | 0.12 | 0.12 | LSB | fullscale at adcc4d2, tt, slow and fast | extracted DAC |
+| gain error before trim | nominal draw, word 16, at the trim point | 0.12 | 0.12 | 0.12 | LSB | fullscale, CI, tt, slow and fast | extracted DAC |
+| trim residual | nominal draw, trimmed word, at the trim point | 0.12 | 0.12 | 0.12 | LSB | fullscale, CI, tt, slow and fast | extracted DAC |
 | trim word found | 40 draws at slow and 40 at fast | 12 | | 22 | | make fullscale-draws | extracted DAC |
 | gain error after trim | nominal draw, tt, slow and fast | 0.12 | 0.12 | 0.45 | LSB | fullscale, CI | extracted DAC |
 | gain error after trim | 40 draws at slow and 40 at fast | | | 1.52 | LSB | make fullscale-draws | extracted DAC |
-| SNDR | 4096 points with noise, worst corner and draw | not yet measured | | | dB | model bench not built | model |
-| ENOB | (SNDR - 1.76 dB) / 6.02 dB | not yet measured | | | bit | model bench not built | model |
-| supply current, vdda + vddd | tt, 400 kS/s, averaged over 16 conversions | | 186 | | uA | codes, CI | extracted DAC |
-| comparator decision time | half-LSB difference about the flip point at codes 1, 127 and 254, with and without an overdriven cycle before; tt and slow | | 0 | 49.7 | ns | cmp at adcc4d2 (tt), cmp, CI (slow) | extracted DAC |
+| SNDR | 4096-point coherent sine 0.26 dB below full scale, noise estimated from .noise; 40 draws at each of tt, slow and fast | 45.92 | 46.90 | 47.05 | dB | model, CI (typical: nominal draw at tt) | model |
+| ENOB | (SNDR - 1.76 dB) / 6.02 dB, as SNDR | 7.33 | 7.50 | 7.52 | bit | model, CI | model |
+| 255th transition, model against transistors | nominal draw, same word, tt, slow and fast | 0.14 | 0.23 | 0.42 | LSB | fullscale, CI | model, extracted DAC |
+| supply current, vdda + vddd | 400 kS/s, averaged over 16 conversions; slow at -40 C, tt at 27 C, fast at 85 C | 147 | 186 | 240 | uA | codes, CI | extracted DAC |
+| comparator decision time | half-LSB difference about the flip point at codes 1, 127 and 254, with and without an overdriven cycle before; tt and slow | | 0 | 49.5 | ns | cmp at adcc4d2 (tt), cmp, CI (slow) | extracted DAC |
 | feedback loops, least phase margin | every loop, tt, slow and fast | 50.6 | | | deg | loops, CI | extracted DAC |
 | power-up time | 10 us supply ramp; full-scale current within 0.5 LSB | 70.5 | 79.1 | 87.8 | us | powerup at adcc4d2, tt, slow and fast | extracted DAC |
 | trim settling time | 8-word step; full-scale current within 0.05 LSB | 10.7 | | 11.4 | us | trim_settle, CI | extracted DAC |
 | area of the drawn DAC | 718.3 x 373.8 um | | 0.268 | | mm2 | make layout | layout |
+| register timing | sky130hd, 4 MHz, 5 % derate; setup and hold slack at the slow and fast Liberty | 0.200 | | 24.31 | ns | flow, CI | routed register |
 
-The supply current at slow and fast is printed by the CI's codes runs but is not recorded here, and neither is the
-offset at slow and fast, which no run of the CI measures; offset is also part of every code and gain-error figure
+The offset at slow and fast is not measured by any run of the CI; offset is also part of every code and gain-error figure
 above. A decision time of 0 ns means that cmp had already passed its threshold when the reset was released. The
 other blocks are not drawn, so the area of the macro is not known.
 
@@ -133,7 +136,7 @@ dout    ══════════════ code n-1 ══════ .
 | latency, sample edge to dout | 8 cycles, 2.0 us | 1.0 us |
 
 The comparator's decision must be complete within the low half of a decision cycle, less the logic's setup time.
-Its worst decision time, 49.7 ns at slow, leaves 75 ns of the 125 ns at 4 MHz.
+Its worst decision time, 49.5 ns at slow, leaves 75 ns of the 125 ns at 4 MHz.
 
 ## Gain trim
 
@@ -160,20 +163,23 @@ and fast); the trim search waits 20 us after each write.
 
 ![Transfer of the worst DNL draw](ambsar_transfer.png)
 
-Transfer of draw 26 at slow, the draw with the largest DNL (0.60 LSB) of the 120 draws of dnl at adcc4d2 (40 at
-each of tt, slow and fast; the CI run's worst is the same draw). The curve is the code that an ideal comparator's
+Transfer of draw 26 at slow, the draw with the largest DNL (0.60 LSB) of the 120 draws of dnl in CI (40 at
+each of tt, slow and fast). The curve is the code that an ideal comparator's
 successive approximation gives on that draw's 256 DAC levels, against the ideal staircase, with the codes about the
 major carry enlarged. The levels are the trimmed DAC's bit currents into x held at half the supply, so the
-track-and-hold and the comparator are not part of this curve. Run: dnl at adcc4d2, `make plots`; view: extracted
+track-and-hold and the comparator are not part of this curve. Run: dnl, CI, `make plots`; view: extracted
 DAC, unit mirror on its schematic.
 
 ![DNL and INL of the worst DNL draw](ambsar_dnl.png)
 
 DNL and INL of the same draw, against the endpoint line (run and view as above).
 
-The output spectrum of the model, from a 4096-point coherent record, is not yet available: the model bench is not
-built. `make plots` draws it once the model writes its codes, and until then draws a synthetic record whose plot is
-titled as such and is not part of this datasheet.
+![Output spectrum of the model](ambsar_spectrum.png)
+
+Output spectrum of the model at tt on the nominal draw: a 4096-point coherent sine of 1021 cycles, 0.26 dB below
+full scale, with noise estimated from .noise applied as one seeded sample a conversion; SNDR 46.9 dB, ENOB 7.50.
+Run: model, CI (the sndr_nominal row's run), `make plots`; view: model, its parameters from the extracted DAC and
+the other blocks' schematics.
 
 ![Layout of the DAC](ambsar_dac_layout.png)
 

@@ -919,7 +919,8 @@ leaves cmp where the last decision put it.
   sparse solver on two frames of the whole macro, in 22 % less analysis time. chgtol 1e-13 halved the time points
   (1,964) and moved x by at most 0.4 mV; fullscale at tt and fast then gave the same 255th transitions at every
   step of its 0.05 LSB bisections (untrimmed, at the trim point, at the corner, and the model's) as the default
-  did, in about 70 % of the time. Its step cap went from a tenth of a clock to a quarter, with the same
+  did, in about 70 % of the time. chgtol 1e-12 (1,177 points) moved the 255th transitions at the trim point by up to
+  0.09 LSB (fullscale at tt, slow and fast), so 1e-13 is kept. Its step cap went from a tenth of a clock to a quarter, with the same
   transitions at tt, slow and fast, in about 8 % less time.
 - Every `op` of the dnl deck starts from the junctions' voltages, fails its direct iteration and then converges by
   gmin stepping. With `.option noopiter` it goes to gmin stepping at once: the same printed figures to seven digits

@@ -116,6 +116,9 @@ One model bench run takes 20 s of one core at tt and fast and 26 s at slow on av
 40-draw runs above with three runs at a time; the DAC deck's dnl body is about 12 s of it. A fullscale run with the
 model took 12.9 min at tt on the shared machine (the model part about 25 s).
 
+The CI run on a clean clone of commit 0d828f1 gave the same figures: sndr 45.92 dB worst of the 120 draws (slow,
+draw 40), 46.90 dB on the nominal draw at tt, and the same three transitions of the model and the transistors.
+
 ## Not modelled
 
 The held current does not depend on the previous sample (no track settling), the DAC's switching glitches and the comparator's memory of an overdriven cycle are

@@ -19,15 +19,12 @@ C). The gain error before trim is the same figure at word 16, also at the trim p
 taken at the trimmed word at the corner's own supply and temperature. T255 is found by bisection on the input
 current, 7 steps over +-3 LSB (a bracket of 0.05 LSB). LSB = 200 nA.
 
-| corner | conditions | word | conversions | T255 at the trim point (uA) | residual (LSB) | gain error before trim, word 16 (LSB) | T255 at the corner (uA) | gain error after trim (LSB) |
-|---|---|---|---|---|---|---|---|---|
-| tt | tt, 1.8 V, 27 C | 16 | 6 | 51.023 | 0.12 | 0.12 | 51.023 | 0.12 |
-| slow | ss, 1.62 V, -40 C | 16 | 6 | 51.023 | 0.12 | 0.12 | 50.958 | 0.21 |
-| fast | ff, 1.98 V, 85 C | 16 | 6 | 51.023 | 0.12 | 0.12 | 51.089 | 0.45 |
+| corner | conditions | word | conversions | T255 at the trim point (uA) | residual (LSB) | gain error before trim, word 16 (LSB) | T255 at the corner (uA) | gain error after trim (LSB) | model T255 (uA) | model against transistors (LSB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | tt, 1.8 V, 27 C | 16 | 6 | 51.023 | 0.12 | 0.12 | 51.023 | 0.12 | 50.977 | 0.23 |
+| slow | ss, 1.62 V, -40 C | 16 | 6 | 51.023 | 0.12 | 0.12 | 50.958 | 0.21 | 50.873 | 0.42 |
+| fast | ff, 1.98 V, 85 C | 16 | 6 | 51.023 | 0.12 | 0.12 | 51.089 | 0.45 | 51.061 | 0.14 |
 
-The model's 255th transition is not in this run (fullscale printed no t255_model_ua), so the model's agreement with
-the transistors is not measured here. Written by `make trim-report` (python/ambsar/trimreport.py) from signoff sim
-runs at tt and at slow and fast on the blocks of commit adcc4d2 (those of the CI run), the fullscale bench a
-corner, one ngspice run each on the nominal draw. Run folders and views: /tmp/docs-fullscale (extracted ambsar_dac;
-schematic ambsar_cmp, ambsar_drv, ambsar_iunit, ambsar_th); /tmp/docs-fullscale-ends (extracted ambsar_dac;
-schematic ambsar_cmp, ambsar_drv, ambsar_iunit, ambsar_th).
+Written by `make trim-report` (python/ambsar/trimreport.py) from the CI run on a clean clone of commit 0d828f1, the
+fullscale bench a corner, one ngspice run each on the nominal draw. Run folders and views: build/signoff/ambsar
+(extracted ambsar_dac; schematic ambsar_cmp, ambsar_drv, ambsar_iunit, ambsar_th).
