@@ -44,7 +44,7 @@ review of the first cut, W1-W5 from the review of the drawn DAC.
      - The stage-1 gate line settles in tens of us; a trim search decides on the previous word
      - high
      - follower-buffered gate line; settle measured; two frames (5 us at 4 MHz) after each trim write
-     - dac_settle (0.04 % settle after a 3 % trim step); converter bench waits two frames
+     - dac_settle as it then was (0.04 % settle after a 3 % trim step; that step is now trim_settle's, with the unit mirror); converter bench waits two frames
      - dac_settle: 8.9 us tt, 8.3 us slow, 8.8 us fast. The transient from a supply ramp is the powerup bench (not a row): 79.1 us at tt, 87.8 us at slow and 70.5 us at fast from a 10 us ramp to within 0.5 LSB of full scale (extracted DAC, unit mirror on its schematic); trim_settle, a row, gives 10.7-11.4 us after an 8-word step. The 16-24-16 sequence converting at 51.0 uA is not run
    * - R6
      - One clock of track at 8 MHz leaves about 2 LSB
