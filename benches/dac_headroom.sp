@@ -16,7 +16,7 @@ icas vbias vcasn 2u
 xbk vcasn vcasn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 
 * iunit stand-in
-iitr itr 0 200n
+iitr itr 0 800n
 ritr itr 0 1g
 
 * bit controls: every bit on (code 255)

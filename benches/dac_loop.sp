@@ -14,7 +14,7 @@ icas vbias vcasn 2u
 xbk vcasn vcasn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 
 * iunit stand-in
-iitr itr 0 200n
+iitr itr 0 800n
 ritr itr 0 1g
 
 * half the bits to x, half to dump
@@ -42,7 +42,7 @@ vi fg itr dc 0 ac {vac}
 ii 0 fg dc 0 ac {iac}
 
 * the same block closed: its gate line checks the broken loop's operating point
-iitrr itrr 0 200n
+iitrr itrr 0 800n
 ritrr itrr 0 1g
 xref vdda 0 itrr itrr vbn vcasn b0 b1 b2 b3 b4 b5 b6 b7 b0n b1n b2n b3n b4n b5n b6n b7n xr dumpr ambsar_dac
 vxr xr 0 0.8

@@ -1,4 +1,4 @@
-* ambsar_dac: two-stage cascaded current-mirror dac, bit x = k1x*k2x*itr
+* ambsar_dac: two-stage cascaded current-mirror dac, bit x = k1x*k2x*itr/4 (itr feeds four reference units)
 * Written as drawn (layout/ambsar_dac.tcl): every matched unit is an instance, wide devices carry the fingers
 * the layout draws (nf, total w), and the vcasn capacitor is the array of MIM units the kit's generator can draw.
 * Dummy units of the layout have every terminal on one rail and are dropped by LVS, so they are not listed.
@@ -48,12 +48,17 @@ xf vdda fg g1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=4
 xfs1 g1 vsn vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.0145 nrs=0.009667
 xfs2 g1 vsn vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.0145 nrs=0.009667
 
-* follower sink bias, weak inversion: g1 sits near 0.3 v at ss, below a bias unit's compliance
+* follower sink bias, weak inversion: g1 sits near 0.3 v at ss, below a bias unit's compliance. the sink runs
+* at about 14 ua, 80 times its diode, so that the gate line's pole sits above the loop's 260 khz; the diode's
+* node is filtered by 3.4 pf, since its noise reached x through the gate line above the loop's bandwidth
 xsm vsn vcp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-xsn vsn vsn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
+xsn vsn vsn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xcs_1 vsn vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcs_2 vsn vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
-* loop compensation: 1.35 pF on itr
-xcc itr vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+* loop compensation: 3.4 pf on itr, 260 khz and 60-66 deg with four reference units (dac_loop)
+xcc_1 itr vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcc_2 itr vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 * holds vcasn against the kick of the output cascodes when a bit is steered: twelve 29 x 29 um units,
 * 20.4 pF (the generator draws at most 30 x 30 um a unit)
@@ -70,9 +75,16 @@ xcv9 vcasn vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcv10 vcasn vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcv11 vcasn vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
-* stage 1: one array of 88 units on the gate line g1, k1 = 1 2 4 8 8 16 16 32 and the reference unit
-xrc itr vcp r0 vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-xr0 vdda g1 r0 ambsar_dac_pu
+* stage 1: one array of 91 units on the gate line g1, k1 = 1 2 4 8 8 16 16 32 and four reference units at
+* its centre; four units halve the reference's share of the trim word's spread and of the noise at full scale
+xrc_1 itr vcp r1 vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xrc_2 itr vcp r2 vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xrc_3 itr vcp r3 vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xrc_4 itr vcp r4 vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xr0_1 vdda g1 r1 ambsar_dac_pu
+xr0_2 vdda g1 r2 ambsar_dac_pu
+xr0_3 vdda g1 r3 ambsar_dac_pu
+xr0_4 vdda g1 r4 ambsar_dac_pu
 xp0 vdda g1 s0 ambsar_dac_pu
 xp1_1 vdda g1 s1 ambsar_dac_pu
 xp1_2 vdda g1 s1 ambsar_dac_pu

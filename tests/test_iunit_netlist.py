@@ -36,10 +36,12 @@ def test_every_multiplier_carries_its_mismatch_area():
 
 def test_unit_count_of_the_reference_and_the_output():
     lines = {line.split()[0]: line for line in generator().netlist().splitlines() if line.startswith("x")}
-    # 160 reference units against 15 base units and the sixteenths mirror's one unit: 16 at mid trim
-    assert multipliers(lines["xr"]) == (160, 160)
-    assert multipliers(lines["xo"]) == (15, 15)
-    assert multipliers(lines["xf"]) == (1, 1)
+    # 40 reference units against 15 base units and the sixteenths mirror's one unit: 16 at mid trim, each
+    # unit a stack of three devices
+    for part in (1, 2, 3):
+        assert multipliers(lines[f"xr_{part}"]) == (40, 40)
+        assert multipliers(lines[f"xo_{part}"]) == (15, 15)
+        assert multipliers(lines[f"xf_{part}"]) == (1, 1)
 
 
 def test_a_multiplier_without_its_mismatch_area_is_found():
