@@ -4,7 +4,7 @@ Design review table
 The plan was reviewed before design work and the first cut after it; each finding is named with the test or
 run that shows it and what that run gave. Figures are from the schematic unless marked, and name their bench
 and corner. The cases S1 and S2 come from a second reading of the plan and the specification, V1-V8 from the
-review of the first cut, W1-W5 from the review of the drawn DAC.
+review of the first cut, W1-W5 from the review of the drawn DAC, and X1 from the review of the register's flow.
 
 .. list-table::
    :header-rows: 1
@@ -178,3 +178,9 @@ review of the first cut, W1-W5 from the review of the drawn DAC.
      - codes at fs/1.98 V/85 C and sf/1.62 V/-40 C as the row codes_crossings of ambsar_crossings.toml, on the extracted DAC, trimmed at the crossing's process, 1.8 V and 27 C
      - ambsar_crossings.toml, row codes_crossings
      - CI run of 0d828f1: 1 LSB at fs/1.98 V/85 C (code 18 for 17.5 LSB) and 0 LSB at sf/1.62 V/-40 C (limit 2)
+   * - X1
+     - The flow repaired and read the fast corner's hold slack on the kit's sky130_fd_sc_hd ff_100C_1v95 Liberty, at 100 C, outside the macro's -40 to 85 C; the cells of ff_n40C_1v95 are about 6.5 % faster (dfrtp_1 clock to Q 0.1763 against 0.1885 ns at the first table point), more than the 5 % early derate, so the derate was used up. The fast hold slack printed, 0.200 ns, was the repair margin met on the wrong library
+     - medium
+     - the flow repairs the fast corner (FAST_LIB_FILES) and reads its slack on ff_n40C_1v95; the slow corner stays ss_n40C_1v60
+     - the flow rows (flow_route, setup and hold slack at slow and fast) on ff_n40C_1v95: signoff sim signoff/ambsar.toml flow on branch flow-x1 (routed register), a run of the flow bench alone and not a CI run
+     - 0 routing violations; setup slack 22.889 ns at slow and 24.282 ns at fast; hold slack 1.140 ns at slow and 0.195 ns at fast; every flow row met. The hold repair after the clock tree reached its 0.200 ns margin on ff_n40C_1v95 with 27 hold buffers; the routed parasitics leave 0.195 ns. 1,987 um2 of cells

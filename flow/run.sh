@@ -7,9 +7,10 @@ work=${SIGNOFF_DIR:-$root/build/flow}/orfs
 results=$work/results/sky130hd/ambsar_ctrl/base
 liberty=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-# slowest and fastest of the kit's Liberty within the macro's range (ss at 1.60 V and -40 C, ff at 1.95 V and 100 C)
+# slowest and fastest of the kit's Liberty within the macro's range (-40 to 85 C): ss at 1.60 V and -40 C,
+# ff at 1.95 V and -40 C (the kit's ff at 100 C lies outside that range)
 slow_lib=$liberty/sky130_fd_sc_hd__ss_n40C_1v60.lib
-fast_lib=$liberty/sky130_fd_sc_hd__ff_100C_1v95.lib
+fast_lib=$liberty/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 failed() {
     echo "flow: $1" >&2

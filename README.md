@@ -29,7 +29,8 @@ is 32 rather than 128 and every unit can be long enough to match. Gain is trimme
 ## Results
 
 Figures are from the CI run: `.ci/run` on a clean clone of commit 0d828f1 with an empty HOME, 31.6 min (1894 s) on 8 cores,
-SIGNOFF PASS on all three configurations (ambsar, ambsar_dac, ambsar_crossings) with every planted fault caught.
+SIGNOFF PASS on all three configurations (ambsar, ambsar_dac, ambsar_crossings) with every planted fault caught;
+the two flow rows alone come from a later run of the flow bench (below).
 Every bench that instantiates the DAC (dnl, codes, cmp, fullscale, loops, trim_settle, model) simulates the
 capacitance extraction of the drawn DAC, made in the same run; the other blocks are not drawn and run from their
 schematics, so signoff's report marks these rows "on the schematic". The model's parameters come from block
@@ -50,8 +51,8 @@ term), so the draw figures leave that term out.
 | model_t255 | <= 0.5 LSB | 0.42 LSB (slow; 0.23 at tt, 0.14 at fast) | fullscale | model against extracted DAC | met |
 | logic_bench | 0 failures | 0 of 39,944 checks | logic (Icarus) | model and RTL | met |
 | logic_reset | 0 unknown outputs | 0 | logic_reset (Icarus) | RTL | met |
-| flow_route | 0 violations | 0 | flow (ORFS, sky130hd) | routed register | met |
-| flow setup and hold slack, slow and fast, 5 % derate | >= 0 ns | setup 22.92 / 24.31 ns, hold 1.077 / 0.200 ns (slow / fast) | flow | routed register | met |
+| flow_route | 0 violations | 0 | flow (ORFS, sky130hd), branch flow-x1, not CI | routed register | met |
+| flow setup and hold slack, slow and fast, 5 % derate | >= 0 ns | setup 22.89 / 24.28 ns, hold 1.140 / 0.195 ns (slow / fast) | flow, branch flow-x1, not CI | routed register | met |
 | codes_800k (stretch) | <= 1 LSB | 0 LSB | codes, tt, 8 MHz | extracted DAC | met |
 | gain_all (stretch) | <= 1 LSB | 0.45 LSB (fast; 0.12-0.45 over tt, slow, fast) | fullscale, nominal draw | extracted DAC | met on the nominal draw; over 40 draws 4 of 80 exceed 1 LSB (make fullscale-draws, pending) |
 | trim_settle (project row) | <= 20 us | 11.4 us (fast; 10.7-11.4 us) | trim_settle | extracted DAC | met |
@@ -61,8 +62,10 @@ term), so the draw figures leave that term out.
 | codes_crossings (ambsar_crossings.toml) | <= 2 LSB | 1 LSB at fs/1.98 V/85 C, 0 at sf/1.62 V/-40 C | codes | extracted DAC | met |
 
 The drawn DAC is 718.3 x 373.8 um (268,480 um2, 21.1 pF of extracted wiring; doc/ambsar_dac_layout.png) and passes
-DRC in KLayout and Magic and LVS. The register routes on sky130hd in 1,967 um2 (flow, ss 1.60 V -40 C and ff
-1.95 V 100 C Liberty, the kit's nearest to the macro's range). The datasheet (doc/datasheet.md) gives the
+DRC in KLayout and Magic and LVS. The register routes on sky130hd in 1,987 um2, repaired and timed on the ss 1.60 V -40 C and
+ff 1.95 V -40 C Liberty (ss_n40C_1v60 and ff_n40C_1v95, the slowest and fastest of the kit's within the macro's
+-40 to 85 C). The two flow rows and that area come from `signoff sim signoff/ambsar.toml flow` on branch flow-x1, a
+run of the flow bench alone and not a CI run; the next CI run replaces them. The datasheet (doc/datasheet.md) gives the
 electrical characteristics with their runs, the trim report (doc/trim.md) the trim at each corner, and doc/model.md
 the real-number model, its parameters and its long records (65,536-point ramp: DNL 0.12 LSB, INL 0.10 LSB; sine:
 SNDR 46.8 dB, SFDR 79.7 dB at tt, model).

@@ -72,7 +72,10 @@ the DAC simulated from the capacitance extraction of its layout with the other b
 named "CI" are the sign-off run of the project's CI on a clean clone of commit 0d828f1. Runs named "BENCH at
 adcc4d2" were made for this datasheet, as `signoff sim signoff/ambsar.toml BENCH` at the corners named, on the
 blocks of commit adcc4d2, whose circuits are those of the CI run (later commits change the simulator's options and step in
-the converter's and comparator's decks, which gave the same transitions and a decision time within 0.2 ns); the powerup bench was added after that commit. The kit
+the converter's and comparator's decks, which gave the same transitions and a decision time within 0.2 ns); the powerup bench was added after that commit. The run
+named "flow on flow-x1" is `signoff sim signoff/ambsar.toml flow` on branch flow-x1, which repairs and times the
+fast corner on ff_n40C_1v95 instead of ff_100C_1v95; it is a run of the flow bench alone, not a CI run, and the
+next CI run replaces it. The kit
 draws threshold mismatch only, with no current-factor term, so the draw figures leave that term out.
 
 | parameter | conditions | min | typ | max | unit | run | view |
@@ -102,7 +105,7 @@ draws threshold mismatch only, with no current-factor term, so the draw figures 
 | power-up time | 10 us supply ramp; full-scale current within 0.5 LSB | 70.5 | 79.1 | 87.8 | us | powerup at adcc4d2, tt, slow and fast | extracted DAC |
 | trim settling time | 8-word step; full-scale current within 0.05 LSB | 10.7 | | 11.4 | us | trim_settle, CI | extracted DAC |
 | area of the drawn DAC | 718.3 x 373.8 um | | 0.268 | | mm2 | make layout | layout |
-| register timing | sky130hd, 4 MHz, 5 % derate; setup and hold slack at the slow and fast Liberty | 0.200 | | 24.31 | ns | flow, CI | routed register |
+| register timing | sky130hd, 4 MHz, 5 % derate; setup and hold slack at ss_n40C_1v60 and ff_n40C_1v95 | 0.195 | | 24.28 | ns | flow on flow-x1 | routed register |
 
 The offset at slow and fast is not measured by any run of the CI; offset is also part of every code and gain-error figure
 above. A decision time of 0 ns means that cmp had already passed its threshold when the reset was released. The

@@ -114,6 +114,12 @@ high and falls after 5 ns, as a power-on reset does.
 **The whole-macro transient took 12 s per simulated microsecond** with a 0.5 ns print step, which caps the time
 step. Fix: a print step of a hundredth of the clock period; the time step follows the circuit's edges.
 
+**The register's fast corner was timed at 100 C.** The flow repaired and read the fast corner on the kit's
+ff_100C_1v95 Liberty, outside the macro's -40 to 85 C, whose cells are about 6.5 % slower than ff_n40C_1v95's
+(dfrtp_1 clock to Q 0.1885 against 0.1763 ns), more than the 5 % early derate; its 0.200 ns fast hold slack was the
+repair margin met on the wrong library. Fix: the fast corner on ff_n40C_1v95 for repair and read; the flow bench
+(branch flow-x1, not a CI run, routed register) then gave a fast hold slack of 0.195 ns and 1.140 ns at slow.
+
 ## Track-and-hold and unit mirror at the crossings
 
 Figures come from the schematic (pre-layout) benches named in each entry, at the corner named; crossings are written as process, vdda, temperature (vddd equal unless named).
