@@ -34,6 +34,7 @@ vn7 b7n 0 {vdd}
 .control
 * vectors made before the first analysis live in the const plot and outlast each op
 let vd = 0
+let vrow = 0
 let level = 0
 let trim_word = 16
 let word = 16
@@ -42,13 +43,20 @@ let lev = vector(12)
 let code = 255
 let step = 0
 op
-let const.vd = v(vdda)
+let const.vrow = v(vdda)
 setplot const
 
+* the trim as the converter makes it: the word searched at 1.8 V and 27 C, then held at the row's supply and
+* temperature; the run keeps its mismatch draw across alter and reset
+option temp=27
+let vd = 1.8
+alter vdda dc = vd
+alter vx dc = 0.5*vd
 * code 255 at word 16; the word that the iunit's nominal step puts nearest 51.0 uA, then its neighbours, since
 * the trim bits' own mismatch moves a step by up to a third; the nearest of the three is kept
 let best = 16
 let bestres = 1
+let bestlev = 0
 let trial = 0
 while trial < 4
   if trial = 0
@@ -88,10 +96,20 @@ while trial < 4
   if abs(level - 51.0e-6) lt bestres
     let bestres = abs(level - 51.0e-6)
     let best = word
+    let bestlev = level
   end
   let trial = trial + 1
 end
 let trim_word = best
+let i_fs_trim = bestlev
+let residual_lsb = bestres/200e-9
+
+* back to the row's supply and temperature: reset restores the deck's .temp
+reset
+setplot const
+let vd = vrow
+alter vdda dc = vd
+alter vx dc = 0.5*vd
 let j = 0
 while j < 5
   let tv = (floor(best/2^j) - 2*floor(best/2^(j+1)))*vd
@@ -150,7 +168,7 @@ let sup127 = abs(lev[10] - sum127)/200e-9
 let sup128 = abs(lev[11] - (i_b7 + lev[1]))/200e-9
 let sup255 = abs(lev[0] - sum255)/200e-9
 let superposition_lsb = max(max(sup127, sup128), sup255)
-let residual_lsb = abs(i_fs - 51.0e-6)/200e-9
-print trim_word i_fs i_zero i_b0 i_b1 i_b2 i_b3 i_b4 i_b5 i_b6 i_b7 superposition_lsb residual_lsb
+let fs_err_lsb = abs(i_fs - 51.0e-6)/200e-9
+print trim_word i_fs_trim residual_lsb i_fs i_zero i_b0 i_b1 i_b2 i_b3 i_b4 i_b5 i_b6 i_b7 superposition_lsb fs_err_lsb
 .endc
 .end

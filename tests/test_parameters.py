@@ -1,8 +1,14 @@
+import pathlib
+
 import pytest
 
 from ambsar import LSB
 from ambsar.model import model_parameters
-from ambsar.parameters import fit_decision_time, fit_transfer, threshold_from, trials_for
+from ambsar.ngspice import SimulationError
+from ambsar.parameters import (check_temperatures, dac_deck, fit_decision_time, fit_transfer, threshold_from,
+                               trials_for)
+
+CASES = pathlib.Path(__file__).parent / "cases"
 
 
 def test_transfer_fit_recovers_a_known_quadratic():
@@ -87,3 +93,49 @@ def test_model_parameters_at_another_word_scale_the_bits():
                                          (170.5, [128, 192, 160, 176, 168, 172, 170, 171])])
 def test_trials_follow_an_ideal_register(lsb, trials):
     assert trials_for(lsb * LSB) == trials
+
+
+# the dac deck of the model bench at slow, draw 1: one op at the corner, the search's four at 27 C, then the
+# measurements at -40 C
+SLOW = (CASES / "model_dac_slow.log").read_text()
+AT_27 = "TEMP = 27.000000"
+AT_SLOW = "TEMP = -40.000000"
+
+
+def test_dac_deck_searched_at_27_and_measured_at_the_corner_passes():
+    check_temperatures(SLOW, -40.0)
+
+
+def test_dac_deck_at_27_throughout_passes_at_a_row_at_27():
+    check_temperatures(SLOW.replace(AT_SLOW, AT_27), 27.0)
+
+
+def test_dac_deck_searched_at_the_corner_fails():
+    with pytest.raises(SimulationError, match="searched"):
+        check_temperatures(SLOW.replace(AT_27, AT_SLOW), -40.0)
+
+
+def test_dac_deck_left_at_27_fails():
+    first, rest = SLOW.split("\n", 1)
+    with pytest.raises(SimulationError, match="measured"):
+        check_temperatures(first + "\n" + rest.replace(AT_SLOW, AT_27), -40.0)
+
+
+def test_dac_deck_at_another_temperature_fails():
+    with pytest.raises(SimulationError, match="ran at"):
+        check_temperatures(SLOW, 85.0)
+
+
+def test_dac_deck_with_no_analysis_fails():
+    with pytest.raises(SimulationError, match="no analysis"):
+        check_temperatures("trim_word = 16\n", -40.0)
+
+
+def test_dac_deck_searches_at_the_trim_point_and_measures_after_a_reset(tmp_path):
+    env = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "fclk": 4e6}
+    lines = dac_deck(env).splitlines()
+    search = lines.index("option temp=27")
+    assert lines[search + 1:search + 3] == ["let vd = 1.8", "alter vdda dc = vd"]
+    back = lines.index("reset")
+    assert search < back < lines.index("let vd = vrow") < lines.index("ac lin 1 1meg 1meg")
+    assert lines.count("reset") == 1 and lines.count("option temp=27") == 1

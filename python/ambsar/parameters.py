@@ -1,15 +1,18 @@
 """The core model's parameters from block simulations at the run's corner and mismatch draw.
 
 The DAC's bit currents come from the body of benches/dnl.sp, run as it stands with the unit mirror and the DAC
-instantiated first, so that a draw gives both benches the same devices. The track-and-hold and the comparator run
-in a second deck, after a unit mirror of their own, on the summing node with the DAC's admittance there: the
-hold's transfer and droop, the comparator's threshold and decision time, and the held noise.
+instantiated first, so that a draw gives both benches the same devices. That deck searches its trim word at 1.8 V
+and 27 C, as the converter does, and measures at the run's supply and temperature. The track-and-hold and the
+comparator run in a second deck, after a unit mirror of their own, on the summing node with the DAC's admittance
+there: the hold's transfer and droop, the comparator's threshold and decision time, and the held noise.
 """
 import math
 import pathlib
+import re
 import subprocess
 
 from . import LSB
+from .converter import TRIM_TEMP
 from .logvalues import number, read_values
 from .ngspice import Session, SimulationError
 
@@ -102,6 +105,24 @@ def run_batch(deck, log):
     return result.stdout
 
 
+ANALYSIS = re.compile(r"Doing analysis at TEMP = (\S+)")
+
+
+def check_temperatures(text, temp):
+    """The dac deck's analyses run at the trim temperature, then at the run's temperature to the end; at a run
+    at the trim temperature every analysis does."""
+    temps = [number("TEMP", word) for word in ANALYSIS.findall(text)]
+    if not temps:
+        raise SimulationError("the dac deck ran no analysis")
+    if any(abs(t - TRIM_TEMP) > 1e-6 and abs(t - temp) > 1e-6 for t in temps):
+        raise SimulationError(f"the dac deck ran at {sorted(set(temps))} C, not {TRIM_TEMP} and {temp} C")
+    trims = [n for n, t in enumerate(temps) if abs(t - TRIM_TEMP) <= 1e-6]
+    if not trims:
+        raise SimulationError(f"the dac deck searched its word at {temps[0]} C, not {TRIM_TEMP} C")
+    if abs(temp - TRIM_TEMP) > 1e-6 and trims[-1] == len(temps) - 1:
+        raise SimulationError(f"the dac deck measured at {TRIM_TEMP} C, not {temp} C")
+
+
 def dac(env, word=None):
     """Bit currents, zero and full-scale currents and the dnl bench's trim word; admittance and current noise
     at x with every bit on; with word, the full-scale current at that word."""
@@ -109,6 +130,7 @@ def dac(env, word=None):
     deck = folder / "model_dac.sp"
     deck.write_text(dac_deck(env, word))
     text = run_batch(deck, folder / "model_dac.log")
+    check_temperatures(text, env["temp"])
     names = DAC_FIGURES + (["i_fs_word"] if word is not None else [])
     values = read_values(text, names)
     if values["dac_x_capacitance"] <= 0:

@@ -902,6 +902,14 @@ below about 0.01 LSB at tt the answer is erratic. An answer that is not ready at
 register as the last level the input bridge passed (the Verilator shim ignores an unknown input), so the model
 leaves cmp where the last decision put it.
 
+**The model's trim word was not the converter's.** The DAC deck searched its word at the row's supply and
+temperature, while the converter searches at 1.8 V and 27 C and holds the word at the row, so the model never
+saw the gain drift between the two: at slow, draw 1 took word 24 against the converter's 22, and draw 40 took 11,
+below the converter's 12-22. Fix: the deck (the dnl deck's body) searches at 1.8 V and 27 C, resets to the row's
+temperature and measures at the row's supply, keeping its draw; the model bench checks the log's analysis
+temperatures. At slow the 40 draws then took words 12-22 (draw 1 22, draw 40 12) and gave 46.01-46.72 dB
+(model bench, slow, 40 draws, extracted DAC).
+
 ## Tools
 
 - In ngspice control blocks, a vector made after an analysis lives in that analysis's plot and is gone after the

@@ -50,8 +50,12 @@ The model bench (python/ambsar/model.py, python/ambsar/parameters.py) runs once 
 draw and takes every parameter from simulations made in the same run:
 
 - The DAC deck is the body of benches/dnl.sp as it stands, the unit mirror and the DAC instantiated first, so a
-  draw gives the dnl and model benches the same devices. It searches its own trim word and prints the bit currents
-  as the dnl bench does. With every bit on it then adds an AC point for the DAC's capacitance and conductance at x,
+  draw gives the dnl and model benches the same devices. It searches its trim word as the converter does, at the
+  row's process, 1.8 V and 27 C with the run's draw (the supply, the trim and bit sources' high level and x at half
+  the supply all at 1.8 V), then resets to the row's temperature, returns every source to the row's supply and
+  prints the bit currents there at that word, as the dnl bench does. The run keeps its draw across the reset, and
+  the bench fails unless the log's analyses ran at 27 C and then at the row's temperature to the end. With every
+  bit on it then adds an AC point for the DAC's capacitance and conductance at x,
   and .noise of the DAC's current into x from 100 Hz (the record's length) to 4 MHz (the comparator integrates
   for half a clock).
 - The track-and-hold and comparator deck holds a unit mirror of its own, which biases the track-and-hold, the
@@ -93,8 +97,9 @@ Parameters at tt, nominal draw (`signoff sim signoff/ambsar.toml model --corner 
 
 | figure | run | value |
 |---|---|---|
-| sndr_db, nominal draw | model bench, `--samples 40` | 46.90 dB at tt (ENOB 7.50), 46.59 at slow, 46.85 at fast |
-| sndr_db, 40 draws | model bench, `--samples 40` at tt, slow and fast | tt 46.28-47.05, slow 45.92-46.72, fast 46.42-46.95 dB; the worst is draw 40 at each |
+| sndr_db, nominal draw | model bench, `--samples 0` at tt and fast, the nominal draw of `--samples 40` at slow | 46.90 dB at tt (ENOB 7.50), 46.59 at slow, 46.82 at fast (trim word 16 at each) |
+| sndr_db, 40 draws | model bench, `--samples 40` at slow | 46.01-46.72 dB; the worst is draw 7 (46.008 dB), then draw 40 (46.010 dB); trim words 12-22, draw 1 at 22 and draw 40 at 12 |
+| sndr_db, 40 draws, tt and fast | model bench, `--samples 40`, before the DAC deck searched its word at 1.8 V and 27 C | tt 46.28-47.05, fast 46.42-46.95 dB; the worst is draw 40 at each; tt is the trim point, so its draws are unchanged, and fast was not run again |
 | sndr_db, tt, draws 1-3 | same runs | 46.78, 46.94, 46.82 dB |
 | DAC bits, draw 1 at tt | dnl bench `--samples 2` against the model bench | every bit and the trim word (22) equal to 10 digits |
 | T255, nominal draw | fullscale, `--samples 0`, at tt, slow and fast | transistors 51.0234, 50.9578, 51.0891 uA; model 50.9766, 50.8734, 51.0609 uA; 0.23, 0.42, 0.14 LSB apart |
@@ -116,8 +121,11 @@ One model bench run takes 20 s of one core at tt and fast and 26 s at slow on av
 40-draw runs above with three runs at a time; the DAC deck's dnl body is about 12 s of it. A fullscale run with the
 model took 12.9 min at tt on the shared machine (the model part about 25 s).
 
-The CI run on a clean clone of commit 0d828f1 gave the same figures: sndr 45.92 dB worst of the 120 draws (slow,
-draw 40), 46.90 dB on the nominal draw at tt, and the same three transitions of the model and the transistors.
+The CI run on a clean clone of commit 0d828f1, whose DAC deck still searched the word at the row's supply and
+temperature, gave 45.92 dB worst of the 120 draws (slow, draw 40, at word 11), 46.90 dB on the nominal draw at tt,
+and the same three transitions of the model and the transistors. The slow figures in the table above come from
+`signoff sim` runs of the model bench with the word searched at 1.8 V and 27 C (Design review table, X2); the
+fullscale transitions were not run again with that deck.
 
 ## Not modelled
 
