@@ -4,7 +4,7 @@
 # subcells and ambsar_dac.gds there.
 #
 # Floor plan, bottom to top: the stage-2 mirrors of bits 3-0 with the cascodes, steering switches, follower and bias
-# devices right of them, near the trunks; bits 5 and 4; bit 6; bit 7 in two rows; the stage-1 array (10 x 13 unit
+# devices right of them, near the trunks; bits 5 and 4; bit 6; bit 7 in two rows; the stage-1 array (9 x 15 unit
 # sites, the outer ring dummies) with the stage-1 cascodes beside its bottom row; a row of MIM units. Between two
 # rows runs a channel of horizontal metal3 tracks: the row below brings its gates up to the lower tracks, the row
 # above brings its sources and drains down to the upper tracks, each on a metal2 stub, so that no two stubs cross.
@@ -108,7 +108,7 @@ lappend r [nmos xdf 20 0.5 2 vdda {dump vdda dump}]
 lappend r [nmos xf 40 0.5 4 fg {g1 vdda g1 vdda g1} nfet_01v8_lvt]
 lappend r [nmos xfs1 40 2 4 vsn {vss g1 vss g1 vss}]
 lappend r [nmos xfs2 40 2 4 vsn {vss g1 vss g1 vss}]
-lappend r [nmos xsn 5 2 1 vsn {vss vsn}]
+lappend r [nmos xsn 1 2 1 vsn {vss vsn}]
 lappend r [nmos xpbd 0.5 4 1 vbn {vss vcp}]
 set misc $r
 
@@ -175,8 +175,9 @@ lappend rows [list nmos 200 $up]
 
 # stage-1 cascodes and bias row (in the array's n-well)
 set r {}
-lappend r [pmos xrc 2 1 1 vcp {r0 itr} pfet_01v8_lvt]
-# one cascode a stage-1 unit, each the reference cascode's size (the lvt threshold moves with width)
+# one reference cascode a reference unit
+for {set k 1} {$k <= 4} {incr k} { lappend r [pmos xrc_$k 2 1 1 vcp [list r$k itr] pfet_01v8_lvt] }
+# one cascode a stage-1 unit, each the reference cascodes' size (the lvt threshold moves with width)
 set k1 {1 2 4 8 8 16 16 32}
 for {set b 0} {$b < 8} {incr b} {
     set k [lindex $k1 $b]
@@ -189,10 +190,11 @@ lappend r [pmos xpb 16 1 1 vcp {vdda vcp}]
 lappend r [pmos xsm 2 1 1 vcp {vdda vsn}]
 set pcas $r
 
-# stage-1 array: 8 x 11 active sites, common centroid, in a ring of dummy sites. Sites pair up point-symmetric
-# about the centre; the reference unit and bit 0 take the pair at the centre, and the other bits take their
-# pairs in turn, each the bit furthest behind its share, from the centre outwards.
-set nr 8; set nc 11
+# stage-1 array: 7 x 13 active sites, common centroid, in a ring of dummy sites. Bit 0 takes the centre site;
+# the other sites pair up point-symmetric about it: the four reference units take the two pairs nearest the
+# centre, and the other bits take their pairs in turn, each the bit furthest behind its share, from the centre
+# outwards.
+set nr 7; set nc 13
 set pairs {}
 for {set rr 0} {$rr < $nr} {incr rr} {
     for {set cc 0} {$cc < $nc} {incr cc} {
@@ -205,11 +207,15 @@ for {set rr 0} {$rr < $nr} {incr rr} {
 }
 set pairs [lsort -real -index 0 $pairs]
 array set site {}
-lassign [lindex $pairs 0] d r1 c1 r2 c2
-set site($r1,$c1) r0; set site($r2,$c2) s0
+set site([expr {($nr-1)/2}],[expr {($nc-1)/2}]) s0
+# reference units r1-r4 from the bottom up
+set ref {}
+foreach p [lrange $pairs 0 1] { lassign $p d r1 c1 r2 c2; lappend ref [list $r1 $c1] [list $r2 $c2] }
+set k 0
+foreach rc [lsort -integer -index 0 $ref] { set site([lindex $rc 0],[lindex $rc 1]) r[incr k] }
 array set left {1 1 2 2 3 4 4 4 5 8 6 8 7 16}
 array set total {1 1 2 2 3 4 4 4 5 8 6 8 7 16}
-foreach p [lrange $pairs 1 end] {
+foreach p [lrange $pairs 2 end] {
     lassign $p d r1 c1 r2 c2
     set best 0; set bf -1
     foreach b {1 2 3 4 5 6 7} {
@@ -224,7 +230,7 @@ foreach p [lrange $pairs 1 end] {
 puts "stage-1 array, top row first (r: reference unit, 0-7: bit):"
 for {set rr [expr {$nr-1}]} {$rr >= 0} {incr rr -1} {
     set line "  "
-    for {set cc 0} {$cc < $nc} {incr cc} { append line " " [string map {s "" r0 r} $site($rr,$cc)] }
+    for {set cc 0} {$cc < $nc} {incr cc} { append line " " [string map {s "" r1 r r2 r r3 r r4 r} $site($rr,$cc)] }
     puts $line
 }
 for {set rr -1} {$rr <= $nr} {incr rr} {
@@ -471,11 +477,11 @@ set xw 0
 for {set ch $firstp} {$ch < $nrows} {incr ch} { set xw [expr {max($xw, $rowright($ch))}] }
 rect nwell [i -2] [expr {$rowbot($firstp) - [i 1.2]}] [expr {$xw + [i 1.5]}] [expr {$rowtop([expr {$nrows-1}]) + [i 1.2]}]
 
-# ---------------------------------------------------------------- MIM units: itr's at the left, then vcasn's
+# ---------------------------------------------------------------- MIM units: itr's at the left, vsn's, vcasn's
 set ym [expr {$ytop + [i 2]}]
 set x 0
 set caps {}
-lappend caps [list xcc itr 26]
+lappend caps [list xcc_1 itr 29] [list xcc_2 itr 29] [list xcs_1 vsn 29] [list xcs_2 vsn 29]
 for {set k 0} {$k < 12} {incr k} { lappend caps [list xcv$k vcasn 29] }
 set capy2 $ym
 foreach c $caps {
@@ -486,17 +492,19 @@ foreach c $caps {
     lappend plates [list $net $m]
 }
 set capx2 $x
-# top plates up to their metal4 buses
-set busv [expr {$capy2 + [i 2]}]
-set busi [expr {$capy2 + [i 5]}]
+# top plates up to their metal4 buses, one above the other: the group nearest the trunks on the lowest bus
+set bus(vcasn) [expr {$capy2 + [i 2]}]
+set bus(vsn) [expr {$capy2 + [i 5]}]
+set bus(itr) [expr {$capy2 + [i 8]}]
 foreach p $plates {
     lassign $p net m
     lassign $m mx1 my1 mx2 my2
-    set yb [expr {$net eq "itr" ? $busi : $busv}]
-    rect metal4 [expr {$mx1+[i 2]}] [expr {$my2-[i 2]}] [expr {$mx2-[i 2]}] [expr {$yb+[i 0.5]}]
+    if {![info exists busx($net)]} { set busx($net) $mx1 }
+    rect metal4 [expr {$mx1+[i 2]}] [expr {$my2-[i 2]}] [expr {$mx2-[i 2]}] [expr {$bus($net)+[i 0.5]}]
 }
-set vx1 [lindex $plates 1 1 0]
-foreach {net yb x1} [list vcasn $busv $vx1 itr $busi 0] {
+set busx(itr) 0
+foreach net {vcasn vsn itr} {
+    set yb $bus($net); set x1 $busx($net)
     set xt $trunkx($net)
     rect metal4 $x1 [expr {$yb-[i 1]}] [expr {$xt+[i 0.5]}] [expr {$yb+[i 1]}]
     rect via3 [expr {$xt-[i 0.25]}] [expr {$yb-[i 0.25]}] [expr {$xt+[i 0.25]}] [expr {$yb+[i 0.25]}]
@@ -513,7 +521,7 @@ trunk_reach vss $yv
 # ---------------------------------------------------------------- trunks and labels
 # a trunk spans its net's connections only (less capacitance on x and the bit lines); a port's trunk runs on to
 # the nearer of the cell's bottom and top edges, where it is labelled
-set ylab [expr {$busi + [i 3]}]
+set ylab [expr {$bus(itr) + [i 3]}]
 foreach n $nets {
     set xt $trunkx($n)
     if {$yhi($n) < $ylo($n)} { error "net $n has no connection" }

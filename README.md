@@ -60,7 +60,7 @@ term), so the draw figures leave that term out.
 | code_settle (ambsar_dac.toml) | <= 60 ns | 58.3 ns (fast; 41.1 at slow) | dac_settle | extracted DAC | met |
 | codes_crossings (ambsar_crossings.toml) | <= 2 LSB | 1 LSB at fs/1.98 V/85 C, 0 at sf/1.62 V/-40 C | codes | extracted DAC | met |
 
-The drawn DAC is 718.3 x 373.8 um (268,480 um2, 21.1 pF of extracted wiring; doc/ambsar_dac_layout.png) and passes
+The drawn DAC is 723.6 x 363.5 um (263,065 um2, 20.7 pF of extracted wiring; doc/ambsar_dac_layout.png) and passes
 DRC in KLayout and Magic and LVS. The register routes on sky130hd in 1,967 um2 (flow, ss 1.60 V -40 C and ff
 1.95 V 100 C Liberty, the kit's nearest to the macro's range). The datasheet (doc/datasheet.md) gives the
 electrical characteristics with their runs, the trim report (doc/trim.md) the trim at each corner, and doc/model.md

@@ -101,7 +101,7 @@ draws threshold mismatch only, with no current-factor term, so the draw figures 
 | feedback loops, least phase margin | every loop, tt, slow and fast | 50.6 | | | deg | loops, CI | extracted DAC |
 | power-up time | 10 us supply ramp; full-scale current within 0.5 LSB | 70.5 | 79.1 | 87.8 | us | powerup at adcc4d2, tt, slow and fast | extracted DAC |
 | trim settling time | 8-word step; full-scale current within 0.05 LSB | 10.7 | | 11.4 | us | trim_settle, CI | extracted DAC |
-| area of the drawn DAC | 718.3 x 373.8 um | | 0.268 | | mm2 | make layout | layout |
+| area of the drawn DAC | 723.6 x 363.5 um | | 0.263 | | mm2 | make layout | layout |
 | register timing | sky130hd, 4 MHz, 5 % derate; setup and hold slack at the slow and fast Liberty | 0.200 | | 24.31 | ns | flow, CI | routed register |
 
 The offset at slow and fast is not measured by any run of the CI; offset is also part of every code and gain-error figure
@@ -183,5 +183,5 @@ the other blocks' schematics.
 
 ![Layout of the DAC](ambsar_dac_layout.png)
 
-Layout of ambsar_dac, 718.3 x 373.8 um, drawn in Magic from the kit's device generators (`make layout`,
+Layout of ambsar_dac, 723.6 x 363.5 um, drawn in Magic from the kit's device generators (`make layout`,
 `make layout-png`); it passes DRC in KLayout and Magic and LVS (CI).
