@@ -333,8 +333,13 @@ plan's budget is 60 ns; open). The worst steps turn bits 0-5 on at once (192 to 
 beside bit 0's mirror, which cut o0 and d0 from 174 and 169 fF to 62 and 54 fF: 53.9 ns at tt (slow and fast not
 run); (3) each channel ordered quiet lines, vdda, switching nets, vss, x, which removed the 12-15 fF between the
 switches' sources c0-c3 (and dump) and the stage-2 gate lines n0-n3: 47.5 tt, 40.6 slow, 56.8 fast ns, inside
-the budget by 3 ns at fast. The cause of the remaining tail is not found; the gate lines n0-n7 carry 200-360 fF
-of wiring that the schematic lacks, and their recovery through the 200 nA to 1.6 uA diodes is the next suspect.
+the budget by 3 ns at fast. The remaining tail comes from dump, not from the gate lines n0-n7 (dac_settle at
+fast, extracted, nominal, with the four reference units drawn: 58.6 ns, against 25.8 ns on the schematic). At code
+255 no bit is dumped, the dump device carries no current and dump creeps up; its track lies between those of c0
+and c1, 16 fF from each, and with both bits on x that charge reaches x. Scratch runs of the same extracted netlist
+at fast: without dump's coupling capacitors 16.6 ns, without those of the gate lines and stage-1 drains 69.7 ns.
+A scratch layout with dump's track below vdda, away from the switches' sources, gave 32.6 tt, 26.6 slow and
+40.6 fast ns (dump keeps 6.9 fF to c0, along the stubs of bit 0's switch); it is not drawn yet.
 
 ### Extraction
 
