@@ -869,6 +869,58 @@ asks for about 1.6 times less current mismatch in the unit mirror and DAC (more 
 headroom, already short at fs and 85 C; see the DAC and track-and-hold budgets). Listed on the pending list
 (gain_all_draws); no attempt made.
 
+## The DAC's shared path: trim settling, noise and gain over the draws
+
+Figures in this section come from the schematic unless an entry names the extracted DAC. The circuit before the
+change is that of commit 9c960e7: itr of 200 nA into one stage-1 reference unit, a unit mirror of 2/8 um devices
+at 12.5 nA, a follower at 2.1 uA.
+
+**A trim write took 10-11 us to settle, with 0.7 LSB of overshoot.** trim_settle gave 10.3 us at tt. A scratch run
+of the same deck that probed the internal nodes showed three parts. The gate-line loop (dac_loop at tt: 133 kHz,
+48 deg) overshot by 0.7 LSB about 5 us after the write and rang. The trim bits' drains swung by 0.18 V at each
+write, since nd carried only the unused bits (0.38 V) while ns carried itr (0.21 V); the swing kicked the split
+mirror's gate line gs by 0.3 mV through the overlap capacitance, and its 12.5 nA diode restored it with a time
+constant of about 10 us (a 0.18 LSB tail). Last, each stage-2 gate line settles with the C/gm of its diode,
+about 1 us. Fix: nd carries a standing 800 nA through a cascode of ns's density, so the two sit within 27 mV and
+gs no longer moves; the split mirror runs at four times the current; the loop has four reference units (four
+times the transconductance), 3.4 pF on itr and a follower at 14 uA, whose gate-line pole then sits above the
+loop. dac_loop: 257-264 kHz and 60-66 deg at tt, slow and fast; trim_settle 4.7, 5.3 and 5.8 us at slow, tt and
+fast. The trim search now waits 7.5 us after a write.
+
+**5 us at fast is missed by 0.8 us; the stage-2 gate lines set the floor.** Three attempts on the loop, each with
+trim_settle at tt and fast: the follower at 10, 14 and 20 uA with 1.7 and 3.4 pF on itr (5.4-5.9 us at fast);
+0.4 to 1.1 pF on itr at 10-20 uA (0.4 pF rings, 30 us and more; 0.8 and 1.1 pF give 5.5-5.7 us at fast); 3.4 to
+8.5 pF on itr at 14 uA (5.9 to 7.8 us at fast). With the stage-1 loop that fast, the last 0.2 LSB decays with
+about 1 us, the time constant of the stage-2 mirrors: bit 7's gate line carries 79 pF of five stacked units on a
+diode of about 45 uS (operating point at tt). At a given gate area a unit's C/gm scales with its length, and its
+current mismatch inversely with it, so the stage-2 mirrors cannot be made faster without giving up DNL margin;
+the stage-2 mirrors were not changed. Listed on the pending list (trim_settle_5us).
+
+**The DAC's current noise was 0.23 LSB rms at full scale, most of it from the unit mirror.** dac_noise
+(benches/dac_noise.sp: .noise of the unit mirror and DAC at word 16, every bit into x, 100 Hz to 4 MHz, an
+estimate since ngspice has no periodic noise analysis; the share of each group of devices is its part of the
+noise power) at tt:
+
+| group | before (9c960e7) | after |
+|---|---|---|
+| unit mirror, base units (xo) | 34.2 nA, 57 % | 11.2 nA, 29 % |
+| DAC reference unit(s) (xr0) | 16.7 nA, 14 % | 8.8 nA, 18 % |
+| unit mirror, reference units (xr) | 11.4 nA, 6 % | 5.8 nA, 8 % |
+| follower and its sink bias (xf, xfs, xsn, xsm, xpb, xpbd) | 13.9 nA, 10 % | 7.3 nA, 12 % |
+| split mirror (xf, xpf, xps, xsd, xt) | 10.8 nA, 6 % | 6.1 nA, 9 % |
+| unit mirror's bias lines | 8.3 nA, 3 % | 4.0 nA, 4 % |
+| every other device, mostly the bits' own units | 9.2 nA, 4 % | 9.3 nA, 20 % |
+| total | 45.2 nA, 0.226 LSB | 20.7 nA, 0.103 LSB |
+
+The figures before the change come from the same analysis on the circuit of 9c960e7 with the device summary
+summed by hand (a scratch deck, not committed; its groups are this deck's). The base units ran at 187.5 nA in
+15 devices of 2/8 um, deep in weak inversion (gm/I 23.6), and their noise reached x 256 times over. Fix: the
+noise was cut where it starts, not filtered, since a slower loop lengthens the trim settling: itr at 800 nA
+into four reference units, and units of three 1/20 um devices in series at 50 nA (gm/I 10.7), which lowers the
+base units' relative noise density by the product of the two; a 3.4 pF MIM capacitor on the follower sink's
+diode node, whose noise reached x through the gate line above the loop's bandwidth. The model's noise at tt,
+nominal draw, is then 0.200 LSB rms (held 0.171, DAC 0.103), against the plan's 0.2 LSB.
+
 ## Power-up
 
 **The full-scale current needs about 80 us after the supply comes up.** powerup at tt (extracted DAC, unit
