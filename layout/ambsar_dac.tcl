@@ -260,6 +260,9 @@ proc order_tracks {nets} {
         if {[regexp {^(c[0-7]|dump|b[0-7]n?)$} $n]} { lappend loud $n } else { lappend quiet $n }
     }
     set order $quiet
+    # dump below vdda, away from the steering sources c0-c7: at code 255 dump carries no current and creeps,
+    # and beside c0 and c1 its coupling took the last code steps to 58.6 ns at fast
+    if {"dump" in $loud} { lappend order dump; set loud [lsearch -all -inline -not -exact $loud dump] }
     if {"vdda" in $nets} { lappend order vdda }
     set order [concat $order $loud]
     if {"vss" in $nets} { lappend order vss }
