@@ -103,7 +103,7 @@ PROCEDURE = [
     f"one LSB, and the {WORDS} words span -6.25 to +5.86 %. Offset is not trimmed and stays in every figure below.",
 
     f"The search is a successive approximation on the word, with the input held at {IDEAL}, the ideal T255. Each "
-    f"trial word is written, the register is held in reset for {SETTLE_TIME * 1e6:.0f} us while the DAC settles "
+    f"trial word is written, the register is held in reset for {SETTLE_TIME * 1e6:g} us while the DAC settles "
     f"(the trim_settle row bounds that wait), and one conversion is made. Code 255 means that T255 lies at or "
     f"below {IDEAL}, so the trial bit is kept. One conversion a bit gives t_f, the largest word whose T255 is not "
     f"above {IDEAL}. One more conversion at t_f + 1, with the input raised by half a step "

@@ -8,7 +8,7 @@ is 32 rather than 128 and every unit can be long enough to match. Gain is trimme
 1.8 V; offset is never trimmed. It holds 1.62 to 1.98 V and -40 to 85 C.
 
 ```
- iref 2.0 uA ──►┌──────────────┐ itr: 200 nA·(1 + (t-16)/256)  ┌─────────────────────────────────┐
+ iref 2.0 uA ──►┌──────────────┐ itr: 800 nA·(1 + (t-16)/256)  ┌─────────────────────────────────┐
                 │ ambsar_iunit │──────────────────────────────►│ ambsar_dac                      │
  trim[4:0] ────►│ trim mirror, │ vbn, vcasn (bias to all)      │ stage 1: PMOS units, gate line  │
                 │ bias lines   │                               │   driven by an NMOS follower    │

@@ -10,7 +10,7 @@ gain once at 27 C and 1.8 V; offset is not trimmed.
 ## Block diagram
 
 ```
- iref 2.0 uA ──►┌──────────────┐ itr: 200 nA·(1 + (t-16)/256)  ┌─────────────────────────────────┐
+ iref 2.0 uA ──►┌──────────────┐ itr: 800 nA·(1 + (t-16)/256)  ┌─────────────────────────────────┐
                 │ ambsar_iunit │──────────────────────────────►│ ambsar_dac                      │
  trim[4:0] ────►│ trim mirror, │ vbn, vcasn (bias to all)      │ stage 1: PMOS units, gate line  │
                 │ bias lines   │                               │   driven by an NMOS follower    │
@@ -143,13 +143,14 @@ Its worst decision time, 49.5 ns at slow, leaves 75 ns of the 125 ns at 4 MHz.
 
 ## Gain trim
 
-The trim is made once on the production tester at 27 C and 1.8 V. Word t sets the unit current to 200 nA·(1 +
-(t-16)/256), a step of about 0.39 %, which moves the 255th transition (T255, ideally 51.0 uA) by about one LSB. The
+The trim is made once on the production tester at 27 C and 1.8 V. Word t sets itr to 800 nA·(1 + (t-16)/256), the
+current of the DAC's four reference units, so that each stage-1 unit carries 200 nA·(1 + (t-16)/256). A step of about
+0.39 % moves the 255th transition (T255, ideally 51.0 uA) by about one LSB. The
 word is found by a successive approximation with the input held at 51.0 uA. For each trial word the register is
-held in reset for 20 us while the DAC settles, and one conversion is made; code 255 means that T255 lies at or
+held in reset for 7.5 us while the DAC settles, and one conversion is made; code 255 means that T255 lies at or
 below 51.0 uA, so the trial bit is kept. The five conversions give t_f, the largest word whose T255 is not above
 51.0 uA. One more conversion at t_f + 1, with the input raised by half a step, keeps whichever of t_f and t_f + 1
-lies nearer. The procedure takes six conversions and about 135 us. The report "Gain trim" (made by
+lies nearer. The procedure takes six conversions and about 60 us. The report "Gain trim" (made by
 `make trim-report`) gives the word, the residual and the gain error before and after trim at each corner.
 
 ## Power-up and trim settling
