@@ -158,9 +158,9 @@ logic's sign-off and the datasheet.
    * - W2
      - Gain after trim leaves more than 1 LSB over temperature for 4 of 80 draws (the shared path's mismatch current follows gm/I over temperature)
      - medium
-     - none yet: listed on the pending list (gain_all_draws) with the fit of the drift against the word
-     - make fullscale-draws, 40 draws at slow and fast
-     - 1.52, 1.34, 1.05 LSB at slow and 1.10 LSB at fast against the stretch row's 1 LSB (doc/mismatch.md); unchanged, no attempt made
+     - the shared path's current error cut at its sources: itr at 800 nA into four stage-1 reference units at the array's centre, unit-mirror units of three 1/20 um devices in series at 50 nA (gm/I 10.7 against 23.6), the split mirror at 50 nA; its spread over the draws halves, and the drift with it
+     - make fullscale-draws, 40 draws at slow and fast (extracted DAC), against the draws row gain_all_draws of mismatch/draws.toml (1 LSB)
+     - worst 0.77 LSB at slow (draws 19, 29) and 0.87 LSB at fast (draw 29), every one of the 80 draws within 1 LSB; trim words 14-18 at both corners (12-22 before; 1.52, 1.34, 1.05 LSB at slow and 1.10 LSB at fast before)
    * - W3
      - The pending list was wrong about the extracted DAC's loop, and the DAC's code-step settling on the layout (41-58 ns against 60) ran in no CI run
      - low

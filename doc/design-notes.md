@@ -869,6 +869,17 @@ asks for about 1.6 times less current mismatch in the unit mirror and DAC (more 
 headroom, already short at fs and 85 C; see the DAC and track-and-hold budgets). Listed on the pending list
 (gain_all_draws); no attempt made.
 
+**Mended by a quieter, better matched shared path.** The shared path's current error, which the trim cancels at
+27 C only, came from the unit mirror's base units (15 devices of 2/8 um at 12.5 nA, gm/I 23.6: about 0.5 % of itr
+rms), the single stage-1 reference unit (about 0.4 %) and the split path, about 2.5 words rms together. With itr
+at 800 nA into four reference units, unit-mirror units of three 1/20 um devices in series at 50 nA (gm/I 10.7, an
+estimated 0.12 % for the base) and the split mirror at 50 nA (see The DAC's shared path, below), the drift from the
+trim point is smaller on every draw and its spread over the draws with it. `make fullscale-draws` (40 draws at
+slow and at fast, extracted DAC, the other blocks on their schematics; doc/mismatch.md): worst gain error after
+trim 0.77 LSB at slow (draws 19 and 29) and 0.87 LSB at fast (draw 29, of which 0.49 LSB is the residual at the
+trim point), every draw within the stretch row's 1 LSB; trim words 14-18 at both corners, against 12-22 before.
+The draws row gain_all_draws (mismatch/draws.toml) holds that limit in the make target.
+
 ## The DAC's shared path: trim settling, noise and gain over the draws
 
 Figures in this section come from the schematic unless an entry names the extracted DAC. The circuit before the
@@ -932,6 +943,11 @@ unit current in sixteenths for the trim bits charges from its 12.5 nA diode and 
 full-scale current sits near 47.8 uA, 6 % low. Four microseconds after the ramp the current also overshoots, to
 about 155 uA. Not mended: the specification sets no power-up time, and the datasheet gives the figure; a start-up
 current into gs is the likely fix and has not been tried.
+
+**Shorter with the split mirror at 50 nA.** With the split mirror's diode at four times the current (see The DAC's
+shared path), powerup at tt (schematic, signoff sim) gives 29 us to within 0.5 LSB and 38 us to within 0.05 LSB.
+The follower sink's diode node, now filtered by 3.4 pF, charges from about 0.2 uA and is the next slowest. The plan
+asks for under 10 us; a start-up current has not been tried (pending list, powerup).
 
 ## Model and its parameter extraction
 
