@@ -28,44 +28,47 @@ is 32 rather than 128 and every unit can be long enough to match. Gain is trimme
 
 ## Results
 
-Figures are from the CI run: `.ci/run` on a clean clone of commit 0d828f1 with an empty HOME, 31.6 min (1894 s) on 8 cores,
-SIGNOFF PASS on all three configurations (ambsar, ambsar_dac, ambsar_crossings) with every planted fault caught;
-the two flow rows alone come from a later run of the flow bench (below).
+Figures are from the CI run: `.ci/run` on a clean clone of commit a0f7ab4 with an empty HOME, 29.0 min (1738 s) on 8 cores,
+SIGNOFF PASS on all three configurations (ambsar, ambsar_dac, ambsar_crossings) with every planted fault caught.
 Every bench that instantiates the DAC (dnl, codes, cmp, fullscale, loops, trim_settle, model) simulates the
 capacitance extraction of the drawn DAC, made in the same run; the other blocks are not drawn and run from their
 schematics, so signoff's report marks these rows "on the schematic". The model's parameters come from block
 simulations in the same run at the same corner and draw. The trim word is searched at the row's process, 1.8 V and
-27 C, then held at the row's supply and temperature. The kit draws threshold mismatch only (no current-factor
-term), so the draw figures leave that term out.
+27 C, then held at the row's supply and temperature, in the converter and in the dnl and model benches alike. The
+kit draws threshold mismatch only (no current-factor term), so the draw figures leave that term out.
 
 | row | limit | figure | where | view | status |
 |---|---|---|---|---|---|
-| dnl: worst of 40 draws at each of tt, slow and fast | <= 0.9 LSB | 0.60 LSB (slow, draw 26; 120 values 0.067-0.60) | dnl | extracted DAC | met |
+| dnl: worst of 40 draws at each of tt, slow and fast | <= 0.9 LSB | 0.88 LSB (slow, draw 22; 120 values 0.044-0.88, 0.60 and less but for draw 22) | dnl | extracted DAC | met, with 2 % margin (pending: dnl_margin) |
 | codes_tt | <= 1 LSB | 0 LSB | codes, tt | extracted DAC | met |
-| codes_all | <= 2 LSB | 0 LSB at every corner and temperature end | codes | extracted DAC | met |
-| supply | <= 400 uA | 186 uA | codes, tt | extracted DAC | met |
-| comparator | <= 200 ns | 49.5 ns | cmp, slow | extracted DAC | met |
-| gain_fast | <= 2 LSB | 0.45 LSB | fullscale, fast | extracted DAC | met |
-| loops: worst phase margin | >= 45 deg | 50.6 deg (fast), every loop's DC gain above its minimum | loops | extracted DAC | met |
-| sndr: worst of 40 draws at each of tt, slow and fast | >= 45 dB | 45.92 dB (slow, draw 40; 120 values 45.92-47.05) | model | model | met |
-| model_t255 | <= 0.5 LSB | 0.42 LSB (slow; 0.23 at tt, 0.14 at fast) | fullscale | model against extracted DAC | met |
-| logic_bench | 0 failures | 0 of 39,944 checks | logic (Icarus) | model and RTL | met |
+| codes_all | <= 2 LSB | 1 LSB (tt, slow and fast at -40 C, and tt at 8 MHz); 0 elsewhere | codes | extracted DAC | met |
+| supply | <= 400 uA | 206 uA | codes, tt | extracted DAC | met |
+| comparator | <= 200 ns | 47.0 ns | cmp, slow | extracted DAC | met |
+| gain_fast | <= 2 LSB | 0.02 LSB | fullscale, fast | extracted DAC | met |
+| loops: worst phase margin | >= 45 deg | 55.1 deg (fast), every loop's DC gain above its minimum | loops | extracted DAC | met |
+| sndr: worst of 40 draws at each of tt, slow and fast | >= 45 dB | 46.29 dB (slow, draw 22; 120 values 46.29-48.22) | model | model | met |
+| model_t255 | <= 0.5 LSB | 0.42 LSB (slow; 0.28 at tt, 0.14 at fast) | fullscale | model against extracted DAC | met |
+| logic_bench | 0 failures | 0 | logic (Icarus) | model and RTL | met |
 | logic_reset | 0 unknown outputs | 0 | logic_reset (Icarus) | RTL | met |
-| flow_route | 0 violations | 0 | flow (ORFS, sky130hd), branch flow-x1, not CI | routed register | met |
-| flow setup and hold slack, slow and fast, 5 % derate | >= 0 ns | setup 22.89 / 24.28 ns, hold 1.140 / 0.195 ns (slow / fast) | flow, branch flow-x1, not CI | routed register | met |
-| codes_800k (stretch) | <= 1 LSB | 0 LSB | codes, tt, 8 MHz | extracted DAC | met |
-| gain_all (stretch) | <= 1 LSB | 0.45 LSB (fast; 0.12-0.45 over tt, slow, fast) | fullscale, nominal draw | extracted DAC | met on the nominal draw; over 40 draws 4 of 80 exceed 1 LSB (make fullscale-draws, pending) |
-| trim_settle (project row) | <= 20 us | 11.4 us (fast; 10.7-11.4 us) | trim_settle | extracted DAC | met |
-| sndr_nominal (project row) | >= 45 dB | 46.90 dB, ENOB 7.50 | model, tt | model | met |
+| flow_route | 0 violations | 0 | flow (ORFS, sky130hd) | routed register | met |
+| flow setup and hold slack, slow and fast, 5 % derate | >= 0 ns | setup 22.89 / 24.28 ns, hold 1.140 / 0.195 ns (slow / fast) | flow | routed register | met |
+| codes_800k (stretch) | <= 1 LSB | 1 LSB | codes, tt, 8 MHz | extracted DAC | met |
+| gain_all (stretch) | <= 1 LSB | 0.40 LSB (slow; 0.02-0.40 over tt, slow, fast) | fullscale, nominal draw | extracted DAC | met; over 40 draws at slow and fast 0.87 LSB at worst (make fullscale-draws) |
+| trim_settle (project row) | <= 7.5 us | 5.88 us (fast; 4.71 at slow, 5.33 at tt) | trim_settle | extracted DAC | met; the aim of 5 us is missed at tt and fast (pending: trim_settle_5us) |
+| sndr_nominal (project row) | >= 45 dB | 48.10 dB | model, tt | model | met |
 | msb_ratio (ambsar_dac.toml) | <= 0.1 LSB | 0.0068 LSB (slow) | dac_bits | extracted DAC | met |
-| code_settle (ambsar_dac.toml) | <= 60 ns | 58.3 ns (fast; 41.1 at slow) | dac_settle | extracted DAC | met |
+| code_settle (ambsar_dac.toml) | <= 60 ns | 40.6 ns (fast; 26.6 at slow, 32.6 at tt) | dac_settle | extracted DAC | met |
 | codes_crossings (ambsar_crossings.toml) | <= 2 LSB | 1 LSB at fs/1.98 V/85 C, 0 at sf/1.62 V/-40 C | codes | extracted DAC | met |
+
+The noise of the model at tt, nominal draw, estimated from .noise (ngspice has no periodic noise analysis), is
+0.199 LSB rms: 0.171 LSB held by the track-and-hold and 0.102 LSB of the DAC's current at full scale (model bench,
+the same CI run), within the plan's 0.2 LSB. The DAC's share by group of devices is given by the dac_noise bench
+(schematic; doc/design-notes.md, The DAC's shared path).
 
 The drawn DAC is 723.6 x 363.5 um (263,065 um2, 20.7 pF of extracted wiring; doc/ambsar_dac_layout.png) and passes
 DRC in KLayout and Magic and LVS. The register routes on sky130hd in 1,987 um2, repaired and timed on the ss 1.60 V -40 C and
 ff 1.95 V -40 C Liberty (ss_n40C_1v60 and ff_n40C_1v95, the slowest and fastest of the kit's within the macro's
--40 to 85 C). The two flow rows and that area come from `signoff sim signoff/ambsar.toml flow` on branch flow-x1, a
-run of the flow bench alone and not a CI run; the next CI run replaces them. The datasheet (doc/datasheet.md) gives the
+-40 to 85 C). The datasheet (doc/datasheet.md) gives the
 electrical characteristics with their runs, the trim report (doc/trim.md) the trim at each corner, and doc/model.md
 the real-number model, its parameters and its long records (65,536-point ramp: DNL 0.12 LSB, INL 0.10 LSB; sine:
 SNDR 46.8 dB, SFDR 79.7 dB at tt, model).

@@ -7,14 +7,14 @@ its CPU is about twice the span shown.
 
 | bench | runs | CPU (min) | longest run (min) |
 |---|---|---|---|
-| cmp | 1 | 4.1 | 4.1 |
-| codes | 8 | 53.3 | 9.7 |
-| dnl | 120 | 26.3 | 0.4 |
-| flow | 1 | 1.5 | 1.5 |
-| fullscale | 3 | 21.0 | 8.2 |
+| cmp | 1 | 3.0 | 3.0 |
+| codes | 8 | 36.0 | 6.2 |
+| dnl | 120 | 24.8 | 0.3 |
+| flow | 1 | 1.7 | 1.7 |
+| fullscale | 3 | 20.3 | 6.8 |
 | logic | 1 | 0.0 | 0.0 |
 | logic_reset | 1 | 0.0 | 0.0 |
-| loops | 3 | 0.9 | 0.3 |
-| model | 121 | 42.0 | 0.6 |
-| trim_settle | 3 | 2.3 | 0.8 |
-| all | 262 | 151.4 | |
+| loops | 3 | 1.0 | 0.3 |
+| model | 121 | 38.3 | 0.4 |
+| trim_settle | 3 | 2.7 | 0.9 |
+| all | 262 | 127.8 | |

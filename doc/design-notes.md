@@ -904,8 +904,26 @@ trim_settle at tt and fast: the follower at 10, 14 and 20 uA with 1.7 and 3.4 pF
 8.5 pF on itr at 14 uA (5.9 to 7.8 us at fast). With the stage-1 loop that fast, the last 0.2 LSB decays with
 about 1 us, the time constant of the stage-2 mirrors: bit 7's gate line carries 79 pF of five stacked units on a
 diode of about 45 uS (operating point at tt). At a given gate area a unit's C/gm scales with its length, and its
-current mismatch inversely with it, so the stage-2 mirrors cannot be made faster without giving up DNL margin;
-the stage-2 mirrors were not changed. Listed on the pending list (trim_settle_5us).
+current mismatch inversely with it, so the stage-2 mirrors cannot be made faster without giving up DNL margin.
+A scratch run of trim_settle at fast with every stage-2 unit a single 20 um device instead of two in series gave
+3.1 us, which confirms the floor; it would raise the stage-2 units' current mismatch by about 1.7 times, so the
+stage-2 mirrors were not changed. The CI run of a0f7ab4 (extracted DAC) gives 4.71, 5.33 and 5.88 us at slow, tt
+and fast. Listed on the pending list (trim_settle_5us).
+
+**The dnl row's margin fell to 2 % on new draws.** The CI run of a0f7ab4 gives 0.88 LSB at slow on draw 22 (0.75
+at tt and 0.68 at fast on the same draw), where the run of 9c960e7 gave 0.60 LSB at worst. The matched devices of
+the DAC did not change, but the array gained three units, and the draws follow the netlist's order (design review,
+R10), so the 40 draws are new ones. Draw 22's MSB is 0.35 % strong against bits 0-6 together, about 3.3 times the
+step's sigma at slow; every other draw stays at 0.60 LSB or less, and the rms over the 40 draws at slow is 0.33 LSB
+against 0.27 for the old draws with the same deck. Not mended: the 30 % margin asked of a change of device sizes
+needs less mismatch on the MSB step, that is more stage-1 or stage-2 area, which belongs with the DAC's compact
+redraw. Listed on the pending list (dnl_margin).
+
+**CPU of the sign-off run 127.8 CPU-min, against an aim of 120.** The trim search's wait went from 20 to 7.5 us;
+codes fell from 53.3 to 36.0 CPU-min, fullscale from 21.0 to 20.3 (its bisections, not its waits, take the time),
+and the whole from 151.4 (doc/cpu.md, CI runs of 0d828f1 and a0f7ab4). Of one dnl run, a third is ngspice reading
+the kit's models (scratch timing at slow: 10.8 of 31 s on a loaded machine), and the model bench reads them twice a
+run. Listed on the pending list (cpu_120).
 
 **The DAC's current noise was 0.23 LSB rms at full scale, most of it from the unit mirror.** dac_noise
 (benches/dac_noise.sp: .noise of the unit mirror and DAC at word 16, every bit into x, 100 Hz to 4 MHz, an

@@ -127,6 +127,13 @@ and the same three transitions of the model and the transistors. The slow figure
 `signoff sim` runs of the model bench with the word searched at 1.8 V and 27 C (Design review table, X2); the
 fullscale transitions were not run again with that deck.
 
+The parameters and figures above come from the circuits of commit 9c960e7. The DAC's shared path was then changed
+(itr at 800 nA into four reference units, a quieter unit mirror; doc/design-notes.md, The DAC's shared path). The
+CI run on a clean clone of commit a0f7ab4 gave, from the model: DAC noise 20.3 nA and held noise 34.2 nA rms,
+0.199 LSB together (tt, nominal draw); SNDR 48.10 dB on the nominal draw at tt, and 46.29-48.22 dB over the 120
+draws, the worst being draw 22 at slow, whose DNL is also the largest (0.88 LSB); the model's 255th transition
+0.28, 0.42 and 0.14 LSB from the transistors' at tt, slow and fast. The long records above were not run again.
+
 ## Not modelled
 
 The held current does not depend on the previous sample (no track settling), the DAC's switching glitches and the comparator's memory of an overdriven cycle are

@@ -5,12 +5,12 @@ the unit current by 1 + (t - 16)/256, so one step moves the 255th transition (T2
 words span -6.25 to +5.86 %. Offset is not trimmed and stays in every figure below.
 
 The search is a successive approximation on the word, with the input held at 51.0 uA, the ideal T255. Each trial
-word is written, the register is held in reset for 20 us while the DAC settles (the trim_settle row bounds that
+word is written, the register is held in reset for 7.5 us while the DAC settles (the trim_settle row bounds that
 wait), and one conversion is made. Code 255 means that T255 lies at or below 51.0 uA, so the trial bit is kept. One
 conversion a bit gives t_f, the largest word whose T255 is not above 51.0 uA. One more conversion at t_f + 1, with
 the input raised by half a step (51.1 uA), tells which of the two words lies nearer, since code 255 there keeps t_f
-+ 1. The procedure takes 6 conversions and at most as many waits, about 135 us at 4 MHz. The word found is then
-held over supply and temperature.
++ 1. The procedure takes 6 conversions and at most as many waits, about 60 us at 4 MHz. The word found is then held
+over supply and temperature.
 
 ## Results
 
@@ -21,10 +21,10 @@ current, 7 steps over +-3 LSB (a bracket of 0.05 LSB). LSB = 200 nA.
 
 | corner | conditions | word | conversions | T255 at the trim point (uA) | residual (LSB) | gain error before trim, word 16 (LSB) | T255 at the corner (uA) | gain error after trim (LSB) | model T255 (uA) | model against transistors (LSB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | tt, 1.8 V, 27 C | 16 | 6 | 51.023 | 0.12 | 0.12 | 51.023 | 0.12 | 50.977 | 0.23 |
-| slow | ss, 1.62 V, -40 C | 16 | 6 | 51.023 | 0.12 | 0.12 | 50.958 | 0.21 | 50.873 | 0.42 |
-| fast | ff, 1.98 V, 85 C | 16 | 6 | 51.023 | 0.12 | 0.12 | 51.089 | 0.45 | 51.061 | 0.14 |
+| tt | tt, 1.8 V, 27 C | 16 | 6 | 50.967 | 0.16 | 0.16 | 50.967 | 0.16 | 50.911 | 0.28 |
+| slow | ss, 1.62 V, -40 C | 16 | 6 | 50.977 | 0.12 | 0.12 | 50.920 | 0.40 | 50.836 | 0.42 |
+| fast | ff, 1.98 V, 85 C | 16 | 6 | 50.967 | 0.16 | 0.16 | 51.005 | 0.02 | 50.977 | 0.14 |
 
-Written by `make trim-report` (python/ambsar/trimreport.py) from the CI run on a clean clone of commit 0d828f1, the
-fullscale bench a corner, one ngspice run each on the nominal draw. Run folders and views: build/signoff/ambsar
-(extracted ambsar_dac; schematic ambsar_cmp, ambsar_drv, ambsar_iunit, ambsar_th).
+Written by `make trim-report` (python/ambsar/trimreport.py) from the CI run of a0f7ab4, the fullscale bench a
+corner, one ngspice run each on the nominal draw. Run folders and views: build/signoff/ambsar (extracted
+ambsar_dac; schematic ambsar_cmp, ambsar_drv, ambsar_iunit, ambsar_th).
