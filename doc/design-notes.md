@@ -913,7 +913,7 @@ and fast. Listed on the pending list (trim_settle_5us).
 **The dnl row's margin fell to 2 % on new draws.** The CI run of a0f7ab4 gives 0.88 LSB at slow on draw 22 (0.75
 at tt and 0.68 at fast on the same draw), where the run of 9c960e7 gave 0.60 LSB at worst. The matched devices of
 the DAC did not change, but the array gained three units, and the draws follow the netlist's order (design review,
-R10), so the 40 draws are new ones. Draw 22's bit 7 is 0.35 % strong against bits 0-6 together (0.88 LSB on the
+R10), so the 40 draws are new ones. Draw 22's bit 7 is 0.7 % strong against bits 0-6 together (0.88 LSB on the
 127 to 128 step); every other draw stays at 0.60 LSB or less, and the rms of the worst step over the 40 draws at
 slow is 0.33 LSB against 0.27 for the old draws with the same deck. Not mended: the 30 % margin asked of a change of device sizes
 needs less mismatch on the MSB step, that is more stage-1 or stage-2 area, which belongs with the DAC's compact
