@@ -74,17 +74,19 @@ the real-number model, its parameters and its long records (65,536-point ramp: D
 SNDR 46.8 dB, SFDR 79.7 dB at tt, model).
 
 Crossings (doc/crossings.md, `make crossings`, schematic): every block's shortest bench at 13 crossings of
-process, supply, temperature and passives. Still missed there are the track-and-hold's noise and the headroom of
-its memory and cascode in track, the comparator's peak excursion of x, the DAC's supply (71-72 uA against 70) and
-its reference cascode's headroom at fs and 85 C. signoff/ambsar_crossings.toml holds the cases that once failed
-and the whole converter's codes at two crossings. Mismatch over the whole converter (doc/mismatch.md, extracted
-DAC): `make codes-draws` gives a worst code error of 2 LSB at slow and 1 LSB at fast over 8 draws each (limit 2);
-`make fullscale-draws` gives a worst gain error after trim of 1.52 LSB at slow and 1.10 LSB at fast over 40 draws
-each (limit 2), trim words 12-22. Both ran on the blocks of commit 43a74bf and have not been rerun since the
-converter's simulator options changed. Everything not met is on the pending list (signoff/pending), block budgets
-with their attempts in doc/design-notes.md, and the review findings with their runs in doc/design_review.rst.
-That run took 151 CPU-min for ambsar.toml's benches (doc/cpu.md), 10 for ambsar_crossings.toml's and 3 for
-ambsar_dac.toml's, and about 3 more for DRC, LVS, extraction and the planted faults' builds.
+process, supply, temperature and passives, run on the circuits before the DAC's shared path changed (commit
+9c960e7) and not run again whole since. Still missed there are the track-and-hold's noise and the headroom of its
+memory and cascode in track, the comparator's peak excursion of x, the DAC's supply (now 81-82 uA against 70, with
+the faster follower) and its reference cascodes' headroom at fs and 85 C (now 40 mV into triode at 1.98 V, from
+`signoff sim crossings/sweep.toml dac_headroom` at five crossings). signoff/ambsar_crossings.toml holds the cases
+that once failed and the whole converter's codes at two crossings. Mismatch over the whole converter
+(doc/mismatch.md, extracted DAC, on the circuits of a0f7ab4): `make fullscale-draws` gives a worst gain error after
+trim of 0.77 LSB at slow and 0.87 LSB at fast over 40 draws each, within the stretch limit of 1 LSB on every draw
+(trim words 14-18); `make codes-draws` gives a worst code error of 1 LSB at slow and at fast over 8 draws each (limit 2). Everything not met is on the pending list
+(signoff/pending), block budgets with their attempts in doc/design-notes.md, and the review findings with their runs
+in doc/design_review.rst. The CI run took 127.8 CPU-min for ambsar.toml's benches (doc/cpu.md), 9.6 for
+ambsar_crossings.toml's and 3.7 for ambsar_dac.toml's, and about 3 more for DRC, LVS, extraction and the planted
+faults' builds.
 
 ## Getting started
 

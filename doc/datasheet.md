@@ -84,8 +84,8 @@ draws threshold mismatch only, with no current-factor term, so the draw figures 
 | DNL, worst step of a draw | after trim, 40 draws at each of tt, slow and fast | 0.044 | | 0.88 | LSB | dnl, CI | extracted DAC |
 | INL, worst code of a draw | as DNL, endpoint line | 0.034 | | 0.44 | LSB | dnl, CI | extracted DAC |
 | code error, 16 inputs at (k + 0.5) LSB | nominal draw; tt at 27 C, and tt, slow and fast each at -40 and 85 C | | 0 | 1 | LSB | codes, CI | extracted DAC |
-| code error, 16 inputs | 8 draws at slow and 8 at fast | | | CODES_DRAWS | LSB | make codes-draws | extracted DAC |
-| offset, first transition | flip point with code 1 on trial, less 1 LSB; word 16, tt | | CMP_OFFSET | | LSB | cmp, sim | extracted DAC |
+| code error, 16 inputs | 8 draws at slow and 8 at fast | | | 1 | LSB | make codes-draws | extracted DAC |
+| offset, first transition | flip point with code 1 on trial, less 1 LSB; word 16, tt | | -0.11 | | LSB | cmp, sim | extracted DAC |
 | comparator flip-point offset | 13 crossings of process, supply and temperature | -0.093 | | 0.083 | LSB | cmp_resolve, make crossings | schematic |
 | gain error before trim | nominal draw, word 16, at the trim point | 0.12 | 0.16 | 0.16 | LSB | fullscale, CI, tt, slow and fast | extracted DAC |
 | trim residual | nominal draw, trimmed word, at the trim point | 0.12 | 0.16 | 0.16 | LSB | fullscale, CI, tt, slow and fast | extracted DAC |
@@ -97,7 +97,7 @@ draws threshold mismatch only, with no current-factor term, so the draw figures 
 | noise, rms at the input | nominal draw at tt, estimated from .noise: held 0.171, DAC at full scale 0.102 | | 0.199 | | LSB | model, CI | model parameters from the extracted DAC |
 | 255th transition, model against transistors | nominal draw, same word, tt, slow and fast | 0.14 | 0.28 | 0.42 | LSB | fullscale, CI | model, extracted DAC |
 | supply current, vdda + vddd | 400 kS/s, averaged over 16 conversions; slow at -40 C, tt at 27 C, fast at 85 C | 175 | 206 | 255 | uA | codes, CI | extracted DAC |
-| comparator decision time | half-LSB difference about the flip point at codes 1, 127 and 254, with and without an overdriven cycle before; tt and slow | | CMP_TT | 47.0 | ns | cmp, sim (tt), cmp, CI (slow) | extracted DAC |
+| comparator decision time | half-LSB difference about the flip point at codes 1, 127 and 254, with and without an overdriven cycle before; tt and slow | | 0 | 47.0 | ns | cmp, sim (tt), cmp, CI (slow) | extracted DAC |
 | feedback loops, least phase margin | every loop, tt, slow and fast | 55.1 | | | deg | loops, CI | extracted DAC |
 | power-up time | 10 us supply ramp; full-scale current within 0.5 LSB | 26.9 | 30.8 | 31.8 | us | powerup, sim, tt, slow and fast | extracted DAC |
 | trim settling time | 8-word step; full-scale current within 0.05 LSB | 4.71 | 5.33 | 5.88 | us | trim_settle, CI | extracted DAC |

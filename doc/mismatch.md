@@ -11,7 +11,7 @@ Views simulated, from each run folder's netlists:
 
 | bench | corner | draws | worst (LSB) | worst draw | trim words | at the end of the range | failed runs |
 |---|---|---|---|---|---|---|---|
-| codes | fast | 8 | 1 | 1 | 12-22 | none | none |
-| codes | slow | 8 | 2 | 1 | 12-22 | none | none |
-| fullscale | fast | 40 | 1.1 | 1 | 12-22 | none | none |
-| fullscale | slow | 40 | 1.52 | 1 | 12-22 | none | none |
+| codes | fast | 8 | 1 | 1 | 15-18 | none | none |
+| codes | slow | 8 | 1 | 1 | 15-18 | none | none |
+| fullscale | fast | 40 | 0.867 | 29 | 14-18 | none | none |
+| fullscale | slow | 40 | 0.773 | 19 | 14-18 | none | none |
