@@ -948,7 +948,10 @@ noise was cut where it starts, not filtered, since a slower loop lengthens the t
 into four reference units, and units of three 1/20 um devices in series at 50 nA (gm/I 10.7), which lowers the
 base units' relative noise density by the product of the two; a 3.4 pF MIM capacitor on the follower sink's
 diode node, whose noise reached x through the gate line above the loop's bandwidth. The model's noise at tt,
-nominal draw, is then 0.200 LSB rms (held 0.171, DAC 0.103), against the plan's 0.2 LSB.
+nominal draw, is then 0.200 LSB rms (held 0.171, DAC 0.103; model bench, schematic DAC, signoff sim), and 0.199
+LSB (DAC 0.102) in the CI run of a0f7ab4 on the extracted DAC, against the plan's 0.2 LSB. The loop's bandwidth
+hardly matters any more: 5.1 to 10.2 pF on itr changed the DAC's noise by 3 % (dac_noise on scratch copies at tt),
+since the stage-2 gate lines low-pass the shared path's noise at about the same frequency.
 
 ## Power-up
 
