@@ -950,8 +950,9 @@ base units' relative noise density by the product of the two; a 3.4 pF MIM capac
 diode node, whose noise reached x through the gate line above the loop's bandwidth. The model's noise at tt,
 nominal draw, is then 0.200 LSB rms (held 0.171, DAC 0.103; model bench, schematic DAC, signoff sim), and 0.199
 LSB (DAC 0.102) in the CI run of a0f7ab4 on the extracted DAC, against the plan's 0.2 LSB. The loop's bandwidth
-hardly matters any more: 5.1 to 10.2 pF on itr changed the DAC's noise by 3 % at most (the same .noise analysis on scratch copies at tt),
-since the stage-2 gate lines low-pass the shared path's noise at about the same frequency.
+hardly matters any more: 5.1 to 10.2 pF on itr changed the DAC's noise by 3 % at most (the same .noise
+analysis on scratch copies at tt), since the stage-2 gate lines low-pass the shared path's noise at about the same
+frequency.
 
 ## Power-up
 
