@@ -70,8 +70,8 @@ def netlist():
     for bit in range(5):
         out.append(device(f"xs{bit}", "ns", f"trim{bit}", f"ts{bit}", "vss", UNIT_N, 0.42, 0.5))
         out.append(device(f"xsb{bit}", "nd", f"trimn{bit}", f"ts{bit}", "vss", UNIT_N, 0.42, 0.5))
-    out.append("* nd carries a standing 800 nA beside the unused bits, as ns carries itr, so both sit within a few")
-    out.append("* millivolts: with the unused bits alone nd sat 0.18 v above ns, and each write swung a bit's drain")
+    out.append("* nd carries a standing 800 nA beside the unused bits, as ns carries itr, so both sit within about")
+    out.append("* 30 mv: with the unused bits alone nd sat 0.18 v above ns, and each write swung a bit's drain")
     out.append("* by that much and kicked gs through its overlap capacitance")
     out.append(stack("xdd", "nd", "vss", 16))
     out.append(device("xdc", "vdda", "vcasn", "nd", "vss", UNIT_N, 0.5, 8, 4))

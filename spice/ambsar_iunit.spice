@@ -44,8 +44,8 @@ xs3 ns trim3 ts3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd
 xsb3 nd trimn3 ts3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 xs4 ns trim4 ts4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 xsb4 nd trimn4 ts4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
-* nd carries a standing 800 nA beside the unused bits, as ns carries itr, so both sit within a few
-* millivolts: with the unused bits alone nd sat 0.18 v above ns, and each write swung a bit's drain
+* nd carries a standing 800 nA beside the unused bits, as ns carries itr, so both sit within about
+* 30 mv: with the unused bits alone nd sat 0.18 v above ns, and each write swung a bit's drain
 * by that much and kicked gs through its overlap capacitance
 xdd_1 nd iref xdd_m1 vss sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181
 xdd_2 xdd_m1 iref xdd_m2 vss sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181

@@ -14,9 +14,9 @@ from .trim import STEP, trim
 FRAME = 10
 TRIM_VDD = 1.8
 TRIM_TEMP = 27
-# wait after a trim write: the dac's full-scale current comes within 0.05 LSB of its final value 4.7-5.8 us
-# after an 8-word step, the search's largest (trim_settle at slow, tt and fast, schematic); 7.5 us keeps 1.7 us
-# (30 %) over the slowest, and the trim_settle row holds the measured figure under this wait
+# wait after a trim write: the dac's full-scale current comes within 0.05 LSB of its final value 4.7-5.9 us
+# after an 8-word step, the search's largest (trim_settle at slow, tt and fast, extracted dac); 7.5 us keeps
+# 1.6 us (28 %) over the slowest, and the trim_settle row holds the measured figure under this wait
 SETTLE_TIME = 7.5e-6
 SEARCH_BITS = 5
 EDGE = 5e-9

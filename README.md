@@ -76,9 +76,9 @@ SNDR 46.8 dB, SFDR 79.7 dB at tt, model).
 Crossings (doc/crossings.md, `make crossings`, schematic): every block's shortest bench at 13 crossings of
 process, supply, temperature and passives, run on the circuits before the DAC's shared path changed (commit
 9c960e7) and not run again whole since. Still missed there are the track-and-hold's noise and the headroom of its
-memory and cascode in track, the comparator's peak excursion of x, the DAC's supply (now 81-82 uA against 70, with
-the faster follower) and its reference cascodes' headroom at fs and 85 C (now 40 mV into triode at 1.98 V, from
-`signoff sim crossings/sweep.toml dac_headroom` at five crossings). signoff/ambsar_crossings.toml holds the cases
+memory and cascode in track, the comparator's peak excursion of x, the DAC's supply (now 81-82 uA against 70 with
+the faster follower; dac_bits at tt, slow and fast, schematic) and its reference cascodes' headroom at fs and 85 C
+(now 40 mV into triode at 1.98 V; `signoff sim crossings/sweep.toml dac_headroom` at five crossings, schematic). signoff/ambsar_crossings.toml holds the cases
 that once failed and the whole converter's codes at two crossings. Mismatch over the whole converter
 (doc/mismatch.md, extracted DAC, on the circuits of a0f7ab4): `make fullscale-draws` gives a worst gain error after
 trim of 0.77 LSB at slow and 0.87 LSB at fast over 40 draws each, within the stretch limit of 1 LSB on every draw

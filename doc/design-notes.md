@@ -910,6 +910,13 @@ A scratch run of trim_settle at fast with every stage-2 unit a single 20 um devi
 stage-2 mirrors were not changed. The CI run of a0f7ab4 (extracted DAC) gives 4.71, 5.33 and 5.88 us at slow, tt
 and fast. Listed on the pending list (trim_settle_5us).
 
+**The faster follower took the reference cascodes into triode at fs, 1.98 V, 85 C.** The follower at 14 uA
+instead of 2.1 uA raises itr by its larger V_GS, about 70 mV, so the reference cascodes' margin above V_DSsat fell
+from 36 to -40 mV at fs, 1.98 V, 85 C and from 88 to 7 mV at fs, 1.62 V, 85 C (dac_headroom at the crossings,
+schematic). The full-scale current at fs, 1.98 V, 85 C moves by 0.17 LSB against fs, 1.62 V, 85 C (dac_bits,
+schematic), and codes_crossings stays at 1 LSB there (CI run of a0f7ab4). Not mended: a wider follower or less
+current would return part of it at the cost of the loop's margin; it stays in the block budgets on the pending list.
+
 **The dnl row's margin fell to 2 % on new draws.** The CI run of a0f7ab4 gives 0.88 LSB at slow on draw 22 (0.75
 at tt and 0.68 at fast on the same draw), where the run of 9c960e7 gave 0.60 LSB at worst. The matched devices of
 the DAC did not change, but the array gained three units, and the draws follow the netlist's order (design review,
