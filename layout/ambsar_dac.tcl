@@ -233,6 +233,7 @@ for {set rr [expr {$nr-1}]} {$rr >= 0} {incr rr -1} {
     for {set cc 0} {$cc < $nc} {incr cc} { append line " " [string map {s "" r1 r r2 r r3 r r4 r} $site($rr,$cc)] }
     puts $line
 }
+array set nunit {1 0 2 0 3 0 4 0 5 0 6 0 7 0}
 for {set rr -1} {$rr <= $nr} {incr rr} {
     set r {}
     for {set cc -1} {$cc <= $nc} {incr cc} {
@@ -242,6 +243,14 @@ for {set rr -1} {$rr <= $nr} {incr rr} {
         } else {
             set d $site($rr,$cc)
             lappend r [pmos ${n}_a 4 15 1 g1 [list vdda ~m$n]] [pmos ${n}_b 4 15 1 g1 [list ~m$n $d]]
+            # the schematic's unit for this site: reference units r1-r4, then each bit's units in site order
+            if {[string index $d 0] eq "r"} {
+                set unit xr0_[string range $d 1 end]
+            } else {
+                set b [string range $d 1 end]
+                set unit [expr {$b == 0 ? "xp0" : "xp${b}_[incr nunit($b)]"}]
+            }
+            set sch(${n}_a) $unit.xa; set sch(${n}_b) $unit.xb
         }
     }
     if {$rr == -1} {
@@ -295,6 +304,7 @@ for {set ch 0} {$ch <= $nrows} {incr ch} {
     }
 }
 
+set placed {}
 set ups {}
 set sups {}
 set downs {}
@@ -329,6 +339,7 @@ for {set ch 0} {$ch <= $nrows} {incr ch} {
         if {$prevtype ne "" && $type ne $prevtype} { set x [expr {$x + [i 1]}] }
         set prevtype $type
         lassign [place $name $type $x $y $pars] bb s g m
+        lappend placed [list $name [expr {([lindex $bb 0]+[lindex $bb 2])/400.0}] [expr {([lindex $bb 1]+[lindex $bb 3])/400.0}]]
         set x [expr {[lindex $bb 2] + $gap}]
         set top [expr {max($top, [lindex $bb 3])}]
         lassign $g gx1 gy1 gx2 gy2
@@ -541,6 +552,24 @@ foreach n $nets {
         port make [expr {[lsearch $ports $n] + 1}]
     }
 }
+
+# each matched device's centre under its schematic name (a unit's halves as UNIT.xa and UNIT.xb), for the
+# gradient run; dummies are left out
+set f [open ambsar_dac.positions w]
+foreach p $placed {
+    lassign $p name xc yc
+    if {[info exists sch($name)]} {
+        set sname $sch($name)
+    } elseif {[regexp {^(x[a-z]+[0-7](?:_[0-9]+)?)_(a|b)$} $name -> unit h]} {
+        set sname $unit.x$h
+    } elseif {[regexp {^u[0-9]+_[0-9]+_[ab]$|_d[lu]?[lr]$} $name]} {
+        continue
+    } else {
+        set sname $name
+    }
+    puts $f [format "%s %.3f %.3f" $sname $xc $yc]
+}
+close $f
 
 box [u 0] [u 0] [u 0] [u 0]
 select top cell
