@@ -90,8 +90,8 @@ while ix < 3
     if c = 255
       let const.vo7[ix] = v(xdut.o7)
       let const.voc7[ix] = v(xdut.c7) - v(xdut.o7)
-      let const.vs7[ix] = const.vd - v(xdut.s7)
-      let const.vpc7[ix] = v(xdut.s7) - v(xdut.n7)
+      let const.vs7[ix] = const.vd - v(xdut.s7_1)
+      let const.vpc7[ix] = v(xdut.s7_1) - v(xdut.n7)
     end
     setplot const
     let k = k + 1

@@ -70,7 +70,7 @@ set at_dump = "none"
 set l_s1_unit = ( xr0_1 xr0_2 xr0_3 xr0_4 xp0 xp1_1 xp1_2 xp2_1 xp2_2 xp2_3 xp2_4 xp3_1 xp3_2 xp3_3 xp3_4 xp3_5 xp3_6 xp3_7 xp3_8 xp4_1 xp4_2 xp4_3 xp4_4 xp4_5 xp4_6 xp4_7 xp4_8 xp5_1 xp5_2 xp5_3 xp5_4 xp5_5 xp5_6 xp5_7 xp5_8 xp5_9 xp5_10 xp5_11 xp5_12 xp5_13 xp5_14 xp5_15 xp5_16 xp6_1 xp6_2 xp6_3 xp6_4 xp6_5 xp6_6 xp6_7 xp6_8 xp6_9 xp6_10 xp6_11 xp6_12 xp6_13 xp6_14 xp6_15 xp6_16 xp7_1 xp7_2 xp7_3 xp7_4 xp7_5 xp7_6 xp7_7 xp7_8 xp7_9 xp7_10 xp7_11 xp7_12 xp7_13 xp7_14 xp7_15 xp7_16 xp7_17 xp7_18 xp7_19 xp7_20 xp7_21 xp7_22 xp7_23 xp7_24 xp7_25 xp7_26 xp7_27 xp7_28 xp7_29 xp7_30 xp7_31 xp7_32 )
 set l_s1_cascode = ( xpc0 xpc1_1 xpc1_2 xpc2_1 xpc2_2 xpc2_3 xpc2_4 xpc3_1 xpc3_2 xpc3_3 xpc3_4 xpc3_5 xpc3_6 xpc3_7 xpc3_8 xpc4_1 xpc4_2 xpc4_3 xpc4_4 xpc4_5 xpc4_6 xpc4_7 xpc4_8 xpc5_1 xpc5_2 xpc5_3 xpc5_4 xpc5_5 xpc5_6 xpc5_7 xpc5_8 xpc5_9 xpc5_10 xpc5_11 xpc5_12 xpc5_13 xpc5_14 xpc5_15 xpc5_16 xpc6_1 xpc6_2 xpc6_3 xpc6_4 xpc6_5 xpc6_6 xpc6_7 xpc6_8 xpc6_9 xpc6_10 xpc6_11 xpc6_12 xpc6_13 xpc6_14 xpc6_15 xpc6_16 xpc7_1 xpc7_2 xpc7_3 xpc7_4 xpc7_5 xpc7_6 xpc7_7 xpc7_8 xpc7_9 xpc7_10 xpc7_11 xpc7_12 xpc7_13 xpc7_14 xpc7_15 xpc7_16 xpc7_17 xpc7_18 xpc7_19 xpc7_20 xpc7_21 xpc7_22 xpc7_23 xpc7_24 xpc7_25 xpc7_26 xpc7_27 xpc7_28 xpc7_29 xpc7_30 xpc7_31 xpc7_32 )
 set l_ref_cascode = ( xrc_1 xrc_2 xrc_3 xrc_4 )
-set l_s2_unit = ( xd0 xo0 xd1 xo1 xd2 xo2 xd3 xo3 xd4 xo4_1 xo4_2 xd5 xo5_1 xo5_2 xd6 xo6_1 xo6_2 xo6_3 xo6_4 xd7 xo7_1 xo7_2 xo7_3 xo7_4 )
+set l_s2_unit = ( xd0_1 xd0_2 xo0_1 xo0_2 xd1_1 xd1_2 xo1_1 xo1_2 xd2_1 xd2_2 xo2_1 xo2_2 xd3_1 xd3_2 xo3_1 xo3_2 xd4_1 xd4_2 xo4_1 xo4_2 xo4_3 xo4_4 xd5_1 xd5_2 xo5_1 xo5_2 xd6_1 xd6_2 xo6_1 xo6_2 xo6_3 xo6_4 xd7_1 xd7_2 xo7_1 xo7_2 xo7_3 xo7_4 )
 set l_s2_out_cascode = ( xoc0 xoc1 xoc2 xoc3 xoc4 xoc5 xoc6 xoc7 )
 set l_s2_diode_cascode = ( xdc0 xdc1 xdc2 xdc3 xdc4 xdc5 xdc6 xdc7 )
 set l_follower = ( xf )
