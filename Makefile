@@ -128,6 +128,11 @@ model-histogram: $(MODEL_LOG)
 model-spectrum: $(MODEL_LOG)
 	PYTHONPATH=python $(PYTHON) -m ambsar.records spectrum $(MODEL_LOG) $(MODEL_RUN)/records
 
+# the DAC's 127 to 128 step under a threshold gradient (signoff/ambsar_gradient.toml), at tt, schematic
+.PHONY: gradient
+gradient: layout
+	$(SIGNOFF) sim signoff/ambsar_gradient.toml gradient --corner tt --out build/gradient
+
 cpu-table:
 	PYTHONPATH=python $(PYTHON) -m ambsar.cputable build/signoff/ambsar/spec > doc/cpu.md
 

@@ -143,6 +143,8 @@ echo "superpos_128_lsb = $&sup128"
 echo "superpos_255_lsb = $&sup255"
 let dnl_mid = abs(lev[10] - lev[9] - lsb)/lsb
 echo "dnl_mid_lsb = $&dnl_mid"
+let step_mid = (lev[10] - lev[9])/lsb
+echo "step_mid_lsb = $&step_mid"
 
 * msb stacks at code 255, at x = 0.8 v, 0.55 v and vdda - 0.6 v (volts across each stack)
 let j = 0

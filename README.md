@@ -99,12 +99,15 @@ reads SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the lis
     make test         # builds, makes build/venv, then the measurement code's tests (pytest)
 
 `make signoff` runs every check of the configuration, and `.ci/run` is what CI runs: it builds, runs `make test`,
-then `signoff run` on each configuration in signoff/ (ambsar, ambsar_dac, ambsar_crossings), and prints the open
-items. Longer runs are make targets whose results are in doc/: `make crossings`, `make fullscale-draws`,
-`make codes-draws` with `make mismatch-report`, `make model-histogram` and `make model-spectrum` (doc/model.md), and
-`make layout-png`. `make logic`, `make logic-reset` and `make flow` run the register's benches and flow by hand.
-`make trim-report` (TRIM_RUNS) and `make plots` (DNL_RUNS, SPECTRUM_CODES, PLOTS) write the trim
-report and the datasheet's plots from sign-off run folders, by default build/signoff/ambsar.
+then `signoff run` on each configuration in signoff/ (ambsar, ambsar_dac, ambsar_crossings, ambsar_gradient), and
+prints the open items. ambsar_gradient runs dac_bits on the DAC's schematic with each MOS threshold offset by 1 mV/mm
+along x or y at its drawn position (`make gradient` runs it alone): the 127 to 128 step moves by 0.0835 LSB at
+tt against 0.05 (nominal, schematic, drawing of 96a78cd; pending). Longer runs are make targets whose results
+are in doc/: `make crossings`, `make fullscale-draws`, `make codes-draws` with `make mismatch-report`,
+`make model-histogram` and `make model-spectrum` (doc/model.md), and `make layout-png`. `make logic`,
+`make logic-reset` and `make flow` run the register's benches and flow by hand. `make trim-report` (TRIM_RUNS) and
+`make plots` (DNL_RUNS, SPECTRUM_CODES, PLOTS) write the trim report and the datasheet's plots
+from sign-off run folders, by default build/signoff/ambsar.
 
 ## Ports
 
@@ -131,9 +134,9 @@ report and the datasheet's plots from sign-off run folders, by default build/sig
 | tb/ | the register's self-checking bench around the model and its reset test (Icarus), and their run script |
 | flow/ | the register's stock OpenROAD flow on sky130hd: configuration, constraints and the script that reads its slack |
 | benches/ | ngspice decks of each block and of the rows |
-| python/ambsar/ | DNL, gain, trim, code, SNDR and histogram measurements, the converter, comparator and model benches, the ngspice and Icarus drivers |
+| python/ambsar/ | DNL, gain, trim, code, SNDR and histogram measurements, the converter, comparator, model and gradient benches, the threshold-gradient netlist, the ngspice and Icarus drivers |
 | tests/ | pytest cases; inputs the project writes are in tests/cases/ |
-| signoff/ | the locked limits, the configurations (ambsar, ambsar_dac, ambsar_crossings) and the pending list |
+| signoff/ | the locked limits, the configurations (ambsar, ambsar_dac, ambsar_crossings, ambsar_gradient) and the pending list |
 | layout/ | the DAC's Magic script (make layout writes build/layout) and its plot script |
 | crossings/, mismatch/ | configurations of the sweeps outside CI |
 | doc/ | the datasheet with its plots, the trim report, design notes, the review table (design_review.rst), the crossings and mismatch tables, the CPU table, the layout plot |

@@ -347,6 +347,15 @@ at fast: without dump's coupling capacitors 16.6 ns, without those of the gate l
 A scratch layout with dump's track below vdda, away from the switches' sources, gave 32.6 tt, 26.6 slow and
 40.6 fast ns (dump keeps 6.9 fF to c0, along the stubs of bit 0's switch); it is not drawn yet.
 
+**A threshold gradient moves the 127 to 128 step by 0.083 LSB at 1 mV/mm** (gradient at tt, nominal, schematic
+with each MOS device's threshold offset by its drawn position, on the drawing of 96a78cd; the row allows 0.05 LSB;
+open). The step moved by +0.0835 LSB at +1 mV/mm along x, -0.0831 LSB at -1 mV/mm, and +-0.0053 LSB along y. Bit 7's
+current alone moved by 17.0 nA (0.085 LSB) at +1 mV/mm along x, and bits 0-6 together by 0.11 nA, so the error is
+bit 7's. Cause: stage 2 of bit 7 is drawn in two rows, unrotated, so the drain halves of its output units, which
+carry most of a series unit's threshold sensitivity, centre away from its diode's drain half along x (Design review
+of the ambsar plan, finding W1). Fix: open; the review's remedies are drain halves paired with drain halves, the
+diode split into two point-symmetric stacks, or bit 7 in one row as bit 6.
+
 ### Extraction
 
 **The gate-line loop gains margin on the layout.** dac_loop, pm_deg: schematic 48.2 tt, 49.9 slow, 47.4 fast;
