@@ -400,11 +400,34 @@ foreach key [lsort -dictionary [array names inband]] {
 }
 set trunknets [concat $quiet dump vdda $loud vss x]
 foreach p $ports { if {$p ni $trunknets} { error "port $p has no connection" } }
-set xt [expr {$xmax + [i 4]}]
+# the heights a trunk may span: its bands, the MIM units' buses above the first p-channel band for the nets of
+# the capacitors, and for a port on to the nearer edge of the cell; trunks are 0.7 um apart. (Trunks whose spans
+# do not meet sharing a column saved 7 of 59 columns, but took the slowest code step at fast from 29.2 to 30.4 ns.)
+set firstp -1
+for {set bi 0} {$bi < $nb} {incr bi} { if {[lindex $bands $bi 0] eq "pmos" && $firstp < 0} { set firstp $bi } }
+set ym0 [expr {$bandbot($firstp) + [i 1]}]
+set CP [i 35.5]               ;# pitch of the MIM rows
+# the second MIM row holds vcasn's units only, whose bus is the lowest above a row
+set ycell [expr {max($bandtop([expr {$nb-1}]) + [i 1.2], $ym0 + $CP + [i 32])}]
+foreach n $trunknets {
+    set lo 1e12; set hi -1e12
+    foreach key [array names inband $n,*] {
+        set bi [lindex [split $key ,] 1]
+        set lo [expr {min($lo, $bandbot($bi))}]; set hi [expr {max($hi, $bandtop($bi))}]
+    }
+    if {$n in {itr vsn vcasn vss}} { set lo [expr {min($lo, $ym0 - [i 2])}]; set hi [expr {max($hi, $ycell)}] }
+    if {$n in {vdda vss}} { set lo 0; set hi $ycell }
+    set edge($n) ""
+    if {$n in $ports} {
+        if {$lo < $ycell - $hi} { set lo 0; set edge($n) bottom } else { set hi $ycell; set edge($n) top }
+    }
+    set reach($n) [list $lo $hi]
+}
+set xt [expr {$xmax + [i 2]}]
 foreach n $trunknets {
     set trunkx($n) $xt
     set tylo($n) 1e12; set tyhi($n) -1e12
-    set xt [expr {$xt + [i 0.8]}]
+    set xt [expr {$xt + [i 0.7]}]
 }
 set xend $xt
 proc trunk_reach {n y} {
@@ -527,10 +550,9 @@ for {set bi 0} {$bi < $nb} {incr bi} {
 
 # ---------------------------------------------------------------- wells and tap strips
 # a tap strip below and above every band, 0.6 um from it, on metal1 to its supply's trunk
-set firstp -1
 for {set bi 0} {$bi < $nb} {incr bi} {
     lassign [lindex $bands $bi] kind
-    if {$kind eq "pmos"} { set tap nsd; set con nsc; set net vdda; if {$firstp < 0} { set firstp $bi } } else { set tap psd; set con psc; set net vss }
+    if {$kind eq "pmos"} { set tap nsd; set con nsc; set net vdda } else { set tap psd; set con psc; set net vss }
     foreach ty [list [expr {$bandbot($bi) - [i 0.6]}] [expr {$bandtop($bi) + [i 0.6]}]] {
         set x1 [i -1]
         set x2 [expr {$bandright($bi) + [i 1]}]
@@ -553,24 +575,24 @@ rect nwell [i -2] [expr {$bandbot($firstp) - [i 1.2]}] [expr {$xw + [i 1.5]}] [e
 
 # ---------------------------------------------------------------- MIM units over the stage-1 array
 # two rows of eight 29 um units: itr's at the left, then vsn's, then vcasn's; their top plates reach metal4 buses
-# above each row (the group nearest the trunks on the lowest, so that no plate's riser crosses another bus), their
-# bottom plates (metal3, joined below the units) a metal4 bus below the row to the vss trunk
+# above each row (the group nearest the trunks on the lowest, so that no plate's riser crosses another bus); their
+# bottom plates are joined on metal3 below each row and between the rows at the left, and reach the vss trunk
+# on a metal4 bus below the first row
 set caps {}
 lappend caps [list xcc_1 itr] [list xcc_2 itr] [list xcs_1 vsn] [list xcs_2 vsn]
 for {set k 0} {$k < 12} {incr k} { lappend caps [list xcv$k vcasn] }
-set ym0 [expr {$bandbot($firstp) + [i 1]}]
 set k 0
 foreach c $caps {
     lassign $c name net
     set col [expr {$k % 8}]; set row [expr {$k / 8}]
     set x [expr {$col * [i 34]}]
-    set ym [expr {$ym0 + $row * [i 38]}]
+    set ym [expr {$ym0 + $row * $CP}]
     lassign [place $name cap_mim_m3_1 $x $ym {w 29 l 29}] bb s g m
     lappend plates [list $net $m $bb $row]
     incr k
 }
 foreach row {0 1} {
-    set ybus($row,top) [expr {$ym0 + $row * [i 38] + [i 31]}]
+    set ybus($row,top) [expr {$ym0 + $row * $CP + [i 31]}]
 }
 foreach p $plates {
     lassign $p net m bb row
@@ -593,8 +615,9 @@ foreach key [array names busx] {
     rect metal3 [expr {$xt-40}] [expr {$yb-60}] [expr {$xt+40}] [expr {$yb+60}]
     trunk_reach $net $yb
 }
-foreach row {0 1} {
-    set yv [expr {$ym0 + $row * [i 38] - [i 1.2]}]
+rect metal3 0 [expr {$ym0 - [i 2]}] [i 1.6] [expr {$ym0 + $CP + [i 3]}]
+foreach row {0} {
+    set yv [expr {$ym0 + $row * $CP - [i 1.2]}]
     rect via3 [i 1] [expr {$yv-[i 0.2]}] [i 1.4] [expr {$yv+[i 0.2]}]
     rect metal4 [i 0.6] [expr {$yv-[i 0.5]}] [expr {$trunkx(vss)+[i 0.4]}] [expr {$yv+[i 0.5]}]
     rect via3 [expr {$trunkx(vss)-[i 0.2]}] [expr {$yv-[i 0.2]}] [expr {$trunkx(vss)+[i 0.2]}] [expr {$yv+[i 0.2]}]
@@ -605,18 +628,17 @@ foreach row {0 1} {
 # ---------------------------------------------------------------- trunks and labels
 # a trunk spans its net's connections only; a port's trunk runs on to the nearer of the cell's bottom and top
 # edges, where it is labelled
-set ylab $ytop
-foreach n $trunknets { set ylab [expr {max($ylab, $tyhi($n))}] }
-set ylab [expr {$ylab + [i 1]}]
+set ylab $ycell
+foreach n $trunknets { if {$tyhi($n) > $ylab} { error "trunk $n reaches past the cell's top" } }
 foreach n $trunknets {
     set xt $trunkx($n)
     if {$tyhi($n) < $tylo($n)} { error "net $n has no connection" }
     set y1 [expr {$tylo($n)-40}]
     set y2 [expr {$tyhi($n)+40}]
     set yl $y2
-    if {[lsearch $ports $n] >= 0} {
-        if {$tylo($n) < $ylab - $tyhi($n)} { set y1 0; set yl 80 } else { set y2 $ylab; set yl $ylab }
-    }
+    if {$edge($n) eq "bottom"} { set y1 0; set yl 80 } elseif {$edge($n) eq "top"} { set y2 $ylab; set yl $ylab }
+    lassign $reach($n) lo hi
+    if {$y1 < $lo - 60 || $y2 > $hi + 60} { error "trunk $n leaves its reach" }
     rect metal3 [expr {$xt-40}] $y1 [expr {$xt+40}] $y2
     box [u [expr {$xt-40}]] [u [expr {$yl-80}]] [u [expr {$xt+40}]] [u $yl]
     label $n c metal3
