@@ -21,6 +21,10 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 CODES_INPUTS = [0, 17, 34, 61, 66, 85, 102, 125, 130, 153, 170, 189, 194, 221, 238, 255]
 SEARCH_STEPS = 7
 SEARCH_SPAN = 3 * LSB
+# before trim the 255th transition may lie anywhere the trim can reach (16 words of 1/256 of full scale each
+# way), so its search spans that with a bracket as fine as the trimmed search's
+UNTRIMMED_SPAN = 16 * LSB
+UNTRIMMED_STEPS = 10
 
 
 def show(name, value):
@@ -34,25 +38,26 @@ def trimmed(converter, env, untrimmed=False):
     trimming, and its gain error printed."""
     frames = converter.search_frames() + converter.settle_frames() + SEARCH_STEPS + 4
     if untrimmed:
-        frames += SEARCH_STEPS + 3
+        frames += UNTRIMMED_STEPS + 3
     converter.start(TRIM_VDD, TRIM_VDD, TRIM_TEMP, frames, NOMINAL, T255_IDEAL)
     if untrimmed:
         converter.convert(T255_IDEAL)
-        show("gain_err_untrimmed_lsb", gain_error_lsb(t255(converter, NOMINAL)))
+        show("gain_err_untrimmed_lsb", gain_error_lsb(t255(converter, NOMINAL, UNTRIMMED_SPAN, UNTRIMMED_STEPS)))
     word, conversions = converter.search_trim()
     show("trim_word", word)
     show("trim_conversions", len(conversions))
     return word
 
 
-def t255(converter, word):
-    """The 255th transition by bisection on the input, at the present supply and temperature."""
+def t255(converter, word, span=SEARCH_SPAN, steps=SEARCH_STEPS):
+    """The 255th transition by bisection on the input within span of the ideal, at the present supply and
+    temperature."""
     converter.use_word(word)
 
     def reaches(current):
         return converter.convert(current) == 255
 
-    return find_transition(reaches, T255_IDEAL - SEARCH_SPAN, T255_IDEAL + SEARCH_SPAN, SEARCH_STEPS)
+    return find_transition(reaches, T255_IDEAL - span, T255_IDEAL + span, steps)
 
 
 def codes(env):

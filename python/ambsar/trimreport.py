@@ -15,7 +15,7 @@ import textwrap
 import tomllib
 
 from . import LSB, T255_IDEAL
-from .bench import SEARCH_SPAN, SEARCH_STEPS
+from .bench import SEARCH_SPAN, SEARCH_STEPS, UNTRIMMED_SPAN, UNTRIMMED_STEPS
 from .converter import FRAME, SEARCH_BITS, SETTLE_TIME
 from .logvalues import read_values
 from .mismatch import views
@@ -118,7 +118,9 @@ RESULTS = [
     f"and 27 C). The gain error before trim is the same figure at word {NOMINAL}, also at the trim point. The gain "
     f"error after trim is taken at the trimmed word at the corner's own supply and temperature. T255 is found by "
     f"bisection on the input current, {SEARCH_STEPS} steps over +-{SEARCH_SPAN / LSB:.0f} LSB (a bracket of "
-    f"{2 * SEARCH_SPAN / LSB / 2 ** SEARCH_STEPS:.2f} LSB). LSB = {LSB * 1e9:.0f} nA.",
+    f"{2 * SEARCH_SPAN / LSB / 2 ** SEARCH_STEPS:.2f} LSB); before trim, {UNTRIMMED_STEPS} steps over "
+    f"+-{UNTRIMMED_SPAN / LSB:.0f} LSB, the trim's reach (a bracket of "
+    f"{2 * UNTRIMMED_SPAN / LSB / 2 ** UNTRIMMED_STEPS:.2f} LSB). LSB = {LSB * 1e9:.0f} nA.",
 ]
 
 
