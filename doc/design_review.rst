@@ -152,9 +152,9 @@ logic's sign-off and the datasheet.
    * - W1
      - Stage 2 of bit 7 and of bits 0-3 is not common-centroid where the threshold sensitivity lies (the drain halves of the series units); a gradient across the rows moves the 127 to 128 step, estimated 0.1 LSB at 1 mV/mm
      - medium
-     - none yet: the floorplan of stage 2 is to be redrawn (drain halves paired with drain halves, or bit 7 in one row as bit 6); listed on the pending list (dac_stage2_centroid)
-     - gradient bench (ambsar_gradient.toml, row gradient_step, at most 0.05 LSB): dac_bits with each MOS threshold offset by 1 mV/mm along +x, -x, +y and -y at its drawn position, the 127 to 128 step against zero gradient; the layout script's centroid print is not built
-     - gradient at tt, nominal, schematic with the positions of the drawing of 96a78cd: +0.0835 LSB at +1 mV/mm along x, -0.0831 at -1 mV/mm, +-0.0053 along y; bit 7 alone moves by 17.0 nA (0.085 LSB); open
+     - stage 2 redrawn point-symmetric bit by bit, every diode split into two units (bit 7 in four rows, the others in two), so that each bit's output drain halves, output source halves, diode drain halves and diode source halves share one centroid
+     - the layout script prints each bit's four centroids (`make layout`); gradient bench (ambsar_gradient.toml, row gradient_step, at most 0.05 LSB, in CI): dac_bits with each MOS threshold offset by 1 mV/mm along +x, -x, +y and -y at its drawn position, the 127 to 128 step against zero gradient
+     - centroids equal to 0.01 um for every bit; gradient at tt, nominal, schematic with the positions of the drawing of 2c76713: at most 3.8e-05 LSB (before the redraw, drawing of 96a78cd: 0.0835 LSB); closed
    * - W2
      - Gain after trim leaves more than 1 LSB over temperature for 4 of 80 draws (the shared path's mismatch current follows gm/I over temperature)
      - medium

@@ -24,4 +24,4 @@ while not it.at_end():
     view.set_layer_properties(it, props)
     it.next()
 view.zoom_fit()
-view.save_image(png, 1600, 560)  # noqa: F821
+view.save_image(png, 1600, 620)  # noqa: F821

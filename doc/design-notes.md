@@ -347,14 +347,14 @@ at fast: without dump's coupling capacitors 16.6 ns, without those of the gate l
 A scratch layout with dump's track below vdda, away from the switches' sources, gave 32.6 tt, 26.6 slow and
 40.6 fast ns (dump keeps 6.9 fF to c0, along the stubs of bit 0's switch); it is not drawn yet.
 
-**A threshold gradient moves the 127 to 128 step by 0.083 LSB at 1 mV/mm** (gradient at tt, nominal, schematic
-with each MOS device's threshold offset by its drawn position, on the drawing of 96a78cd; the row allows 0.05 LSB;
-open). The step moved by +0.0835 LSB at +1 mV/mm along x, -0.0831 LSB at -1 mV/mm, and +-0.0053 LSB along y. Bit 7's
-current alone moved by 17.0 nA (0.085 LSB) at +1 mV/mm along x, and bits 0-6 together by 0.11 nA, so the error is
-bit 7's. Cause: stage 2 of bit 7 is drawn in two rows, unrotated, so the drain halves of its output units, which
-carry most of a series unit's threshold sensitivity, centre away from its diode's drain half along x (Design review
-of the ambsar plan, finding W1). Fix: open; the review's remedies are drain halves paired with drain halves, the
-diode split into two point-symmetric stacks, or bit 7 in one row as bit 6.
+**A threshold gradient moved the 127 to 128 step by 0.083 LSB at 1 mV/mm** (gradient at tt, nominal, schematic
+with each MOS device's threshold offset by its drawn position, on the drawing of 96a78cd; the row allows 0.05 LSB).
+The step moved by +0.0835 LSB at +1 mV/mm along x, -0.0831 LSB at -1 mV/mm, and +-0.0053 LSB along y. Bit 7's
+current alone moved by 17.0 nA (0.085 LSB) at +1 mV/mm along x, and bits 0-6 together by 0.11 nA, so the error was
+bit 7's. Cause: stage 2 of bit 7 was drawn in two rows, unrotated, so the drain halves of its output units, which
+carry most of a series unit's threshold sensitivity, centred away from its diode's drain half along x (Design
+review of the ambsar plan, finding W1). Fix: the compact drawing (below) splits every diode into two units and
+draws each bit point-symmetric; the same run gives 3.8e-05 LSB.
 
 ### Extraction
 
@@ -365,6 +365,61 @@ extracted 50.9, 52.1, 50.6 deg. The wiring on itr lowers the unity-gain frequenc
 keeps the dummies and orders devices by place, so the mismatch draws of dnl differ from the schematic's and move
 with the floor plan (dnl at tt, 4 draws: schematic 0.16-0.35 LSB, extracted 0.09-0.37 LSB). The two views are
 compared by their spread, not draw by draw.
+
+## The compact DAC drawing
+
+The DAC was redrawn from 723.6 x 363.5 um (0.263 mm2) to 519.5 x 198.3 um (0.103 mm2; `make layout`, row
+dac_area). Every band of devices carries its own metal2 tracks over its devices and runs them to metal3 trunks at
+its right; the metal3 channels between rows are gone, and the MIM units sit over the stage-1 array. Stage 2 is
+point-symmetric bit by bit, each diode split into two units; the stage-1 cascodes sit in their units' sites, each
+on a source node of its own. The layout script prints each bit's centroids: every bit's output drain halves,
+output source halves, diode drain halves and diode source halves share one point to 0.01 um.
+
+**Wiring on the new drawing** (capacitance extraction of ambsar_dac, signoff run of ambsar_dac.toml at 2c76713,
+against the CI run of a0f7ab4; fF, each net's sum of wiring capacitors): all nets 13423 (was 20650); x 46 (39);
+dump 64 (51); g1 2269 (1995); itr 483 (312); vcasn 1196 (1129); vcp 845 (192); c0-c7 34-54 (35-42); o0-o7 78-285
+(63-256); d0-d7 55-188 (54-144); n0-n7 222-1429 (195-736). The stage-1 cascodes' drains, the gate lines n0-n7, and
+vcp now run along every row of the stage-1 array, which doubles their wiring; against the gate lines' 5-60 pF of
+gate capacitance this moved trim_settle from 4.71-5.88 us to 4.75-5.92 us (signoff sim at slow, tt, fast,
+extracted DAC, schematic unit mirror).
+
+**Bit 4's ratio error was 0.11 LSB.** dac_bits at tt, extracted: ratio_err_lsb_b4 0.113 LSB, every other bit under
+0.01 LSB. Cause: bit 4's diode units were 8 um wide and its output units 16 um; the kit's threshold moves with a
+finger's width, so equal current densities did not give equal gate voltages. Fix: four 8 um output units, one
+finger width with the diode's: 0.0009 LSB.
+
+**A code step took 40-57 ns, then 78 ns at fast.** dac_settle, extracted, with cascodes of bits 0-3 and their
+switches in two bands: 40.4 tt, 57.4 slow, 54.0 fast ns. Cause: the output node o0 of bit 0 dipped 32 mV when its
+switch moved c0 by 0.33 V, through 10.8 fF of track between c0 and o0, and recovered through the 200 nA cascode
+(o0 113 fF, about 20 ns); a scratch run saving o0, c0 and dump at fast showed it. Tracks were then given by class:
+quiet nets (gate lines, cascode sources, diode drains) from the bottom of a band, switching nets from the top, and
+the trunks ordered quiet nets, dump, vdda, switching nets, vss, x. The o0 dip fell to 3 mV, but with dump among the
+switching nets the slowest step took 78.3 ns at fast: at code 255 dump carries no current and creeps up about
+100 mV in 100 ns, and its tracks lay 13.3 fF from c3, 6.6 fF from x and 6.0 fF from c4. Fix: dump counts as a quiet
+net (as on the first drawing, where it ran below vdda): 28.4 fast, 26.0 slow, 28.0 tt ns.
+
+**Shared trunk columns cost 1.2 ns at fast.** Trunks whose spans do not meet sharing a column saved 7 of 59
+columns (12.7 um of width), but took the 0 to 255 step at fast from 29.2 to 30.4 ns, over the 30 ns row. Fix: one
+column a trunk. The slowest step stays 29.2 ns at fast (0 to 255), against 21.4 ns on the schematic at fast: the
+drawing adds 8 ns there.
+
+**LVS counted the dummies.** The first run matched 40 nfets and 104 pfets too many, with their sources and drains on
+the supply and their gates floating: the metal1 joining a dummy's gate contact to its stripes stopped short of the
+stripe's end. Fix: the corner piece runs from the stripe's end to the far edge of the gate contact.
+
+**Magic's DRC found a metal1 notch and two pads of one net 0.135 um apart.** A switch's gate stub was narrower than
+its via pad, leaving a 0.09 um notch under the pad; a gate stub's pad beside its own net's stripe pad on the same
+track left 0.135 um. Fix: stubs as wide as the pads, and pads of one track closer than 0.6 um joined. A via3 at a
+trunk's end lacked metal3 beyond it; each such via has a pad of its own.
+
+**The area aim of 0.08 mm2 is missed: 0.103 mm2.** Of 519.5 um of width, 41 um are 59 trunk columns; of the
+height, the stage-1 array (13 x 11 sites of 36 x 6 um with its taps) takes 67 um and stage 2 with its cascodes,
+switches and follower 125 um. The stage-2 bands hold 42,000 um2 of device outlines, dummies included, in 60,000 um2
+(475 x 126 um; outlines summed from the GDS of 2c76713): each bit's two-row block
+has a dummy half at each end of each row, bit 7's rows 2 and 3 have 43 um dummies each side to centre their output
+unit, and the bands of bits 0-4 are 400-430 um wide against 475. Attempts: shared trunk columns (above), MIM rows
+closer (done, 2.5 um). Not tried: stage-2 blocks repacked across bands of unequal height, the stage-1 taps shared
+between rows.
 
 ## Integration: the trim search and the loops bench
 
@@ -888,6 +943,13 @@ slow and at fast, extracted DAC, the other blocks on their schematics; doc/misma
 trim 0.77 LSB at slow (draws 19 and 29) and 0.87 LSB at fast (draw 29, of which 0.49 LSB is the residual at the
 trim point), every draw within the stretch row's 1 LSB; trim words 14-18 at both corners, against 12-22 before.
 The draws row gain_all_draws (mismatch/draws.toml) holds that limit in the make target.
+
+**A draw on the compact drawing failed before trim.** The first `make fullscale-draws` on the compact DAC (drawing
+of 2c76713, stopped after 24 draws at slow) lost draw 1 at slow: "the transition lies below 5.04e-05". The bench
+searched the gain before trim, at word 16, over the same +-3 LSB as after trim, and that draw's 255th transition
+lay more than 3 LSB below the ideal (draw 15 had 2.70 LSB and trimmed to word 19). The draws of the extracted
+netlist follow its device order, so the compact drawing brought a new set of draws. Fix: the search before trim
+spans the trim's reach, +-16 LSB, in 10 steps (tests/test_bench.py); the draws were run again from the start.
 
 ## The DAC's shared path: trim settling, noise and gain over the draws
 
