@@ -34,17 +34,19 @@ vn7 b7n 0 {vdd}
 .control
 * vectors made before the first analysis live in the const plot and outlast each op
 let vd = 0
-let vrow = 0
+let vrow = @vdda[dc]
 let level = 0
 let trim_word = 16
 let word = 16
 let guess = 16
+let word1 = 16
+let glev = 0
+let known = 0
+let itr_now = 0
+let itr_v = 0
 let lev = vector(12)
 let code = 255
 let step = 0
-op
-let const.vrow = v(vdda)
-setplot const
 
 * the trim as the converter makes it: the word searched at 1.8 V and 27 C, then held at the row's supply and
 * temperature; the run keeps its mismatch draw across alter and reset
@@ -52,22 +54,27 @@ option temp=27
 let vd = 1.8
 alter vdda dc = vd
 alter vx dc = 0.5*vd
-* code 255 at word 16; the word that the iunit's nominal step puts nearest 51.0 uA, then its neighbours, since
-* the trim bits' own mismatch moves a step by up to a third; the nearest of the three is kept
+* code 255 at word 16, at the word that the iunit's nominal step puts nearest 51.0 uA, and at that word's
+* neighbour on the side of 51.0 uA: the trim bits' own mismatch moves a step by up to a third, but the current
+* rises with the word, so that neighbour is the nearer of the two; the nearest of the three is kept, and a word
+* already simulated is not simulated again
 let best = 16
 let bestres = 1
 let bestlev = 0
 let trial = 0
-while trial < 4
+while trial < 3
   if trial = 0
     let word = 16
   end
   if trial = 1
     let guess = floor(16 + 256*(51.0e-6/lev[0] - 1) + 0.5)
-    let word = guess - 1
+    let word = guess
   end
-  if trial gt 1
-    let word = guess + trial - 2
+  if trial = 2
+    let word = guess + 1
+    if glev gt 51.0e-6
+      let word = guess - 1
+    end
   end
   if word lt 0
     let word = 0
@@ -75,23 +82,42 @@ while trial < 4
   if word gt 31
     let word = 31
   end
-  let j = 0
-  while j < 5
-    let tv = (floor(word/2^j) - 2*floor(word/2^(j+1)))*vd
-    alter vt$&j dc = tv
-    let j = j + 1
+  let known = 0
+  if trial gt 0
+    if word = 16
+      let known = 1
+      let level = lev[0]
+    end
   end
-  let j = 0
-  while j < 8
-    alter vb$&j dc = vd
-    alter vn$&j dc = 0
-    let j = j + 1
+  if trial = 2
+    if word = word1
+      let known = 1
+      let level = glev
+    end
   end
-  op
-  let const.level = -i(vx)
-  setplot const
+  if known = 0
+    let j = 0
+    while j < 5
+      let tv = (floor(word/2^j) - 2*floor(word/2^(j+1)))*vd
+      alter vt$&j dc = tv
+      let j = j + 1
+    end
+    let j = 0
+    while j < 8
+      alter vb$&j dc = vd
+      alter vn$&j dc = 0
+      let j = j + 1
+    end
+    op
+    let const.level = -i(vx)
+    setplot const
+  end
   if trial = 0
     let lev[0] = level
+  end
+  if trial = 1
+    let word1 = word
+    let glev = level
   end
   if abs(level - 51.0e-6) lt bestres
     let bestres = abs(level - 51.0e-6)
@@ -146,8 +172,13 @@ while step < 13
   end
   op
   let const.level = -i(vx)
+  let const.itr_now = v(itr)
   setplot const
   let lev[step - 1] = level
+  * itr at code 255, which the model bench takes
+  if step = 1
+    let itr_v = itr_now
+  end
   let step = step + 1
 end
 

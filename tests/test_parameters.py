@@ -5,7 +5,7 @@ import pytest
 from ambsar import LSB
 from ambsar.model import model_parameters
 from ambsar.ngspice import SimulationError
-from ambsar.parameters import (check_temperatures, dac_deck, fit_decision_time, fit_transfer, threshold_from,
+from ambsar.parameters import (Core, check_temperatures, dac_deck, fit_decision_time, fit_transfer, threshold_from,
                                trials_for)
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -139,3 +139,30 @@ def test_dac_deck_searches_at_the_trim_point_and_measures_after_a_reset(tmp_path
     back = lines.index("reset")
     assert search < back < lines.index("let vd = vrow") < lines.index("ac lin 1 1meg 1meg")
     assert lines.count("reset") == 1 and lines.count("option temp=27") == 1
+
+
+class Recorder:
+    def __init__(self):
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+
+
+def core_with_recorder():
+    machine = Core.__new__(Core)
+    machine.period = 250e-9
+    machine.stop = 20e-6
+    machine.dac_points = [(0.0, 0.0)]
+    machine.session = Recorder()
+    return machine
+
+
+def test_dac_decisions_sent_at_once_leave_the_waveform_of_one_alter_each():
+    one_each, at_once = core_with_recorder(), core_with_recorder()
+    for decision in range(1, 9):
+        one_each.set_dac(0, decision, decision * LSB)
+        at_once.set_dac(0, decision, decision * LSB, send=False)
+    at_once.send_dac()
+    assert len(at_once.session.commands) == 2
+    assert at_once.session.commands == one_each.session.commands[-2:]

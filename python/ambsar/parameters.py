@@ -50,7 +50,8 @@ NOISE_LOW = 100.0
 
 def dac_deck(env, word=None):
     """benches/dnl.sp with the run's header and cells, followed by the DAC's admittance and current noise at x
-    with every bit on; with word, also the full-scale current at that trim word."""
+    with every bit on; with word, also the full-scale current at that trim word. The deck gives itr at code 255,
+    the state of the admittance and noise, from its own operating point there."""
     lines = (ROOT / "benches" / "dnl.sp").read_text().splitlines()
     if ".control" not in lines or ".endc" not in lines:
         raise SimulationError("benches/dnl.sp has no control section")
@@ -68,8 +69,6 @@ def dac_deck(env, word=None):
         "  alter vn$&j dc = 0",
         "  let j = j + 1",
         "end",
-        "op",
-        "let itr_v = v(itr)",
         "print itr_v",
         "alter @vx[acmag] = 1",
         "ac lin 1 1meg 1meg",
@@ -272,14 +271,19 @@ rrstn rstns rstn 200
         self._pwl("idac", self.dac_points, stop)
         self.session.command("save v(x) v(cmp) i(vsense)")
 
-    def set_dac(self, frame, decision, current):
-        """The dac's current for one decision, switched at the rising edge; back to zero for the next track."""
+    def set_dac(self, frame, decision, current, send=True):
+        """The dac's current for one decision, switched at the rising edge; back to zero for the next track. With
+        send false, the waveform waits for send_dac, so that the decisions set before one run go in one alter."""
         edge = self.cycle_start(frame, decision) + DAC_DELAY
         level = self.dac_points[-1][1]
         self.dac_points += [(edge, level), (edge + DAC_EDGE, current)]
         if decision == DECISIONS:
             end = self.sample_time(frame, decision) + DAC_DELAY
             self.dac_points += [(end, current), (end + DAC_EDGE, 0.0)]
+        if send:
+            self.send_dac()
+
+    def send_dac(self):
         self._pwl("idac", self.dac_points, self.stop)
 
     def run_to(self, time, first=False):
@@ -446,7 +450,8 @@ def core_transient(machine):
     # the dac follows the trials that an ideal register makes for each input, so x swings as in a conversion
     for frame in range(transfer_frames):
         for decision, code in enumerate(trials_for(inputs[frame]), start=1):
-            machine.set_dac(frame, decision, code * LSB)
+            machine.set_dac(frame, decision, code * LSB, send=False)
+    machine.send_dac()
     machine.run_to(machine.frame_start(threshold_frame) - 1e-9, first=True)
 
     # the transfer is taken at the last decision, which settles the LSB; the first decision's reset still
@@ -485,7 +490,8 @@ def core_transient(machine):
     for decision, overdrive in enumerate(OVERDRIVES, start=1):
         current = reference[decision - 1] - threshold - overdrive * LSB
         commanded.append(current)
-        machine.set_dac(timing_frame, decision, current)
+        machine.set_dac(timing_frame, decision, current, send=False)
+    machine.send_dac()
     machine.run_to(stop - 1e-9)
     timing_nets = [machine.held(timing_frame, d) - commanded[d - 1] for d in range(1, DECISIONS + 1)]
 
