@@ -44,3 +44,30 @@ def test_a_flip_point_outside_the_span_fails(threshold):
 def test_an_undecided_end_of_the_span_fails():
     with pytest.raises(SimulationError):
         flip_point(Comparator(127.5 * LSB - 4 * LSB, band=0.1 * LSB), 127, 8)
+
+
+def checked_flip_point(comparator, code, steps, span=4 * LSB):
+    low = (code + 0.5) * LSB - span
+    high = (code + 0.5) * LSB + span
+    if comparator.decide(low, [code]) != 0 or comparator.decide(high, [code]) != 1:
+        raise SimulationError("outside")
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        answer = comparator.decide(middle, [code])
+        if answer is None:
+            return middle
+        if answer:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+@pytest.mark.parametrize("offset_lsb", [-3.999, -3.99, -1.3, 0.0, 0.4, 3.99, 3.999])
+def test_flip_point_matches_a_search_that_tries_both_ends_first(offset_lsb):
+    threshold = (127 + 0.5 + offset_lsb) * LSB
+    comparator = Comparator(threshold)
+    found = flip_point(comparator, 127, 8)
+    assert found == checked_flip_point(Comparator(threshold), 127, 8)
+    # an end is tried only when the flip point lies in the end cell on its side
+    assert len(comparator.trials) == (9 if abs(offset_lsb) > 4 - 8 / 2 ** 8 else 8)

@@ -54,7 +54,34 @@ def test_transition_search_finds_a_known_threshold(truth):
 
     found = find_transition(reaches, 50.0e-6, 52.0e-6, 10)
     assert found == pytest.approx(truth, abs=2.0e-6 / 2 ** 10)
-    assert len(calls) == 12
+    assert len(calls) == 10
+
+
+def checked_bisection(reaches, low, high, steps):
+    if reaches(low) or not reaches(high):
+        raise ValueError("outside")
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if reaches(middle):
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+@pytest.mark.parametrize("truth", [50.0001e-6, 50.01e-6, 50.5e-6, 51.0e-6, 51.77e-6, 51.99e-6, 51.9999e-6])
+def test_transition_search_matches_a_search_that_checks_both_ends_first(truth):
+    calls = []
+
+    def reaches(current):
+        calls.append(current)
+        return current >= truth
+
+    found = find_transition(reaches, 50.0e-6, 52.0e-6, 7)
+    assert found == checked_bisection(lambda current: current >= truth, 50.0e-6, 52.0e-6, 7)
+    # an end is tried only when the transition lies in the end cell on its side
+    in_end_cell = truth < 50.0e-6 + 2.0e-6 / 2 ** 7 or truth >= 52.0e-6 - 2.0e-6 / 2 ** 7
+    assert len(calls) == (8 if in_end_cell else 7)
 
 
 def test_transition_outside_the_bracket_fails():
@@ -64,3 +91,7 @@ def test_transition_outside_the_bracket_fails():
         find_transition(lambda current: current >= 49e-6, 50e-6, 52e-6, 8)
     with pytest.raises(ValueError):
         find_transition(lambda current: True, 52e-6, 50e-6, 8)
+    with pytest.raises(ValueError):
+        find_transition(lambda current: current >= 53e-6, 50e-6, 52e-6, 0)
+    with pytest.raises(ValueError):
+        find_transition(lambda current: current >= 50e-6, 50e-6, 52e-6, 8)

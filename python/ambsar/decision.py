@@ -26,7 +26,9 @@ class Decisions:
 .include {self.env['header']}
 .include {self.env['netlist']}
 .include {root / 'spice' / 'ambsar.spice'}
-.option klu
+* noopiter: each trial's operating point fails its direct iteration and converges by gmin stepping; the same
+* transient from the same point, in a seventh fewer iterations for the point
+.option klu noopiter
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vddd}}
 iref vdda iref 2u
@@ -110,20 +112,28 @@ ccmp cmp 0 5f
 
 
 def flip_point(decisions, code, steps, span=4 * LSB):
-    """Input current at which the first decision at this code turns to 1, by bisection about (code + 0.5) LSB."""
+    """Input current at which the first decision at this code turns to 1, by bisection about (code + 0.5) LSB.
+
+    The decision is taken to turn from 0 to 1 once as the input rises, so an end of the span is tried only where
+    every step went the other way: a step that decided 0 already shows that the low end does, and one that decided
+    1 that the high end does. Each trial is a transient of its own, so the order of the trials moves no answer."""
     low = (code + 0.5) * LSB - span
     high = (code + 0.5) * LSB + span
-    if decisions.decide(low, [code]) != 0 or decisions.decide(high, [code]) != 1:
-        raise SimulationError(f"flip point of code {code} lies outside {low:.4e}..{high:.4e} A")
+    below, above = low, high
+    found = None
     for _ in range(steps):
-        middle = 0.5 * (low + high)
+        middle = 0.5 * (below + above)
         answer = decisions.decide(middle, [code])
         # an input so near the flip point that the comparator has not decided within its half clock is the
         # flip point, to within the comparator's own resolution
         if answer is None:
-            return middle
+            found = middle
+            break
         if answer:
-            high = middle
+            above = middle
         else:
-            low = middle
-    return 0.5 * (low + high)
+            below = middle
+    if (below == low and decisions.decide(low, [code]) != 0) or (
+            above == high and decisions.decide(high, [code]) != 1):
+        raise SimulationError(f"flip point of code {code} lies outside {low:.4e}..{high:.4e} A")
+    return 0.5 * (below + above) if found is None else found

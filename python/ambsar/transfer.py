@@ -42,19 +42,22 @@ def gain_error_lsb(t255):
 def find_transition(reaches, low, high, steps):
     """Bisection for the input current at which reaches(current) turns true.
 
-    reaches must be false at low and true at high (checked, so a bracket that misses fails); steps bounds the
-    work, giving a bracket of (high - low) / 2**steps whose centre is returned.
+    reaches must be false at low and true at high, so a bracket that misses fails; steps bounds the work, giving a
+    bracket of (high - low) / 2**steps whose centre is returned. reaches is taken to rise once: a step that came
+    out false already shows that low is below the transition, and one that came out true that high is above it,
+    so an end of the bracket is tried only where every step went the other way.
     """
     if not low < high:
         raise ValueError("the bracket is empty")
-    if reaches(low):
-        raise ValueError(f"the transition lies below {low}")
-    if not reaches(high):
-        raise ValueError(f"the transition lies above {high}")
+    below, above = low, high
     for _ in range(steps):
-        middle = 0.5 * (low + high)
+        middle = 0.5 * (below + above)
         if reaches(middle):
-            high = middle
+            above = middle
         else:
-            low = middle
-    return 0.5 * (low + high)
+            below = middle
+    if below == low and reaches(low):
+        raise ValueError(f"the transition lies below {low}")
+    if above == high and not reaches(high):
+        raise ValueError(f"the transition lies above {high}")
+    return 0.5 * (below + above)
