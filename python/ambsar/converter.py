@@ -131,6 +131,7 @@ coutv valid 0 10f
         self.reset_points = [(0.0, 1.0), (5e-9, 1.0), (5e-9 + RESET_EDGE, 0.0),
                              (self.period / 4, 0.0), (self.period / 4 + RESET_EDGE, 1.0)]
         self._send_reset()
+        self._send_clock(0)
         saved = ["v(xdut.xcore.x)", "v(valid)", "i(vdda)", "i(vddd)"] + [f"v(dout{k})" for k in range(8)] + self.probes
         s.command("save " + " ".join(saved))
         s.run_to(self.result_time(0))
@@ -214,7 +215,11 @@ coutv valid 0 10f
     def settle(self):
         """Holds the register in reset while a new trim word settles: the T/H tracks and every bit
         is steered to the dump, as in a conversion's track phase. Reset falls in the last frame's output
-        cycle, after its code was read, and rises a quarter clock before the next frame's first edge."""
+        cycle, after its code was read, and rises a quarter clock before the next frame's first edge.
+
+        The clock stops low from the first falling edge in reset until two edges before reset rises: in reset
+        the logic's outputs hold, so the analog part sees the same inputs, and the clock's edges would only
+        hold ngspice's time step down (each edge is a breakpoint, after which the step starts again small)."""
         frames = self.settle_frames()
         fall = self.edge(FRAME * self.frame - 1) + 0.45 * self.period
         rise = self.edge(FRAME * (self.frame + frames) - 1) + 0.25 * self.period
@@ -222,7 +227,18 @@ coutv valid 0 10f
             raise ValueError("a word settles only after the first frame")
         self.reset_points += [(fall, 1.0), (fall + RESET_EDGE, 0.0), (rise, 0.0), (rise + RESET_EDGE, 1.0)]
         self._send_reset()
+        resume = FRAME * (self.frame + frames) - 2
+        if resume > FRAME * self.frame:
+            self.session.run_to(self.edge(FRAME * self.frame - 1) + 0.75 * self.period)
+            self.session.command("resume")
+            self._send_clock(resume)
         self.frame += frames
+
+    def _send_clock(self, first):
+        """The clock from rising edge first on, low before it."""
+        t = self.period
+        self.session.command(f"alter @vclk[pulse] = [ 0 {self.vddd:.6e} {self.edge(first):.9e} "
+                             f"0.5e-9 0.5e-9 {t / 2 - 0.5e-9:.9e} {t:.9e} ]")
 
     def search_trim(self):
         """The trim procedure at the present supply and temperature: words tried and the word kept."""
