@@ -36,7 +36,9 @@ vn7 b7n 0 0
 
 .control
 save i(vx)
-tran 10n 161u 0 20n
+* step capped at 50 ns: at tt, slow and fast the slowest write's settling time came within 8 ns of that under a
+* 5 ns cap, as under 20 ns, and every write within 15 ns, in under half the time
+tran 10n 161u 0 50n
 let idac = -i(vx)
 
 * time from each write until the current stays within 0.05 lsb (10 na) of the value that the word
