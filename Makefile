@@ -128,8 +128,12 @@ model-histogram: $(MODEL_LOG)
 model-spectrum: $(MODEL_LOG)
 	PYTHONPATH=python $(PYTHON) -m ambsar.records spectrum $(MODEL_LOG) $(MODEL_RUN)/records
 
+# the table is written anew; the sections below it in doc/cpu.md stay
 cpu-table:
-	PYTHONPATH=python $(PYTHON) -m ambsar.cputable build/signoff/ambsar/spec > doc/cpu.md
+	mkdir -p build
+	PYTHONPATH=python $(PYTHON) -m ambsar.cputable build/signoff/ambsar/spec > build/cpu.md
+	if grep -q '^## ' doc/cpu.md; then echo >> build/cpu.md; sed -n '/^## /,$$p' doc/cpu.md >> build/cpu.md; fi
+	mv build/cpu.md doc/cpu.md
 
 # the trim report from the fullscale runs of sign-off run folders (every corner from exactly one folder)
 .PHONY: trim-report plots

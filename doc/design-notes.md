@@ -930,7 +930,12 @@ redraw. Listed on the pending list (dnl_margin).
 codes fell from 53.3 to 36.0 CPU-min, fullscale from 21.0 to 20.3 (its bisections, not its waits, take the time),
 and the whole from 151.4 (doc/cpu.md, CI runs of 0d828f1 and a0f7ab4). Of one dnl run, a third is ngspice reading
 the kit's models (scratch timing at slow: 10.8 of 31 s on a loaded machine), and the model bench reads them twice a
-run. Listed on the pending list (cpu_120).
+run. Listed on the pending list (cpu_120). Measured since (CPU table, Where the time goes): reading the whole netlist
+is 1.5 s of a dnl run of 6 to 7 s at tt (draw 1, extracted DAC), and the model bench's second reading of the kit's
+models 0.35 s; the time goes to the operating points, which each converge by gmin stepping, and to the converter's
+frames. The changes in the CPU table (Changes measured) leave every figure as it was but trim_settle's, which moves
+by at most 16 ns, within its own numerical error; they cut the benches that carry them by 5 to 55 %, and scaled from
+those runs the sign-off run would take about 112 CPU-min, which a CI run has yet to show.
 
 **The DAC's current noise was 0.23 LSB rms at full scale, most of it from the unit mirror.** dac_noise
 (benches/dac_noise.sp: .noise of the unit mirror and DAC at word 16, every bit into x, 100 Hz to 4 MHz, an
@@ -1038,9 +1043,19 @@ temperatures. At slow the 40 draws then took words 12-22 (draw 1 22, draw 40 12)
   did, in about 70 % of the time. chgtol 1e-12 (1,177 points) moved the 255th transitions at the trim point by up to
   0.09 LSB (fullscale at tt, slow and fast), so 1e-13 is kept. Its step cap went from a tenth of a clock to a quarter, with the same
   transitions at tt, slow and fast, in about 8 % less time.
+- `.option bypass=1` cuts a third of the converter deck's time and breaks it: codes at tt gave code 31 for an input of
+  0.5 LSB (CPU table, Candidates measured and left out).
+- Every edge of a source, the clock's included, is a breakpoint, after which ngspice restarts the step at a tenth of
+  its last value and doubles it back; a clock of 0.5 ns edges costs the converter deck about 32 time points a clock
+  with nothing else moving. The converter stops the clock while a trim word settles in reset, by delaying its
+  pulse (`alter @vclk[pulse]`), which no PWL of its length could do.
 - Every `op` of the dnl deck starts from the junctions' voltages, fails its direct iteration and then converges by
   gmin stepping. With `.option noopiter` it goes to gmin stepping at once: the same printed figures to seven digits
   (draw 1 at tt, and in a bench run by hand) in two thirds of the analysis time. The model bench runs the same deck. The comparator bench keeps the default chgtol, since its flip points are bisected
   more finely; its step is capped at a hundredth of a clock instead of 0.5 ns (cmp at slow: 49.5 ns against
   49.7 ns, in 4.7 CPU-min against 12.4).
+- No operating point of the dnl deck continues from another: run as a DC sweep, every level fell back to gmin
+  stepping, even a fiftieth of a switch away from the one before, and the direct iteration does not converge from
+  the junctions' voltages in 3,000 iterations. A fixed gmin ladder (`gminsteps=5`) halved the iterations on one draw,
+  but 4, 6, 7 and 8 steps failed there, so the deck keeps the dynamic stepping.
 
