@@ -63,9 +63,10 @@ CORES ?= $(shell nproc)
 FULLSCALE_DRAWS ?= 40
 CODES_DRAWS ?= 8
 
-# one signoff sim a bench and corner, so that the corners can run apart (make -j2, or one after the other)
-fullscale-draws: fullscale-draws-slow fullscale-draws-fast
-codes-draws: codes-draws-slow codes-draws-fast
+# one signoff sim a bench and corner, so that the corners can run apart (make -j2, or one after the other); the
+# whole target runs both corners even when the first misses a row, and fails if either did
+fullscale-draws codes-draws:
+	status=0; for corner in slow fast; do $(MAKE) $@-$$corner || status=1; done; exit $$status
 
 fullscale-draws-%: all
 	$(SIGNOFF) sim mismatch/draws.toml fullscale --corner $* --samples $(FULLSCALE_DRAWS) -j $(CORES) \
