@@ -57,7 +57,9 @@ kit draws threshold mismatch only (no current-factor term), so the draw figures 
 | trim_settle (project row) | <= 7.5 us | 5.88 us (fast; 4.71 at slow, 5.33 at tt) | trim_settle | extracted DAC | met; the aim of 5 us is missed at tt and fast (pending: trim_settle_5us) |
 | sndr_nominal (project row) | >= 45 dB | 48.10 dB | model, tt | model | met |
 | msb_ratio (ambsar_dac.toml) | <= 0.1 LSB | 0.0068 LSB (slow) | dac_bits | extracted DAC | met |
-| code_settle (ambsar_dac.toml) | <= 60 ns | 40.6 ns (fast; 26.6 at slow, 32.6 at tt) | dac_settle | extracted DAC | met |
+| code_settle (ambsar_dac.toml) | <= 30 ns | 29.2 ns (fast; 26.0 at slow, 28.0 at tt) | dac_settle | extracted DAC | met |
+| dac_area (ambsar_dac.toml) | <= 120,000 um2 | 102,996 um2 (519.5 x 198.3 um) | lvs | layout | met; the aim of 80,000 um2 is missed (pending: dac_area_aim) |
+| gradient_step (ambsar_gradient.toml) | <= 0.05 LSB | 3.8e-05 LSB (1 mV/mm along +x) | gradient, tt | schematic with drawn positions | met |
 | codes_crossings (ambsar_crossings.toml) | <= 2 LSB | 1 LSB at fs/1.98 V/85 C, 0 at sf/1.62 V/-40 C | codes | extracted DAC | met |
 
 The noise of the model at tt, nominal draw, estimated from .noise (ngspice has no periodic noise analysis), is
@@ -65,8 +67,10 @@ The noise of the model at tt, nominal draw, estimated from .noise (ngspice has n
 the same CI run), within the plan's 0.2 LSB. The DAC's share by group of devices is given by the dac_noise bench
 (schematic; doc/design-notes.md, The DAC's shared path).
 
-The drawn DAC is 723.6 x 363.5 um (263,065 um2, 20.7 pF of extracted wiring; doc/ambsar_dac_layout.png) and passes
-DRC in KLayout and Magic and LVS. The register routes on sky130hd in 1,987 um2, repaired and timed on the ss 1.60 V -40 C and
+The drawn DAC is 519.5 x 198.3 um (102,996 um2 against the project's row of 120,000 and its aim of 80,000; 13.4 pF
+of extracted wiring; doc/ambsar_dac_layout.png) and passes DRC in KLayout and Magic and LVS. Its stage-2 mirrors are
+drawn point-symmetric bit by bit, so that a threshold gradient of 1 mV/mm moves the 127 to 128 step by at most
+3.8e-05 LSB (gradient at tt, schematic with the drawn positions). The register routes on sky130hd in 1,987 um2, repaired and timed on the ss 1.60 V -40 C and
 ff 1.95 V -40 C Liberty (ss_n40C_1v60 and ff_n40C_1v95, the slowest and fastest of the kit's within the macro's
 -40 to 85 C). The datasheet (doc/datasheet.md) gives the
 electrical characteristics with their runs, the trim report (doc/trim.md) the trim at each corner, and doc/model.md
@@ -101,8 +105,8 @@ reads SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the lis
 `make signoff` runs every check of the configuration, and `.ci/run` is what CI runs: it builds, runs `make test`,
 then `signoff run` on each configuration in signoff/ (ambsar, ambsar_dac, ambsar_crossings, ambsar_gradient), and
 prints the open items. ambsar_gradient runs dac_bits on the DAC's schematic with each MOS threshold offset by 1 mV/mm
-along x or y at its drawn position (`make gradient` runs it alone): the 127 to 128 step moves by 0.0835 LSB at
-tt against 0.05 (nominal, schematic, drawing of 96a78cd; pending). Longer runs are make targets whose results
+along x or y at its drawn position (`make gradient` runs it alone); its planted fault, bit 7's fourth row copied
+instead of rotated, moves the step by 0.136 LSB against the row's 0.05. Longer runs are make targets whose results
 are in doc/: `make crossings`, `make fullscale-draws`, `make codes-draws` with `make mismatch-report`,
 `make model-histogram` and `make model-spectrum` (doc/model.md), and `make layout-png`. `make logic`,
 `make logic-reset` and `make flow` run the register's benches and flow by hand. `make trim-report` (TRIM_RUNS) and

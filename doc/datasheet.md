@@ -101,7 +101,7 @@ draws threshold mismatch only, with no current-factor term, so the draw figures 
 | feedback loops, least phase margin | every loop, tt, slow and fast | 55.1 | | | deg | loops, CI | extracted DAC |
 | power-up time | 10 us supply ramp; full-scale current within 0.5 LSB | 26.9 | 30.8 | 31.8 | us | powerup, sim, tt, slow and fast | extracted DAC |
 | trim settling time | 8-word step; full-scale current within 0.05 LSB | 4.71 | 5.33 | 5.88 | us | trim_settle, CI | extracted DAC |
-| area of the drawn DAC | 723.6 x 363.5 um | | 0.263 | | mm2 | make layout | layout |
+| area of the drawn DAC | 519.5 x 198.3 um; the project's row allows 0.12 | | 0.103 | | mm2 | make layout; dac_area, CI | layout |
 | register timing | sky130hd, 4 MHz, 5 % derate; setup and hold slack at ss_n40C_1v60 and ff_n40C_1v95 | 0.195 | | 24.28 | ns | flow, CI | routed register |
 
 The offset at slow and fast is not measured by any run of the CI; offset is also part of every code and gain-error figure
@@ -182,5 +182,8 @@ the other blocks' schematics.
 
 ![Layout of the DAC](ambsar_dac_layout.png)
 
-Layout of ambsar_dac, 723.6 x 363.5 um, drawn in Magic from the kit's device generators (`make layout`,
-`make layout-png`); it passes DRC in KLayout and Magic and LVS (CI).
+Layout of ambsar_dac, 519.5 x 198.3 um, drawn in Magic from the kit's device generators (`make layout`,
+`make layout-png`); it passes DRC in KLayout and Magic and LVS (CI). From the bottom: eight bands of stage-2
+mirrors, each bit point-symmetric about its own centre, with their cascodes, the steering switches and the follower
+at the bands' right ends; the stage-1 array of 13 x 11 sites with the MIM capacitors over it; the metal3 trunks at
+the right.

@@ -951,6 +951,10 @@ lay more than 3 LSB below the ideal (draw 15 had 2.70 LSB and trimmed to word 19
 netlist follow its device order, so the compact drawing brought a new set of draws. Fix: the search before trim
 spans the trim's reach, +-16 LSB, in 10 steps (tests/test_bench.py); the draws were run again from the start.
 
+**make fullscale-draws stopped after the slow corner.** The second run's slow corner missed gain_all_draws on one
+draw, signoff sim returned 1, and make did not start the fast corner. Fix: the target runs both corners and fails at
+the end if either missed a row; codes-draws likewise.
+
 ## The DAC's shared path: trim settling, noise and gain over the draws
 
 Figures in this section come from the schematic unless an entry names the extracted DAC. The circuit before the
