@@ -28,8 +28,9 @@ is 32 rather than 128 and every unit can be long enough to match. Gain is trimme
 
 ## Results
 
-Figures are from the CI run: `.ci/run` on a clean clone of commit a0f7ab4 with an empty HOME, 29.0 min (1738 s) on 8 cores,
-SIGNOFF PASS on all three configurations (ambsar, ambsar_dac, ambsar_crossings) with every planted fault caught.
+Figures are from the CI run: `.ci/run` on a clean clone of commit 72da6c3 with an empty HOME, 31.4 min (1881 s) on 8
+cores, SIGNOFF PASS on all four configurations (ambsar, ambsar_dac, ambsar_crossings, ambsar_gradient) with every
+planted fault caught.
 Every bench that instantiates the DAC (dnl, codes, cmp, fullscale, loops, trim_settle, model) simulates the
 capacitance extraction of the drawn DAC, made in the same run; the other blocks are not drawn and run from their
 schematics, so signoff's report marks these rows "on the schematic". The model's parameters come from block
@@ -39,31 +40,31 @@ kit draws threshold mismatch only (no current-factor term), so the draw figures 
 
 | row | limit | figure | where | view | status |
 |---|---|---|---|---|---|
-| dnl: worst of 40 draws at each of tt, slow and fast | <= 0.9 LSB | 0.88 LSB (slow, draw 22; 120 values 0.044-0.88, 0.60 and less but for draw 22) | dnl | extracted DAC | met, with 2 % margin (pending: dnl_margin) |
+| dnl: worst of 40 draws at each of tt, slow and fast | <= 0.9 LSB | 0.53 LSB (slow, draw 21; 120 values 0.054-0.53; 0.45 at tt, 0.40 at fast) | dnl | extracted DAC | met |
 | codes_tt | <= 1 LSB | 0 LSB | codes, tt | extracted DAC | met |
-| codes_all | <= 2 LSB | 1 LSB (tt, slow and fast at -40 C, and tt at 8 MHz); 0 elsewhere | codes | extracted DAC | met |
-| supply | <= 400 uA | 206 uA | codes, tt | extracted DAC | met |
-| comparator | <= 200 ns | 47.0 ns | cmp, slow | extracted DAC | met |
-| gain_fast | <= 2 LSB | 0.02 LSB | fullscale, fast | extracted DAC | met |
+| codes_all | <= 2 LSB | 1 LSB (tt, slow and fast at 85 C); 0 elsewhere, 0 at tt at 8 MHz | codes | extracted DAC | met |
+| supply | <= 400 uA | 203 uA | codes, tt | extracted DAC | met |
+| comparator | <= 200 ns | 52.0 ns | cmp, slow | extracted DAC | met |
+| gain_fast | <= 2 LSB | 0.63 LSB | fullscale, fast | extracted DAC | met |
 | loops: worst phase margin | >= 45 deg | 55.1 deg (fast), every loop's DC gain above its minimum | loops | extracted DAC | met |
-| sndr: worst of 40 draws at each of tt, slow and fast | >= 45 dB | 46.29 dB (slow, draw 22; 120 values 46.29-48.22) | model | model | met |
-| model_t255 | <= 0.5 LSB | 0.42 LSB (slow; 0.28 at tt, 0.14 at fast) | fullscale | model against extracted DAC | met |
+| sndr: worst of 40 draws at each of tt, slow and fast | >= 45 dB | 46.46 dB (slow, draw 9; 120 values 46.46-48.19) | model | model | met |
+| model_t255 | <= 0.5 LSB | 0.28 LSB (fast; 0.09 at tt and at slow) | fullscale | model against extracted DAC | met |
 | logic_bench | 0 failures | 0 | logic (Icarus) | model and RTL | met |
 | logic_reset | 0 unknown outputs | 0 | logic_reset (Icarus) | RTL | met |
 | flow_route | 0 violations | 0 | flow (ORFS, sky130hd) | routed register | met |
 | flow setup and hold slack, slow and fast, 5 % derate | >= 0 ns | setup 22.89 / 24.28 ns, hold 1.140 / 0.195 ns (slow / fast) | flow | routed register | met |
-| codes_800k (stretch) | <= 1 LSB | 1 LSB | codes, tt, 8 MHz | extracted DAC | met |
-| gain_all (stretch) | <= 1 LSB | 0.40 LSB (slow; 0.02-0.40 over tt, slow, fast) | fullscale, nominal draw | extracted DAC | met; over 40 draws at slow and fast 0.87 LSB at worst (make fullscale-draws) |
-| trim_settle (project row) | <= 7.5 us | 5.88 us (fast; 4.71 at slow, 5.33 at tt) | trim_settle | extracted DAC | met; the aim of 5 us is missed at tt and fast (pending: trim_settle_5us) |
-| sndr_nominal (project row) | >= 45 dB | 48.10 dB | model, tt | model | met |
-| msb_ratio (ambsar_dac.toml) | <= 0.1 LSB | 0.0068 LSB (slow) | dac_bits | extracted DAC | met |
+| codes_800k (stretch) | <= 1 LSB | 0 LSB | codes, tt, 8 MHz | extracted DAC | met |
+| gain_all (stretch) | <= 1 LSB | 0.63 LSB (fast; 0.21-0.63 over tt, slow, fast) | fullscale, nominal draw | extracted DAC | met; over 40 draws at slow and fast 1.008 LSB at worst (make fullscale-draws; pending: gain_all_draws) |
+| trim_settle (project row) | <= 7.5 us | 5.93 us (fast; 4.76 at slow, 5.39 at tt) | trim_settle | extracted DAC | met; the aim of 5 us is missed at tt and fast (pending: trim_settle_5us) |
+| sndr_nominal (project row) | >= 45 dB | 48.11 dB | model, tt | model | met |
+| msb_ratio (ambsar_dac.toml) | <= 0.1 LSB | 0.011 LSB (slow) | dac_bits | extracted DAC | met |
 | code_settle (ambsar_dac.toml) | <= 30 ns | 29.2 ns (fast; 26.0 at slow, 28.0 at tt) | dac_settle | extracted DAC | met |
 | dac_area (ambsar_dac.toml) | <= 120,000 um2 | 102,996 um2 (519.5 x 198.3 um) | lvs | layout | met; the aim of 80,000 um2 is missed (pending: dac_area_aim) |
 | gradient_step (ambsar_gradient.toml) | <= 0.05 LSB | 3.8e-05 LSB (1 mV/mm along +x) | gradient, tt | schematic with drawn positions | met |
-| codes_crossings (ambsar_crossings.toml) | <= 2 LSB | 1 LSB at fs/1.98 V/85 C, 0 at sf/1.62 V/-40 C | codes | extracted DAC | met |
+| codes_crossings (ambsar_crossings.toml) | <= 2 LSB | 1 LSB at fs/1.98 V/85 C and at sf/1.62 V/-40 C | codes | extracted DAC | met |
 
 The noise of the model at tt, nominal draw, estimated from .noise (ngspice has no periodic noise analysis), is
-0.199 LSB rms: 0.171 LSB held by the track-and-hold and 0.102 LSB of the DAC's current at full scale (model bench,
+0.198 LSB rms: 0.171 LSB held by the track-and-hold and 0.100 LSB of the DAC's current at full scale (model bench,
 the same CI run), within the plan's 0.2 LSB. The DAC's share by group of devices is given by the dac_noise bench
 (schematic; doc/design-notes.md, The DAC's shared path).
 
@@ -75,7 +76,7 @@ ff 1.95 V -40 C Liberty (ss_n40C_1v60 and ff_n40C_1v95, the slowest and fastest 
 -40 to 85 C). The datasheet (doc/datasheet.md) gives the
 electrical characteristics with their runs, the trim report (doc/trim.md) the trim at each corner, and doc/model.md
 the real-number model, its parameters and its long records (65,536-point ramp: DNL 0.12 LSB, INL 0.10 LSB; sine:
-SNDR 46.8 dB, SFDR 79.7 dB at tt, model).
+SNDR 46.8 dB, SFDR 79.7 dB at tt, model, on the circuits of 9c960e7; not run again since).
 
 Crossings (doc/crossings.md, `make crossings`, schematic): every block's shortest bench at 13 crossings of
 process, supply, temperature and passives, run on the circuits before the DAC's shared path changed (commit
@@ -84,13 +85,15 @@ memory and cascode in track, the comparator's peak excursion of x, the DAC's sup
 the faster follower; dac_bits at tt, slow and fast, schematic) and its reference cascodes' headroom at fs and 85 C
 (now 40 mV into triode at 1.98 V; `signoff sim crossings/sweep.toml dac_headroom` at five crossings, schematic). signoff/ambsar_crossings.toml holds the cases
 that once failed and the whole converter's codes at two crossings. Mismatch over the whole converter
-(doc/mismatch.md, extracted DAC, on the circuits of a0f7ab4): `make fullscale-draws` gives a worst gain error after
-trim of 0.77 LSB at slow and 0.87 LSB at fast over 40 draws each, within the stretch limit of 1 LSB on every draw
-(trim words 14-18); `make codes-draws` gives a worst code error of 1 LSB at slow and at fast over 8 draws each (limit 2). Everything not met is on the pending list
+(doc/mismatch.md, extracted DAC of the compact drawing, 2c76713): `make fullscale-draws` gives a worst gain error
+after trim of 1.008 LSB at slow (draw 1, trim word 19) and 0.586 LSB at fast over 40 draws each, within the 2 LSB
+row everywhere and within the stretch limit of 1 LSB on 79 draws of 80 (pending: gain_all_draws; trim words 15-19).
+`make codes-draws` was last run on the first drawing (a0f7ab4): a worst code error of 1 LSB at slow and at fast over
+8 draws each (limit 2). Everything not met is on the pending list
 (signoff/pending), block budgets with their attempts in doc/design-notes.md, and the review findings with their runs
-in doc/design_review.rst. The CI run took 127.8 CPU-min for ambsar.toml's benches (doc/cpu.md), 9.6 for
-ambsar_crossings.toml's and 3.7 for ambsar_dac.toml's, and about 3 more for DRC, LVS, extraction and the planted
-faults' builds.
+in doc/design_review.rst. The CI run took 124.7 CPU-min for ambsar.toml's benches (doc/cpu.md; aim 120, pending: cpu_120), 9.4 for
+ambsar_crossings.toml's, 4.5 for ambsar_dac.toml's and 1.7 for ambsar_gradient.toml's (the same table's code on
+their run folders), and a few more for DRC, LVS, extraction and the planted faults' builds.
 
 ## Getting started
 

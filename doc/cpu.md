@@ -7,17 +7,17 @@ its CPU is about twice the span shown.
 
 | bench | runs | CPU (min) | longest run (min) |
 |---|---|---|---|
-| cmp | 1 | 3.0 | 3.0 |
-| codes | 8 | 36.0 | 6.2 |
-| dnl | 120 | 24.8 | 0.3 |
-| flow | 1 | 1.7 | 1.7 |
-| fullscale | 3 | 20.3 | 6.8 |
+| cmp | 1 | 3.4 | 3.4 |
+| codes | 8 | 38.2 | 7.9 |
+| dnl | 120 | 23.1 | 0.3 |
+| flow | 1 | 1.4 | 1.4 |
+| fullscale | 3 | 16.6 | 6.7 |
 | logic | 1 | 0.0 | 0.0 |
 | logic_reset | 1 | 0.0 | 0.0 |
-| loops | 3 | 1.0 | 0.3 |
-| model | 121 | 38.3 | 0.4 |
-| trim_settle | 3 | 2.7 | 0.9 |
-| all | 262 | 127.8 | |
+| loops | 3 | 1.0 | 0.4 |
+| model | 121 | 39.6 | 0.6 |
+| trim_settle | 3 | 1.4 | 0.5 |
+| all | 262 | 124.7 | |
 
 ## Where the time goes
 
@@ -119,8 +119,10 @@ The figure is 5.34045, 4.70827 and 5.86718 us at tt, slow and fast where it was 
 
 ## Effect on the table
 
-Not yet from a CI run. Scaling each bench's row by the share of CPU saved in the runs above gives about 112 CPU-min
-for the sign-off run of signoff/ambsar.toml against 127.8: codes about 33.1 (a twelfth less), model 33.3, dnl 22.3,
-fullscale 17.1, cmp 2.3 and trim_settle 1.4, the other rows as they were. codes and the model bench remain the
-largest; their time is in the converter's conversion frames and in the DAC deck's operating points, which no option
-measured here cuts without moving a figure.
+The table above is from the CI run of 72da6c3 (`.ci/run` on a clean clone, empty HOME, 8 cores, 1881 s), the first
+with these changes and with the compact DAC drawing: 124.7 CPU-min against 127.8 for a0f7ab4. Scaling each bench's
+row by the share of CPU saved in the runs above had given about 112 CPU-min, with codes about 33.1, model 33.3, dnl
+22.3, fullscale 17.1, cmp 2.3 and trim_settle 1.4. fullscale (16.6), dnl (23.1) and trim_settle (1.4) came out as
+scaled; codes (38.2), model (39.6) and cmp (3.4) did not, since every bench with the DAC now simulates the compact
+drawing's extraction, 2,810 capacitors against 2,057, and the converter benches spend their time in its transient.
+The aim of 120 CPU-min is missed by 4.7 (pending: cpu_120).

@@ -69,7 +69,7 @@ The corners are tt (typical process, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C) and 
 word is searched at the corner's process, 1.8 V and 27 C and then held at the corner's supply and temperature.
 Mismatch figures cover the fixed-seed draws named; elsewhere the nominal draw is used. The view "extracted DAC" is
 the DAC simulated from the capacitance extraction of its layout with the other blocks on their schematics. Runs
-named "CI" are the sign-off run of the project's CI on a clean clone of commit a0f7ab4. Runs named "BENCH, sim"
+named "CI" are the sign-off run of the project's CI on a clean clone of commit 72da6c3. Runs named "BENCH, sim"
 were made for this datasheet, as `signoff sim signoff/ambsar.toml BENCH` at the corners named, on the circuits of
 that commit. The kit
 draws threshold mismatch only, with no current-factor term, so the draw figures leave that term out.
@@ -81,26 +81,26 @@ draws threshold mismatch only, with no current-factor term, so the draw figures 
 | conversion rate, stretch | fclk = 8 MHz, codes within 1 LSB at tt | | 800 | | kS/s | codes_800k, CI | extracted DAC |
 | full scale | | | 51.2 | | uA | design | |
 | LSB | | | 200 | | nA | design | |
-| DNL, worst step of a draw | after trim, 40 draws at each of tt, slow and fast | 0.044 | | 0.88 | LSB | dnl, CI | extracted DAC |
-| INL, worst code of a draw | as DNL, endpoint line | 0.034 | | 0.44 | LSB | dnl, CI | extracted DAC |
+| DNL, worst step of a draw | after trim, 40 draws at each of tt, slow and fast | 0.054 | | 0.53 | LSB | dnl, CI | extracted DAC |
+| INL, worst code of a draw | as DNL, endpoint line | 0.053 | | 0.38 | LSB | dnl, CI | extracted DAC |
 | code error, 16 inputs at (k + 0.5) LSB | nominal draw; tt at 27 C, and tt, slow and fast each at -40 and 85 C | | 0 | 1 | LSB | codes, CI | extracted DAC |
-| code error, 16 inputs | 8 draws at slow and 8 at fast | | | 1 | LSB | make codes-draws | extracted DAC |
-| offset, first transition | flip point with code 1 on trial, less 1 LSB; word 16, tt | | -0.11 | | LSB | cmp, sim | extracted DAC |
+| code error, 16 inputs | 8 draws at slow and 8 at fast | | | 1 | LSB | make codes-draws (first drawing, a0f7ab4) | extracted DAC |
+| offset, first transition | flip point with code 1 on trial, less 1 LSB; word 16, tt | | -0.11 | | LSB | cmp, sim (first drawing, a0f7ab4) | extracted DAC |
 | comparator flip-point offset | 13 crossings of process, supply and temperature | -0.093 | | 0.083 | LSB | cmp_resolve, make crossings | schematic |
-| gain error before trim | nominal draw, word 16, at the trim point | 0.12 | 0.16 | 0.16 | LSB | fullscale, CI, tt, slow and fast | extracted DAC |
-| trim residual | nominal draw, trimmed word, at the trim point | 0.12 | 0.16 | 0.16 | LSB | fullscale, CI, tt, slow and fast | extracted DAC |
-| trim word found | 40 draws at slow and 40 at fast | 14 | | 18 | | make fullscale-draws | extracted DAC |
-| gain error after trim | nominal draw, tt, slow and fast | 0.02 | 0.16 | 0.40 | LSB | fullscale, CI | extracted DAC |
-| gain error after trim | 40 draws at slow and 40 at fast | | | 0.87 | LSB | make fullscale-draws | extracted DAC |
-| SNDR | 4096-point coherent sine 0.26 dB below full scale, noise estimated from .noise; 40 draws at each of tt, slow and fast | 46.29 | 48.10 | 48.22 | dB | model, CI (typical: nominal draw at tt) | model |
-| ENOB | (SNDR - 1.76 dB) / 6.02 dB, as SNDR | 7.40 | 7.70 | 7.72 | bit | model, CI | model |
-| noise, rms at the input | nominal draw at tt, estimated from .noise: held 0.171, DAC at full scale 0.102 | | 0.199 | | LSB | model, CI | model parameters from the extracted DAC |
-| 255th transition, model against transistors | nominal draw, same word, tt, slow and fast | 0.14 | 0.28 | 0.42 | LSB | fullscale, CI | model, extracted DAC |
-| supply current, vdda + vddd | 400 kS/s, averaged over 16 conversions; slow at -40 C, tt at 27 C, fast at 85 C | 175 | 206 | 255 | uA | codes, CI | extracted DAC |
-| comparator decision time | half-LSB difference about the flip point at codes 1, 127 and 254, with and without an overdriven cycle before; tt and slow | | 0 | 47.0 | ns | cmp, sim (tt), cmp, CI (slow) | extracted DAC |
+| gain error before trim | nominal draw, word 16, at the trim point | 0.48 | 0.52 | 0.55 | LSB | fullscale, CI, tt, slow and fast | extracted DAC |
+| trim residual | nominal draw, trimmed word (17), at the trim point | 0.45 | 0.45 | 0.49 | LSB | fullscale, CI, tt, slow and fast | extracted DAC |
+| trim word found | 40 draws at slow and 40 at fast | 15 | | 19 | | make fullscale-draws | extracted DAC |
+| gain error after trim | nominal draw, tt, slow and fast | 0.21 | 0.45 | 0.63 | LSB | fullscale, CI | extracted DAC |
+| gain error after trim | 40 draws at slow and 40 at fast | | | 1.008 | LSB | make fullscale-draws | extracted DAC |
+| SNDR | 4096-point coherent sine 0.26 dB below full scale, noise estimated from .noise; 40 draws at each of tt, slow and fast | 46.46 | 48.11 | 48.19 | dB | model, CI (typical: nominal draw at tt) | model |
+| ENOB | (SNDR - 1.76 dB) / 6.02 dB, as SNDR | 7.42 | 7.70 | 7.71 | bit | model, CI | model |
+| noise, rms at the input | nominal draw at tt, estimated from .noise: held 0.171, DAC at full scale 0.100 | | 0.198 | | LSB | model, CI | model parameters from the extracted DAC |
+| 255th transition, model against transistors | nominal draw, same word, tt, slow and fast | 0.09 | 0.09 | 0.28 | LSB | fullscale, CI | model, extracted DAC |
+| supply current, vdda + vddd | 400 kS/s, averaged over 16 conversions; slow at -40 C, tt at 27 C, fast at 85 C | 169 | 203 | 252 | uA | codes, CI | extracted DAC |
+| comparator decision time | half-LSB difference about the flip point at codes 1, 127 and 254, with and without an overdriven cycle before; tt and slow | | 0 | 52.0 | ns | cmp, sim (tt, first drawing, a0f7ab4), cmp, CI (slow) | extracted DAC |
 | feedback loops, least phase margin | every loop, tt, slow and fast | 55.1 | | | deg | loops, CI | extracted DAC |
-| power-up time | 10 us supply ramp; full-scale current within 0.5 LSB | 26.9 | 30.8 | 31.8 | us | powerup, sim, tt, slow and fast | extracted DAC |
-| trim settling time | 8-word step; full-scale current within 0.05 LSB | 4.71 | 5.33 | 5.88 | us | trim_settle, CI | extracted DAC |
+| power-up time | 10 us supply ramp; full-scale current within 0.5 LSB | 26.9 | 30.8 | 31.8 | us | powerup, sim, tt, slow and fast (first drawing, a0f7ab4) | extracted DAC |
+| trim settling time | 8-word step; full-scale current within 0.05 LSB | 4.76 | 5.39 | 5.93 | us | trim_settle, CI | extracted DAC |
 | area of the drawn DAC | 519.5 x 198.3 um; the project's row allows 0.12 | | 0.103 | | mm2 | make layout; dac_area, CI | layout |
 | register timing | sky130hd, 4 MHz, 5 % derate; setup and hold slack at ss_n40C_1v60 and ff_n40C_1v95 | 0.195 | | 24.28 | ns | flow, CI | routed register |
 
@@ -154,15 +154,16 @@ lies nearer. The procedure takes six conversions and about 60 us. The report "Ga
 
 After the supply ramps up, the full-scale current of the unit mirror and DAC needs 30.8 us at tt (26.9 us at fast,
 31.8 us at slow) to come within 0.5 LSB of its final value (powerup, sim: a 10 us ramp of vdda from zero with the
-reference current ramped with it, word 16, every bit steered to x, the time counted from the end of the ramp).
+reference current ramped with it, word 16, every bit steered to x, the time counted from the end of the ramp; run
+on the first drawing of the DAC, a0f7ab4, and not run again on the compact drawing).
 Conversions and the trim search must not start before that time has passed. A new trim word settles to 0.05 LSB
-within 5.88 us (trim_settle, CI, worst of tt, slow and fast); the trim search waits 7.5 us after each write.
+within 5.93 us (trim_settle, CI, worst of tt, slow and fast); the trim search waits 7.5 us after each write.
 
 ## Curves
 
 ![Transfer of the worst DNL draw](ambsar_transfer.png)
 
-Transfer of draw 22 at slow, the draw with the largest DNL (0.88 LSB) of the 120 draws of dnl in CI (40 at
+Transfer of draw 21 at slow, the draw with the largest DNL (0.53 LSB) of the 120 draws of dnl in CI (40 at
 each of tt, slow and fast). The curve is the code that an ideal comparator's
 successive approximation gives on that draw's 256 DAC levels, against the ideal staircase, with the codes about the
 major carry enlarged. The levels are the trimmed DAC's bit currents into x held at half the supply, so the

@@ -412,6 +412,16 @@ its via pad, leaving a 0.09 um notch under the pad; a gate stub's pad beside its
 track left 0.135 um. Fix: stubs as wide as the pads, and pads of one track closer than 0.6 um joined. A via3 at a
 trunk's end lacked metal3 beyond it; each such via has a pad of its own.
 
+**The whole converter on the compact drawing** (CI run of 72da6c3, extracted DAC, the other blocks on their
+schematics). Every row of the specification is met. The nominal draw now trims to word 17 at every corner (16
+before): the gain error before trim at word 16 is 0.52 LSB at tt (0.16 before), with T255 0.07 uA lower, while
+dac_bits gives the same full-scale current on both schematics (51.071 against 51.076 uA at tt) and 51.098 uA on the
+extraction at x = 0.8 V; the cause in the converter is not found. With word 17 the drift to the corners follows the
+word (see Gain after trim over the mismatch draws): gain_fast 0.63 LSB (0.02 before) and gain_all 0.63 LSB, both
+within their limits. dnl gives 0.53 LSB at worst (slow, draw 21; 0.88 before on the first drawing's draws), so the
+row keeps 41 % margin; the comparator row gives 51.98 ns at slow (47.0 before); sndr 46.46 dB at worst (slow, draw
+9), 118 draws of 120 at 47 dB or more.
+
 **The area aim of 0.08 mm2 is missed: 0.103 mm2.** Of 519.5 um of width, 41 um are 59 trunk columns; of the
 height, the stage-1 array (13 x 11 sites of 36 x 6 um with its taps) takes 67 um and stage 2 with its cascodes,
 switches and follower 125 um. The stage-2 bands hold 42,000 um2 of device outlines, dummies included, in 60,000 um2
@@ -951,6 +961,14 @@ lay more than 3 LSB below the ideal (draw 15 had 2.70 LSB and trimmed to word 19
 netlist follow its device order, so the compact drawing brought a new set of draws. Fix: the search before trim
 spans the trim's reach, +-16 LSB, in 10 steps (tests/test_bench.py); the draws were run again from the start.
 
+**One draw of 80 is 0.008 LSB over the stretch limit on the compact drawing.** `make fullscale-draws` on the
+drawing of 2c76713 (extracted DAC, the other blocks on their schematics; doc/mismatch.md): worst 1.0078 LSB at
+slow (draw 1) and 0.586 LSB at fast (draw 15), every other draw within 0.82 LSB; the 2 LSB row is met everywhere.
+Draw 1 trims to word 19 (3.23 LSB before trim, 0.30 LSB at the trim point), and its T255 moves by 0.70 LSB between
+the trim point and the corner (50.939 to 50.798 uA); a draw's move follows its trim word (above). The compact drawing's draws are a
+new set (the extraction's device order changed): trim words 15-19 at both corners, two draws at 19 at each, against
+14-18 before. Not mended; listed on the pending list (gain_all_draws).
+
 **make fullscale-draws stopped after the slow corner.** The second run's slow corner missed gain_all_draws on one
 draw, signoff sim returned 1, and make did not start the fast corner. Fix: the target runs both corners and fails at
 the end if either missed a row; codes-draws likewise.
@@ -999,7 +1017,7 @@ R10), so the 40 draws are new ones. Draw 22's bit 7 is 0.7 % strong against bits
 127 to 128 step); every other draw stays at 0.60 LSB or less, and the rms of the worst step over the 40 draws at
 slow is 0.33 LSB against 0.27 for the old draws with the same deck. Not mended: the 30 % margin asked of a change of device sizes
 needs less mismatch on the MSB step, that is more stage-1 or stage-2 area, which belongs with the DAC's compact
-redraw. Listed on the pending list (dnl_margin).
+redraw. Listed on the pending list (dnl_margin). On the compact drawing's draws the worst is 0.53 LSB (CI run of 72da6c3), within the aim.
 
 **CPU of the sign-off run 127.8 CPU-min, against an aim of 120.** The trim search's wait went from 20 to 7.5 us;
 codes fell from 53.3 to 36.0 CPU-min, fullscale from 21.0 to 20.3 (its bisections, not its waits, take the time),

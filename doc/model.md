@@ -134,6 +134,12 @@ CI run on a clean clone of commit a0f7ab4 gave, from the model: DAC noise 20.3 n
 draws, the worst being draw 22 at slow, whose DNL is also the largest (0.88 LSB); the model's 255th transition
 0.28, 0.42 and 0.14 LSB from the transistors' at tt, slow and fast. The long records above were not run again.
 
+The DAC was then redrawn compact (doc/design-notes.md, The compact DAC drawing). The CI run on a clean clone of
+commit 72da6c3 gave, from the model with parameters from that drawing's extraction: DAC noise 20.0 nA and held noise
+34.2 nA rms, 0.198 LSB together (tt, nominal draw); SNDR 48.11 dB on the nominal draw at tt, and 46.46-48.19 dB over
+the 120 draws, the worst being draw 9 at slow; the model's 255th transition 0.09, 0.09 and 0.28 LSB from the
+transistors' at tt, slow and fast, all on trim word 17. The long records were not run again.
+
 ## Not modelled
 
 The held current does not depend on the previous sample (no track settling), the DAC's switching glitches and the comparator's memory of an overdriven cycle are

@@ -17,14 +17,15 @@ over supply and temperature.
 The residual is |T255 - 51.0 uA| / LSB at the trimmed word at the trim point (the corner's process, 1.8 V and 27
 C). The gain error before trim is the same figure at word 16, also at the trim point. The gain error after trim is
 taken at the trimmed word at the corner's own supply and temperature. T255 is found by bisection on the input
-current, 7 steps over +-3 LSB (a bracket of 0.05 LSB). LSB = 200 nA.
+current, 7 steps over +-3 LSB (a bracket of 0.05 LSB); before trim, 10 steps over +-16 LSB, the trim's reach (a
+bracket of 0.03 LSB). LSB = 200 nA.
 
 | corner | conditions | word | conversions | T255 at the trim point (uA) | residual (LSB) | gain error before trim, word 16 (LSB) | T255 at the corner (uA) | gain error after trim (LSB) | model T255 (uA) | model against transistors (LSB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | tt, 1.8 V, 27 C | 16 | 6 | 50.967 | 0.16 | 0.16 | 50.967 | 0.16 | 50.911 | 0.28 |
-| slow | ss, 1.62 V, -40 C | 16 | 6 | 50.977 | 0.12 | 0.12 | 50.920 | 0.40 | 50.836 | 0.42 |
-| fast | ff, 1.98 V, 85 C | 16 | 6 | 50.967 | 0.16 | 0.16 | 51.005 | 0.02 | 50.977 | 0.14 |
+| tt | tt, 1.8 V, 27 C | 17 | 6 | 51.089 | 0.45 | 0.52 | 51.089 | 0.45 | 51.108 | 0.09 |
+| slow | ss, 1.62 V, -40 C | 17 | 6 | 51.098 | 0.49 | 0.48 | 51.042 | 0.21 | 51.023 | 0.09 |
+| fast | ff, 1.98 V, 85 C | 17 | 6 | 51.089 | 0.45 | 0.55 | 51.127 | 0.63 | 51.183 | 0.28 |
 
-Written by `make trim-report` (python/ambsar/trimreport.py) from the CI run of a0f7ab4, the fullscale bench a
+Written by `make trim-report` (python/ambsar/trimreport.py) from the run folders below, the fullscale bench a
 corner, one ngspice run each on the nominal draw. Run folders and views: build/signoff/ambsar (extracted
 ambsar_dac; schematic ambsar_cmp, ambsar_drv, ambsar_iunit, ambsar_th).
