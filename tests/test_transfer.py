@@ -44,14 +44,20 @@ def test_garbled_transition_fails(value):
         gain_error_lsb(value)
 
 
-@pytest.mark.parametrize("truth", [50.93e-6, 51.27e-6])
-def test_transition_search_finds_a_known_threshold(truth):
+def counting(truth):
+    """A threshold at truth, and the list of currents it was asked about."""
     calls = []
 
     def reaches(current):
         calls.append(current)
         return current >= truth
 
+    return reaches, calls
+
+
+@pytest.mark.parametrize("truth", [50.93e-6, 51.27e-6])
+def test_transition_search_finds_a_known_threshold(truth):
+    reaches, calls = counting(truth)
     found = find_transition(reaches, 50.0e-6, 52.0e-6, 10)
     assert found == pytest.approx(truth, abs=2.0e-6 / 2 ** 10)
     assert len(calls) == 10
@@ -71,12 +77,7 @@ def checked_bisection(reaches, low, high, steps):
 
 @pytest.mark.parametrize("truth", [50.0001e-6, 50.01e-6, 50.5e-6, 51.0e-6, 51.77e-6, 51.99e-6, 51.9999e-6])
 def test_transition_search_matches_a_search_that_checks_both_ends_first(truth):
-    calls = []
-
-    def reaches(current):
-        calls.append(current)
-        return current >= truth
-
+    reaches, calls = counting(truth)
     found = find_transition(reaches, 50.0e-6, 52.0e-6, 7)
     assert found == checked_bisection(lambda current: current >= truth, 50.0e-6, 52.0e-6, 7)
     # an end is tried only when the transition lies in the end cell on its side

@@ -1017,7 +1017,7 @@ R10), so the 40 draws are new ones. Draw 22's bit 7 is 0.7 % strong against bits
 127 to 128 step); every other draw stays at 0.60 LSB or less, and the rms of the worst step over the 40 draws at
 slow is 0.33 LSB against 0.27 for the old draws with the same deck. Not mended: the 30 % margin asked of a change of device sizes
 needs less mismatch on the MSB step, that is more stage-1 or stage-2 area, which belongs with the DAC's compact
-redraw. Listed on the pending list (dnl_margin). On the compact drawing's draws the worst is 0.53 LSB (CI run of 72da6c3), within the aim.
+redraw. It was listed on the pending list (dnl_margin). On the compact drawing's draws the worst is 0.53 LSB (CI run of 72da6c3), within the aim, and the row left the list.
 
 **CPU of the sign-off run 127.8 CPU-min, against an aim of 120.** The trim search's wait went from 20 to 7.5 us;
 codes fell from 53.3 to 36.0 CPU-min, fullscale from 21.0 to 20.3 (its bisections, not its waits, take the time),
