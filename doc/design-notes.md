@@ -405,7 +405,7 @@ drawing adds 8 ns there.
 
 **The first script found no track for n1 over bits 0-2.** Over the 4.6 um units of bits 0-2 the band had eight
 heights for nine nets, since a gate's track had to lie 0.3 um below its contact. Fix: a gate's track may run at its
-contact's own height (a via on the contact), and bit 4, whose units are 8.6 um, moved into those bands.
+contact's own height (a via on the contact).
 
 **LVS counted the dummies.** The first run matched 40 nfets and 104 pfets too many, with their sources and drains on
 the supply and their gates floating: the metal1 joining a dummy's gate contact to its stripes stopped short of the
