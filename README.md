@@ -85,11 +85,11 @@ memory and cascode in track, the comparator's peak excursion of x, the DAC's sup
 the faster follower; dac_bits at tt, slow and fast, schematic) and its reference cascodes' headroom at fs and 85 C
 (now 40 mV into triode at 1.98 V; `signoff sim crossings/sweep.toml dac_headroom` at five crossings, schematic). signoff/ambsar_crossings.toml holds the cases
 that once failed and the whole converter's codes at two crossings. Mismatch over the whole converter
-(doc/mismatch.md, extracted DAC of the compact drawing, 2c76713): `make fullscale-draws` gives a worst gain error
-after trim of 1.008 LSB at slow (draw 1, trim word 19) and 0.586 LSB at fast over 40 draws each, within the 2 LSB
-row everywhere and within the stretch limit of 1 LSB on 79 draws of 80 (pending: gain_all_draws; trim words 15-19).
-`make codes-draws` was last run on the first drawing (a0f7ab4): a worst code error of 1 LSB at slow and at fast over
-8 draws each (limit 2). Everything not met is on the pending list
+(doc/mismatch.md, extracted DAC of the compact drawing): `make fullscale-draws` (on the circuits and benches of
+649a39f) gives a worst gain error after trim of 1.008 LSB at slow (draw 1, trim word 19) and 0.586 LSB at fast over
+40 draws each, within the 2 LSB row everywhere and within the stretch limit of 1 LSB on 79 draws of 80 (pending:
+gain_all_draws; trim words 15-19); `make codes-draws` (on those of 72da6c3) gives a worst code error of 1 LSB at
+slow and at fast over 8 draws each (limit 2). Everything not met is on the pending list
 (signoff/pending), block budgets with their attempts in doc/design-notes.md, and the review findings with their runs
 in doc/design_review.rst. The CI run took 124.7 CPU-min for ambsar.toml's benches (doc/cpu.md; aim 120, pending: cpu_120), 9.4 for
 ambsar_crossings.toml's, 4.5 for ambsar_dac.toml's and 1.7 for ambsar_gradient.toml's (the same table's code on

@@ -84,14 +84,14 @@ draws threshold mismatch only, with no current-factor term, so the draw figures 
 | DNL, worst step of a draw | after trim, 40 draws at each of tt, slow and fast | 0.054 | | 0.53 | LSB | dnl, CI | extracted DAC |
 | INL, worst code of a draw | as DNL, endpoint line | 0.053 | | 0.38 | LSB | dnl, CI | extracted DAC |
 | code error, 16 inputs at (k + 0.5) LSB | nominal draw; tt at 27 C, and tt, slow and fast each at -40 and 85 C | | 0 | 1 | LSB | codes, CI | extracted DAC |
-| code error, 16 inputs | 8 draws at slow and 8 at fast | | | 1 | LSB | make codes-draws (first drawing, a0f7ab4) | extracted DAC |
+| code error, 16 inputs | 8 draws at slow and 8 at fast | | | 1 | LSB | make codes-draws (72da6c3) | extracted DAC |
 | offset, first transition | flip point with code 1 on trial, less 1 LSB; word 16, tt | | -0.11 | | LSB | cmp, sim (first drawing, a0f7ab4) | extracted DAC |
 | comparator flip-point offset | 13 crossings of process, supply and temperature | -0.093 | | 0.083 | LSB | cmp_resolve, make crossings | schematic |
 | gain error before trim | nominal draw, word 16, at the trim point | 0.48 | 0.52 | 0.55 | LSB | fullscale, CI, tt, slow and fast | extracted DAC |
 | trim residual | nominal draw, trimmed word (17), at the trim point | 0.45 | 0.45 | 0.49 | LSB | fullscale, CI, tt, slow and fast | extracted DAC |
-| trim word found | 40 draws at slow and 40 at fast | 15 | | 19 | | make fullscale-draws | extracted DAC |
+| trim word found | 40 draws at slow and 40 at fast | 15 | | 19 | | make fullscale-draws (649a39f) | extracted DAC |
 | gain error after trim | nominal draw, tt, slow and fast | 0.21 | 0.45 | 0.63 | LSB | fullscale, CI | extracted DAC |
-| gain error after trim | 40 draws at slow and 40 at fast | | | 1.008 | LSB | make fullscale-draws | extracted DAC |
+| gain error after trim | 40 draws at slow and 40 at fast | | | 1.008 | LSB | make fullscale-draws (649a39f) | extracted DAC |
 | SNDR | 4096-point coherent sine 0.26 dB below full scale, noise estimated from .noise; 40 draws at each of tt, slow and fast | 46.46 | 48.11 | 48.19 | dB | model, CI (typical: nominal draw at tt) | model |
 | ENOB | (SNDR - 1.76 dB) / 6.02 dB, as SNDR | 7.42 | 7.70 | 7.71 | bit | model, CI | model |
 | noise, rms at the input | nominal draw at tt, estimated from .noise: held 0.171, DAC at full scale 0.100 | | 0.198 | | LSB | model, CI | model parameters from the extracted DAC |

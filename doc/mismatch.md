@@ -4,10 +4,14 @@ Runs of `make fullscale-draws` and `make codes-draws` (mismatch/draws.toml), one
 
 Views simulated, from each run folder's netlists:
 
+- build/draws_codes_slow: extracted ambsar_dac; schematic ambsar_cmp, ambsar_drv, ambsar_iunit, ambsar_th
+- build/draws_codes_fast: extracted ambsar_dac; schematic ambsar_cmp, ambsar_drv, ambsar_iunit, ambsar_th
 - build/draws_fullscale_slow: extracted ambsar_dac; schematic ambsar_cmp, ambsar_drv, ambsar_iunit, ambsar_th
 - build/draws_fullscale_fast: extracted ambsar_dac; schematic ambsar_cmp, ambsar_drv, ambsar_iunit, ambsar_th
 
 | bench | corner | draws | worst (LSB) | worst draw | trim words | at the end of the range | failed runs |
 |---|---|---|---|---|---|---|---|
+| codes | fast | 8 | 1 | 1 | 15-19 | none | none |
+| codes | slow | 8 | 1 | 1 | 15-19 | none | none |
 | fullscale | fast | 40 | 0.586 | 15 | 15-19 | none | none |
 | fullscale | slow | 40 | 1.01 | 1 | 15-19 | none | none |
