@@ -6,8 +6,8 @@ ambsar_cmp loop gain of the reset loop and of the input bound, sinking and sourc
 .param rston=1
 
 vdda vdda 0 {vdd}
-vrst rst 0 {rston*vddd}
-vrstn rstn 0 {(1-rston)*vddd}
+vrst rst 0 {rston*vdd}
+vrstn rstn 0 {(1-rston)*vdd}
 
 inet 0 x {inet}
 rsrc vdda x 20meg

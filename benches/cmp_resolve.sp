@@ -6,8 +6,8 @@ ambsar_cmp resolution of half-LSB and overdriven cycles
 
 * reset while the clock is high, released at 125 ns of each 250 ns cycle
 vdda vdda 0 {vdd}
-vrst rstd 0 pulse({vddd} 0 124.5n 1n 1n 124n 250n)
-vrstn rstnd 0 pulse(0 {vddd} 124.5n 1n 1n 124n 250n)
+vrst rstd 0 pulse({vdd} 0 124.5n 1n 1n 124n 250n)
+vrstn rstnd 0 pulse(0 {vdd} 124.5n 1n 1n 124n 250n)
 rrst rstd rst 200
 rrstn rstnd rstn 200
 

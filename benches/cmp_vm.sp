@@ -2,8 +2,8 @@ ambsar_cmp switching point and supply current
 
 * reset held for 1 us, then clocked at 4 mhz with no net current
 vdda vdda 0 {vdd}
-vrst rstd 0 pulse({vddd} 0 1124.5n 1n 1n 124n 250n)
-vrstn rstnd 0 pulse(0 {vddd} 1124.5n 1n 1n 124n 250n)
+vrst rstd 0 pulse({vdd} 0 1124.5n 1n 1n 124n 250n)
+vrstn rstnd 0 pulse(0 {vdd} 1124.5n 1n 1n 124n 250n)
 rrst rstd rst 200
 rrstn rstnd rstn 200
 

@@ -1,14 +1,15 @@
 ambsar dac noise: the full-scale current's noise at x, integrated from 100 hz to the comparator's 4 mhz, by group
 * iunit and dac as in the model bench's dac deck: word 16, every bit to x, x held at the comparator's point
 vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
 iref vdda iref 2u
 rref vdda iref 1g
 vt0 trim0 0 0
 vt1 trim1 0 0
 vt2 trim2 0 0
 vt3 trim3 0 0
-vt4 trim4 0 {vdd}
-xiunit vdda 0 iref itr trim0 trim1 trim2 trim3 trim4 vbn vcasn ambsar_iunit
+vt4 trim4 0 {vddd}
+xiunit vdda vddd 0 iref itr trim0 trim1 trim2 trim3 trim4 vbn vcasn ambsar_iunit
 xdac vdda 0 itr itr vbn vcasn vdda vdda vdda vdda vdda vdda vdda vdda 0 0 0 0 0 0 0 0 x dump ambsar_dac
 vx x 0 {0.5*vdd} ac 1
 * the current at x through 1 ohm

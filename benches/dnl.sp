@@ -1,6 +1,7 @@
 ambsar dnl: the dac's bit currents after trim, with the unit-current mirror
 * iunit first, then the dac: the mismatch draws follow netlist order, as in the model bench
 vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
 iref vdda iref 2u
 rref vdda iref 1g
 vt0 trim0 0 0
@@ -8,7 +9,7 @@ vt1 trim1 0 0
 vt2 trim2 0 0
 vt3 trim3 0 0
 vt4 trim4 0 {vdd}
-xiunit vdda 0 iref itr trim0 trim1 trim2 trim3 trim4 vbn vcasn ambsar_iunit
+xiunit vdda vddd 0 iref itr trim0 trim1 trim2 trim3 trim4 vbn vcasn ambsar_iunit
 xdac vdda 0 itr itr vbn vcasn b0 b1 b2 b3 b4 b5 b6 b7 b0n b1n b2n b3n b4n b5n b6n b7n x dump ambsar_dac
 * x held near the comparator's switching point
 vx x 0 {0.5*vdd}
@@ -35,6 +36,8 @@ vn7 b7n 0 {vdd}
 * vectors made before the first analysis live in the const plot and outlast each op
 let vd = 0
 let vrow = @vdda[dc]
+let vrowl = @vddd[dc]
+let vl = 0
 let level = 0
 let trim_word = 16
 let word = 16
@@ -53,6 +56,8 @@ let step = 0
 option temp=27
 let vd = 1.8
 alter vdda dc = vd
+let vl = 1.8
+alter vddd dc = vl
 alter vx dc = 0.5*vd
 * code 255 at word 16, at the word that the iunit's nominal step puts nearest 51.0 uA, and at that word's
 * neighbour on the side of 51.0 uA: the trim bits' own mismatch moves a step by up to a third, but the current
@@ -98,7 +103,7 @@ while trial < 3
   if known = 0
     let j = 0
     while j < 5
-      let tv = (floor(word/2^j) - 2*floor(word/2^(j+1)))*vd
+      let tv = (floor(word/2^j) - 2*floor(word/2^(j+1)))*vl
       alter vt$&j dc = tv
       let j = j + 1
     end
@@ -135,10 +140,12 @@ reset
 setplot const
 let vd = vrow
 alter vdda dc = vd
+let vl = vrowl
+alter vddd dc = vl
 alter vx dc = 0.5*vd
 let j = 0
 while j < 5
-  let tv = (floor(best/2^j) - 2*floor(best/2^(j+1)))*vd
+  let tv = (floor(best/2^j) - 2*floor(best/2^(j+1)))*vl
   alter vt$&j dc = tv
   let j = j + 1
 end

@@ -1,6 +1,7 @@
 ambsar power-up: the dac's full-scale current after the supply ramps up from zero
 * iunit and dac as in the converter at word 16, all bits to x; every bench level follows the supply
 vdda vdda 0 pwl(0 0 1u 0 11u {vdd})
+vddd vddd 0 pwl(0 0 1u 0 11u {vddd})
 iref vdda iref pwl(0 0 1u 0 11u 2u)
 rref vdda iref 1g
 cref iref 0 1p
@@ -9,9 +10,9 @@ vt0 trim0 0 0
 vt1 trim1 0 0
 vt2 trim2 0 0
 vt3 trim3 0 0
-vt4 trim4 vdda 0
+vt4 trim4 vddd 0
 
-xiunit vdda 0 iref itr trim0 trim1 trim2 trim3 trim4 vbn vcasn ambsar_iunit
+xiunit vdda vddd 0 iref itr trim0 trim1 trim2 trim3 trim4 vbn vcasn ambsar_iunit
 xdac vdda 0 itr itr vbn vcasn b0 b1 b2 b3 b4 b5 b6 b7 b0n b1n b2n b3n b4n b5n b6n b7n x dump ambsar_dac
 
 * x held at half the supply, near the comparator's switching point

@@ -31,12 +31,12 @@ cx x vss 0.3p
 
 * phases as the drivers give them: the gate switch opens 2.4 ns before the drain moves from the
 * input to x on one edge; back to track, the drain moves on one edge and the gate switch closes 2 ns later
-vsmp smp vss pulse({vddd} 0 {tfirst} 1n 1n {tp-th+2.4n} {tp})
-vsmpn smpn vss pulse(0 {vddd} {tfirst} 1n 1n {tp-th+2.4n} {tp})
-vhld hld vss pulse(0 {vddd} {tfirst+2.4n} 1n 1n {tp-th-2.4n} {tp})
-vhldn hldn vss pulse({vddd} 0 {tfirst+2.4n} 1n 1n {tp-th-2.4n} {tp})
-vtrk trk vss pulse({vddd} 0 {tfirst+2.4n} 1n 1n {tp-th-2.4n} {tp})
-vtrkn trkn vss pulse(0 {vddd} {tfirst+2.4n} 1n 1n {tp-th-2.4n} {tp})
+vsmp smp vss pulse({vdd} 0 {tfirst} 1n 1n {tp-th+2.4n} {tp})
+vsmpn smpn vss pulse(0 {vdd} {tfirst} 1n 1n {tp-th+2.4n} {tp})
+vhld hld vss pulse(0 {vdd} {tfirst+2.4n} 1n 1n {tp-th-2.4n} {tp})
+vhldn hldn vss pulse({vdd} 0 {tfirst+2.4n} 1n 1n {tp-th-2.4n} {tp})
+vtrk trk vss pulse({vdd} 0 {tfirst+2.4n} 1n 1n {tp-th-2.4n} {tp})
+vtrkn trkn vss pulse(0 {vdd} {tfirst+2.4n} 1n 1n {tp-th-2.4n} {tp})
 
 xth vdda vss iin x vbn vcasn smp smpn trk trkn hld hldn ambsar_th
 

@@ -20,12 +20,12 @@ vx xs vss dc 0.8 ac {anz}
 rx xs x 2k
 cx x vss 0.3p
 
-vsmp smp vss {vddd*(1-hold)}
-vsmpn smpn vss {vddd*hold}
-vtrk trk vss {vddd*(1-hold)}
-vtrkn trkn vss {vddd*hold}
-vhld hld vss {vddd*hold}
-vhldn hldn vss {vddd*(1-hold)}
+vsmp smp vss {vdd*(1-hold)}
+vsmpn smpn vss {vdd*hold}
+vtrk trk vss {vdd*(1-hold)}
+vtrkn trkn vss {vdd*hold}
+vhld hld vss {vdd*hold}
+vhldn hldn vss {vdd*(1-hold)}
 
 * the cell with both loops opened: the track loop between the gate switch (gs) and the memory
 * gate (g), the booster loop between its output (vcpo) and the cascode gate (vcp); vi and ii

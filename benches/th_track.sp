@@ -23,12 +23,12 @@ rx xs x 2k
 cx x vss 0.3p
 
 * held in track
-vsmp smp vss {vddd}
+vsmp smp vss {vdd}
 vsmpn smpn vss 0
-vtrk trk vss {vddd}
+vtrk trk vss {vdd}
 vtrkn trkn vss 0
 vhld hld vss 0
-vhldn hldn vss {vddd}
+vhldn hldn vss {vdd}
 
 xth vdda vss iin x vbn vcasn smp smpn trk trkn hld hldn ambsar_th
 

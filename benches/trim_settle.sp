@@ -1,6 +1,7 @@
 ambsar trim settle: the dac's full-scale current after the trim search's largest word steps
 * iunit and dac as in the converter; all bits to x, x held near the comparator's switching point
 vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
 iref vdda iref 2u
 rref vdda iref 1g
 cref iref 0 1p
@@ -10,10 +11,10 @@ cref iref 0 1p
 vt0 trim0 0 0
 vt1 trim1 0 0
 vt2 trim2 0 0
-vt3 trim3 0 pwl(0 0 1u 0 1.001u {vdd} 41u {vdd} 41.001u 0 81u 0 81.001u {vdd} 121u {vdd} 121.001u 0)
-vt4 trim4 0 pwl(0 {vdd} 81u {vdd} 81.001u 0 121u 0 121.001u {vdd})
+vt3 trim3 0 pwl(0 0 1u 0 1.001u {vddd} 41u {vddd} 41.001u 0 81u 0 81.001u {vddd} 121u {vddd} 121.001u 0)
+vt4 trim4 0 pwl(0 {vddd} 81u {vddd} 81.001u 0 121u 0 121.001u {vddd})
 
-xiunit vdda 0 iref itr trim0 trim1 trim2 trim3 trim4 vbn vcasn ambsar_iunit
+xiunit vdda vddd 0 iref itr trim0 trim1 trim2 trim3 trim4 vbn vcasn ambsar_iunit
 xdac vdda 0 itr itr vbn vcasn b0 b1 b2 b3 b4 b5 b6 b7 b0n b1n b2n b3n b4n b5n b6n b7n x dump ambsar_dac
 
 vx x 0 {0.5*vdd}

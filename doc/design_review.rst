@@ -191,3 +191,9 @@ logic's sign-off and the datasheet.
      - benches/dnl.sp, whose body is the model's DAC deck, searches its word at 1.8 V and 27 C (option temp=27; vdda, the trim and bit sources' high level and x's 0.9 V at 1.8 V), resets to the deck's temperature, returns every source to the row's supply and measures there with the same draw; it prints the word, the full-scale current and residual at the trim point and the full-scale error at the row. The model bench fails unless its DAC log's analyses ran at 27 C and then at the row's temperature (tests/test_parameters.py, a slow log in tests/cases/). The dnl row searches the same way, as ambsar architecture, Trim and gain error, gives it; W4 had kept its word at the corner, where it hardly moves the DNL
      - sndr row and sndr_nominal on the new deck: model bench at slow with 40 draws and at tt with the nominal draw; dnl at slow with 4 and with 40 draws; the log's analysis temperatures checked; make test
      - signoff sim runs on branch model-x2 (figures from the model, its DAC from the extracted layout): sndr at slow worst 46.01 dB (draw 7, 46.008; draw 40 46.010; best 46.72; 45.92 at draw 40 before), sndr_nominal 46.90 dB at tt and 46.59 at slow (word 16 at each, as before). Trim words at slow 12-22 over the 40 draws: draw 1 22, draw 40 12. Each DAC log: one analysis at the corner, four at 27 C, the rest at -40 C. dnl at slow (extracted DAC): words 22, 17, 15, 12 for draws 1-4, DNL 0.09-0.22 LSB; 40 draws worst 0.60 LSB at draw 26, as in the CI run; draw 1 0.2038 LSB at word 22 against 0.2032 at word 24. make test: 244 passed. Not run again: the model's 40 draws at fast and the fullscale bench's model transitions. The CI run of a0f7ab4, on the changed shared path of the DAC (W2), gave 46.29 dB worst of the 120 draws (slow, draw 22) and 48.10 dB on the nominal draw at tt; every fullscale run searched word 16
+   * - Y1
+     - vddd 1.62 V below vdda 1.98 V at ff, 85 C: the track-and-hold's PMOS switches conduct; codes 6 LSB off
+     - high
+     - phases level-shifted to vdda
+     - ambsar_crossings.toml, row codes_split_supplies
+     - 1 LSB at ff, 0 at ss

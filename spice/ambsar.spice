@@ -14,11 +14,11 @@ aout [validd d7 d6 d5 d4 d3 d2 d1 d0 bd7 bd6 bd5 bd4 bd3 bd2 bd1 bd0 rstd trkd]
 * the analog part: leaf blocks, drivers and wire loads, with the logic's nets as ports
 .subckt ambsar_core vdda vddd vss iin iref trim0 trim1 trim2 trim3 trim4 trkl rstl b0l b1l b2l b3l b4l b5l b6l b7l cmp
 
-xiunit vdda vss iref itr trim0 trim1 trim2 trim3 trim4 vbn vcasn ambsar_iunit
+xiunit vdda vddd vss iref itr trim0 trim1 trim2 trim3 trim4 vbn vcasn ambsar_iunit
 xdac vdda vss itr itr vbn vcasn b0 b1 b2 b3 b4 b5 b6 b7 b0n b1n b2n b3n b4n b5n b6n b7n x dump ambsar_dac
 xth vdda vss iin x vbn vcasn smp smpn trk trkn hld hldn ambsar_th
 xcmp vdda vss x rst rstn cmp ambsar_cmp
-xdrv vddd vss trkl rstl b0l b1l b2l b3l b4l b5l b6l b7l smp smpn trk trkn hld hldn rst rstn b0 b1 b2 b3 b4 b5 b6 b7
+xdrv vdda vddd vss trkl rstl b0l b1l b2l b3l b4l b5l b6l b7l smp smpn trk trkn hld hldn rst rstn b0 b1 b2 b3 b4 b5 b6 b7
 + b0n b1n b2n b3n b4n b5n b6n b7n ambsar_drv
 
 * estimated wire loads between blocks (the DAC is drawn: nets wholly inside it carry their extracted capacitance)

@@ -23,6 +23,17 @@ x1 vdd vss a m ambsar_drv_inv wn=0.42 wp=0.84 l=1
 x2 vdd vss m y ambsar_drv_inv wn=0.42 wp=0.84 l=1
 .ends ambsar_drv_delay
 
+* vddd to vdda: pull-downs from the input and its vddd complement, cross-coupled pull-ups. The nmos are 2.4
+* times as wide as the pmos, so they win with 1.62 v on their gates against 1.98 v on the pmos, sf included
+.subckt ambsar_drv_shift vdda vddd vss a y
+xi vddd vss a an ambsar_drv_inv
+xna o a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xnb on an vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xpa o on vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+xpb on o vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+xo vdda vss o y ambsar_drv_inv
+.ends ambsar_drv_shift
+
 * one bit: bx rises at once and falls late, bxn the other way, so the bit is never stopped
 .subckt ambsar_drv_bit vdd vss bl b bn
 xd1 vdd vss bl d1 ambsar_drv_delay
@@ -34,33 +45,38 @@ xbn1 vdd vss an an1 ambsar_drv_inv wn=0.5 wp=1
 xbn2 vdd vss an1 bn ambsar_drv_inv wn=1 wp=2
 .ends ambsar_drv_bit
 
-.subckt ambsar_drv vddd vss trkl rstl b0l b1l b2l b3l b4l b5l b6l b7l smp smpn trk trkn hld hldn rst rstn b0 b1 b2 b3 b4 b5 b6 b7 b0n b1n b2n b3n b4n b5n b6n b7n
+.subckt ambsar_drv vdda vddd vss trkl rstl b0l b1l b2l b3l b4l b5l b6l b7l smp smpn trk trkn hld hldn rst rstn b0 b1 b2 b3 b4 b5 b6 b7 b0n b1n b2n b3n b4n b5n b6n b7n
+
+* the track-and-hold's and the comparator's switches have pmos halves on vdda, so their phases run on vdda
+* from one level shift each: a gate at a vddd below vdda leaves those pmos conducting at fast and hot
+xlt vdda vddd vss trkl trks ambsar_drv_shift
+xlr vdda vddd vss rstl rsts ambsar_drv_shift
 
 * comparator reset, both polarities from one node
-xr1 vddd vss rstl r1 ambsar_drv_inv
-xr2 vddd vss r1 rst ambsar_drv_inv wn=1 wp=2
-xr3 vddd vss r1 r2 ambsar_drv_inv
-xr4 vddd vss r2 rstn ambsar_drv_inv wn=1 wp=2
+xr1 vdda vss rsts r1 ambsar_drv_inv
+xr2 vdda vss r1 rst ambsar_drv_inv wn=1 wp=2
+xr3 vdda vss r1 r2 ambsar_drv_inv
+xr4 vdda vss r2 rstn ambsar_drv_inv wn=1 wp=2
 
-* track and hold phases: d1 and d2 are trkl delayed by one and two steps of about 2.5 ns
-xt1 vddd vss trkl t1 ambsar_drv_delay
-xt2 vddd vss t1 d1 ambsar_drv_delay
-xt3 vddd vss d1 t3 ambsar_drv_delay
-xt4 vddd vss t3 d2 ambsar_drv_delay
-* smp = trkl and d2: the gate switch opens first and closes last
-xsa vddd vss trkl d2 smpa ambsar_drv_nand
-xsb vddd vss smpa smp ambsar_drv_inv wn=1 wp=2
-xsc vddd vss smp smpn ambsar_drv_inv wn=1 wp=2
-* trk = trkl or d1: the drain leaves the input as it reaches x, one step after the gate switch opens;
+* track and hold phases: d1 and d2 are trks delayed by one and two steps of about 2.5 ns
+xt1 vdda vss trks t1 ambsar_drv_delay
+xt2 vdda vss t1 d1 ambsar_drv_delay
+xt3 vdda vss d1 t3 ambsar_drv_delay
+xt4 vdda vss t3 d2 ambsar_drv_delay
+* smp = trks and d2: the gate switch opens first and closes last
+xsa vdda vss trks d2 smpa ambsar_drv_nand
+xsb vdda vss smpa smp ambsar_drv_inv wn=1 wp=2
+xsc vdda vss smp smpn ambsar_drv_inv wn=1 wp=2
+* trk = trks or d1: the drain leaves the input as it reaches x, one step after the gate switch opens;
 * an overlap there shorts the input to x
-xka vddd vss trkl d1 trka ambsar_drv_nor
-xkb vddd vss trka trk ambsar_drv_inv wn=1 wp=2
-xkc vddd vss trk trkn ambsar_drv_inv wn=1 wp=2
+xka vdda vss trks d1 trka ambsar_drv_nor
+xkb vdda vss trka trk ambsar_drv_inv wn=1 wp=2
+xkc vdda vss trk trkn ambsar_drv_inv wn=1 wp=2
 * hld = not d1: on the hold edge with trk, and a step after trk on the track edge
-xha vddd vss d1 h1 ambsar_drv_inv
-xhb vddd vss h1 h2 ambsar_drv_inv
-xhc vddd vss h2 hld ambsar_drv_inv wn=1 wp=2
-xhd vddd vss h1 hldn ambsar_drv_inv wn=1 wp=2
+xha vdda vss d1 h1 ambsar_drv_inv
+xhb vdda vss h1 h2 ambsar_drv_inv
+xhc vdda vss h2 hld ambsar_drv_inv wn=1 wp=2
+xhd vdda vss h1 hldn ambsar_drv_inv wn=1 wp=2
 
 * dac bits
 xb0 vddd vss b0l b0 b0n ambsar_drv_bit

@@ -40,7 +40,7 @@ def unit(name, drain, source, count=1):
 
 
 def netlist():
-    out = [".subckt ambsar_iunit vdda vss iref itr trim0 trim1 trim2 trim3 trim4 vbn vcasn", ""]
+    out = [".subckt ambsar_iunit vdda vddd vss iref itr trim0 trim1 trim2 trim3 trim4 vbn vcasn", ""]
 
     out.append("* reference: iref through ten cascodes into 40 units of 50 nA, gates on iref; a unit of three 1/20 um")
     out.append("* devices in series runs at gm/I 10.7 (tt), against 23.6 for a 2/8 um device at 12.5 nA, so its")
@@ -75,10 +75,11 @@ def netlist():
     out.append("* by that much and kicked gs through its overlap capacitance")
     out.append(stack("xdd", "nd", "vss", 16))
     out.append(device("xdc", "vdda", "vcasn", "nd", "vss", UNIT_N, 0.5, 8, 4))
-    out.append("* trim word inverters, static")
+    out.append("* trim word inverters, static, on the trim pins' own supply: on vdda, a pin at a lower vddd left")
+    out.append("* their pmos conducting at fast and hot")
     for bit in range(5):
         out.append(device(f"xin{bit}", f"trimn{bit}", f"trim{bit}", "vss", "vss", UNIT_N, 0.42, 0.15))
-        out.append(device(f"xip{bit}", f"trimn{bit}", f"trim{bit}", "vdda", "vdda", "sky130_fd_pr__pfet_01v8", 0.84, 0.15))
+        out.append(device(f"xip{bit}", f"trimn{bit}", f"trim{bit}", "vddd", "vddd", "sky130_fd_pr__pfet_01v8", 0.84, 0.15))
     out.append("* output cascode at the reference cascode's density")
     out.append(device("xoc", "itr", "vcasn", "ns", "vss", UNIT_N, 0.5, 8, 4))
     out.append("")

@@ -135,9 +135,11 @@ def test_dac_deck_searches_at_the_trim_point_and_measures_after_a_reset(tmp_path
     env = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "fclk": 4e6}
     lines = dac_deck(env).splitlines()
     search = lines.index("option temp=27")
-    assert lines[search + 1:search + 3] == ["let vd = 1.8", "alter vdda dc = vd"]
+    assert lines[search + 1:search + 5] == ["let vd = 1.8", "alter vdda dc = vd", "let vl = 1.8", "alter vddd dc = vl"]
     back = lines.index("reset")
     assert search < back < lines.index("let vd = vrow") < lines.index("ac lin 1 1meg 1meg")
+    row = lines.index("let vd = vrow")
+    assert lines[row + 1:row + 4] == ["alter vdda dc = vd", "let vl = vrowl", "alter vddd dc = vl"]
     assert lines.count("reset") == 1 and lines.count("option temp=27") == 1
 
 

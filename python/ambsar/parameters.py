@@ -81,7 +81,7 @@ def dac_deck(env, word=None):
     ]
     if word is not None:
         extra += [f"* full scale at word {word}"]
-        extra += [f"alter vt{bit} dc = {'vd' if word >> bit & 1 else '0'}" for bit in range(5)]
+        extra += [f"alter vt{bit} dc = {'vl' if word >> bit & 1 else '0'}" for bit in range(5)]
         extra += ["op", "let i_fs_word = -i(vx)", "print i_fs_word"]
     return "\n".join(
         ["ambsar model: the dac's bit currents as the dnl bench takes them, its admittance and noise at x",
@@ -144,6 +144,8 @@ class Core:
     def __init__(self, env, dac_values):
         self.env = env
         self.period = 1 / env["fclk"]
+        # the phases swing on vdda, as the drivers' level shifts give them; the logic reads cmp at vddd's levels
+        self.vdda = env["vdd"]
         self.vddd = env["vddd"]
         folder = env["folder"]
         deck = folder / "model_core.sp"
@@ -162,11 +164,12 @@ class Core:
 .include {self.env['header']}
 .include {self.env['netlist']}
 vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vddd}}
 iref vdda iref 2u
 rref vdda iref 1g
 cref iref 0 1p
 {trims}
-xiunit vdda 0 iref itr trim0 trim1 trim2 trim3 trim4 vbn vcasn ambsar_iunit
+xiunit vdda vddd 0 iref itr trim0 trim1 trim2 trim3 trim4 vbn vcasn ambsar_iunit
 * itr held where the dac's input sat in the dnl deck
 vitr itr 0 {dac_values['itr_v']:.6g}
 iin iin 0 dc 0 pwl(0 0 1 0)
@@ -217,7 +220,7 @@ rrstn rstns rstn 200
     def steady(self, levels, current):
         """Static phases and input, for operating points and .noise."""
         for name, level in levels.items():
-            self._pwl(f"v{name}", [(0.0, level * self.vddd)], 1.0)
+            self._pwl(f"v{name}", [(0.0, level * self.vdda)], 1.0)
         self._pwl("iin", [(0.0, current)], 1.0)
 
     def scalar(self, expression):
@@ -230,10 +233,10 @@ rrstn rstns rstn 200
 
     def _digital(self, edges, start_level, stop):
         """PWL of a phase from (time, level) changes, with the drivers' edge."""
-        points = [(0.0, start_level * self.vddd)]
+        points = [(0.0, start_level * self.vdda)]
         level = start_level
         for time, new in edges:
-            points += [(time, level * self.vddd), (time + PHASE_EDGE, new * self.vddd)]
+            points += [(time, level * self.vdda), (time + PHASE_EDGE, new * self.vdda)]
             level = new
         return points
 
@@ -253,7 +256,7 @@ rrstn rstns rstn 200
         track = self._digital(track_edges, 1, stop)
         sample = self._digital(sample_edges, 1, stop)
         reset = self._digital(reset_edges, 1, stop)
-        inverse = lambda points: [(t, self.vddd - v) for t, v in points]
+        inverse = lambda points: [(t, self.vdda - v) for t, v in points]
         self._pwl("vtrk", track, stop)
         self._pwl("vtrkn", inverse(track), stop)
         self._pwl("vhld", inverse(track), stop)

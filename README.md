@@ -23,7 +23,7 @@ is 32 rather than 128 and every unit can be long enough to match. Gain is trimme
    │ dummy switch   │                  │ reset switch, │      │ register, d_cosim  │
    └───────▲────────┘                  │ bounded x     │      └─────────┬──────────┘
            │                           └───────▲───────┘                │ trk, rst, b[7:0]
-           └──── ambsar_drv: non-overlapped T/H phases, rst/rstn, make-before-break b/bn ◄┘
+           └──────── ambsar_drv: T/H phases and rst/rstn on vdda, make-before-break b/bn ◄┘
 ```
 
 ## Results
@@ -120,14 +120,14 @@ from sign-off run folders, by default build/signoff/ambsar.
 
 | port | direction | meaning |
 |---|---|---|
-| vdda | supply | analog, 1.62-1.98 V |
-| vddd | supply | drivers and logic, same range |
+| vdda | supply | analog blocks and the track-and-hold's and comparator's phases, 1.62-1.98 V |
+| vddd | supply | logic, the DAC's bit drivers and the trim inputs, 1.62-1.98 V, independent of vdda |
 | vss | ground | |
 | iin | input | the input current, drawn out of the pin (0-51.2 uA) |
 | iref | input | 2.0 uA reference, sourced into the pin |
 | clk | input | 4 MHz clock (8 MHz stretch) |
 | rst_n | input | asynchronous reset, low active |
-| trim0..trim4 | input | static trim word, 16 nominal |
+| trim0..trim4 | input | static trim word at vddd's levels, 16 nominal |
 | dout0..dout7 | output | code, loaded at the rising edge that ends a conversion |
 | valid | output | high for the clock that follows that edge |
 

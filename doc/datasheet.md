@@ -25,7 +25,7 @@ gain once at 27 C and 1.8 V; offset is not trimmed.
    │ dummy switch   │                  │ reset switch, │      │ register           │
    └───────▲────────┘                  │ bounded x     │      └─────────┬──────────┘
            │                           └───────▲───────┘                │ trk, rst, b[7:0]
-           └──── ambsar_drv: non-overlapped T/H phases, rst/rstn, make-before-break b/bn ◄┘
+           └──────── ambsar_drv: T/H phases and rst/rstn on vdda, make-before-break b/bn ◄┘
 ```
 
 The track-and-hold (ambsar_th) samples the input current on a hold capacitor and, in hold, delivers it to the
@@ -38,14 +38,14 @@ is kept. The unit-current mirror (ambsar_iunit) derives the DAC's unit current i
 
 | pin | direction | function |
 |---|---|---|
-| vdda | supply | analog supply |
-| vddd | supply | drivers and logic |
+| vdda | supply | analog supply, also of the track-and-hold's and comparator's phases |
+| vddd | supply | logic, the DAC's bit drivers and the trim inputs |
 | vss | ground | |
 | iin | input | input current, drawn out of the pin, 0 to 51.2 uA |
 | iref | input | 2.0 uA reference, sourced into the pin |
 | clk | input | conversion clock, 4 MHz |
 | rst_n | input | asynchronous reset, active low |
-| trim0..trim4 | input | static gain trim word, 16 nominal |
+| trim0..trim4 | input | static gain trim word at vddd's levels, 16 nominal |
 | dout0..dout7 | output | output code, loaded at the rising clock edge that ends a conversion |
 | valid | output | high for the clock cycle that follows that edge |
 
@@ -53,7 +53,7 @@ is kept. The unit-current mirror (ambsar_iunit) derives the DAC's unit current i
 
 | parameter | min | typ | max | unit |
 |---|---|---|---|---|
-| vdda, vddd | 1.62 | 1.8 | 1.98 | V |
+| vdda, vddd (independent of each other) | 1.62 | 1.8 | 1.98 | V |
 | ambient temperature | -40 | 27 | 85 | C |
 | input current | 0 | | 51.2 | uA |
 | reference current into iref | | 2.0 | | uA |

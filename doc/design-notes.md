@@ -174,7 +174,9 @@ at full scale only, where it was 47.5 Mohm). Fix: the cascode at 0.7 um; booster
 
 **Phases and trim pins from the wrong supply in the block benches.** th_hold, th_track, th_loop, drv_edges and
 iunit_trim drove switch gates, logic inputs and trim pins from vdda, so the crossings with vdda and vddd apart
-were not exercised. Fix: those levels come from vddd, as the drivers and the trim pins do in the macro.
+were not exercised. Fix: each level comes from the supply that gives it in the macro: logic inputs and trim pins
+from vddd, and the track-and-hold's and comparator's phases from vdda since the drivers level-shift them (Supplies
+apart, below).
 
 **Noise above its budget.** The noise held on the gate is 0.13-0.15 LSB rms (th_loop at every crossing;
 estimated from .noise, since ngspice has no periodic noise analysis) against the 0.1 LSB budget, almost all of it
@@ -1119,6 +1121,49 @@ below the converter's 12-22. Fix: the deck (the dnl deck's body) searches at 1.8
 temperature and measures at the row's supply, keeping its draw; the model bench checks the log's analysis
 temperatures. At slow the 40 draws then took words 12-22 (draw 1 22, draw 40 12) and gave 46.01-46.72 dB
 (model bench, slow, 40 draws, extracted DAC).
+
+## Supplies apart
+
+**The track-and-hold's PMOS switches conducted with vddd below vdda.** At ff, 85 C with vdda 1.98 V and vddd
+1.62 V the converter read codes 6, 21 and 37 for 0.5, 17.5 and 34.5 LSB, 6 LSB off against the 2 LSB row
+(codes_split_supplies at ff_1v98_vddd_1v62_85, signoff sim, extracted DAC, trim word 17), and code 31 for
+0.5 LSB at fs with the same supplies and temperature (schematic, a scratch configuration on the crossings sweep's
+cells). At ss, -40 C with vdda 1.62 V and vddd 1.98 V it read every code right. Cause: the PMOS halves of the gate,
+track, hold and dump switches (lvt, in vdda's well) took their gates from ambsar_drv on vddd. Off, their gate sat
+at 1.62 V while the hold node and the input side sit near 1.67 V at low input, and at fast and hot they leak: a
+scratch operating point of the gate switch at ff, 85 C (gate 1.62 V, hold node 1.67 V, drain 1.2 V) passes 25.6 nA,
+0.13 LSB, against 0.01 nA with its gate at 1.98 V. Every CI corner ties vddd to vdda, and `make crossings` held
+the supplies apart only at tt and 27 C, where the leakage is small. Fix: the drivers level-shift trkl and rstl to
+vdda (pull-downs from the input and its vddd complement, cross-coupled PMOS pull-ups) and make the track-and-hold's
+phases and the comparator's reset on vdda from them. The DAC's bits stay on vddd, since their switches are NMOS.
+After the fix, codes_split_supplies gives 1 LSB at ff_1v98_vddd_1v62_85 (codes 237 and 254 for 238.5 and
+255.5 LSB, as at fast) and 0 LSB at ss_1v62_vddd_1v98_m40, codes at fs with vdda 1.98 V and vddd 1.62 V give
+1 LSB (schematic), and th_hold at ff_1v98_vddd_1v62_85 holds 0.418 LSB above the input at 0.5 LSB (the
+typical offset budget is 0.5).
+
+**Two more vdda PMOS took vddd gates.** The comparator's reset switch has its PMOS half (lvt, 0.42/4 um) between
+x and the first inverter's output y. With y at vdda during a decision, x at 1.0 V and the gate at 1.62 V it passes
+49 nA, 0.24 LSB, into x at ff, 85 C, against 0.2 nA with the gate at 1.98 V (scratch operating point); rstn now
+comes from the vdda side of the level shift. The unit mirror's trim-word inverters ran on vdda with the trim pins
+at vddd levels, and each high bit drew 2.5 uA from vdda at ff, 85 C with vddd 1.62 V and vdda 1.98 V (iunit_trim
+idd_ua at word 16, 10.68 uA before and 8.23 uA after). They now run on vddd, the trim pins' own supply, so the unit
+mirror has a vddd pin. No PMOS on vdda takes a vddd gate now; the DAC's switches and the trim steering are NMOS.
+
+**The phases' timing after the level shift.** drv_edges (signoff sim, schematic) at tt, slow and fast gives the
+gate switch's lead over the drain 2.29, 3.23 and 1.87 ns (2.38, 3.24 and 1.99 before), the hold's lead back to
+track unchanged, the drain's overlap 0.15-0.17 ns as before and 2.0 uA of drivers' supply at tt (1.8 before). At
+ff/85 C, sf/-40 C, sf/85 C and ss/-40 C with vdda 1.98 V and vddd 1.62 V, and at ss/-40 C the other way round,
+the lead is 1.47-3.23 ns and the overlap 0.12-0.17 ns. The sample edge lags the clock by 0.16 ns more at tt and
+0.30 ns more at slow. The comparator's flip points at codes 127 and 254 came out one and one and a half bisection
+steps (1/32 LSB) higher at slow, and its slowest case, code 254 at 0.5 LSB below the flip point after an overdriven
+cycle, took 66.3 ns against 52.0 (cmp at slow, extracted DAC, before and after on the same extraction); why the
+flip points moved has not been taken apart. codes at tt, slow and fast and fullscale at fast gave the figures of
+the CI run before.
+
+**The comparator's output still crosses the other way.** cmp swings on vdda into the register on vddd, so with
+vdda below vddd its high level leaves the register's input PMOS up to 0.36 V of V_SG. The register sits behind
+d_cosim's input bridge, which models thresholds only, so no run shows what that input draws or how its margin
+moves; it is on the pending list (cmp_into_vddd).
 
 ## Tools
 
