@@ -63,9 +63,11 @@ kit draws threshold mismatch only (no current-factor term), so the draw figures 
 | gradient_step (ambsar_gradient.toml) | <= 0.05 LSB | 3.8e-05 LSB (1 mV/mm along +x) | gradient, tt | schematic with drawn positions | met |
 | codes_crossings (ambsar_crossings.toml) | <= 2 LSB | 1 LSB at fs/1.98 V/85 C and at sf/1.62 V/-40 C | codes | extracted DAC | met |
 
-The noise of the model at tt, nominal draw, estimated from .noise (ngspice has no periodic noise analysis), is
-0.198 LSB rms: 0.171 LSB held by the track-and-hold and 0.100 LSB of the DAC's current at full scale (model bench,
-the same CI run), within the plan's 0.2 LSB. The DAC's share by group of devices is given by the dac_noise bench
+The noise sampled on the hold capacitor and the DAC's noise, rms at the input, is 0.198 LSB in the model at tt,
+nominal draw, estimated from .noise (ngspice has no periodic noise analysis): 0.171 LSB sampled in track and
+0.100 LSB of the DAC's current at full scale (model bench, the same CI run), within the plan's 0.2 LSB. The
+track-and-hold's and the comparator's own noise while the input is held is not included in it, nor in the model's
+noise. The DAC's share by group of devices is given by the dac_noise bench
 (schematic; doc/design-notes.md, The DAC's shared path).
 
 The drawn DAC is 519.5 x 198.3 um (102,996 um2 against the project's row of 120,000 and its aim of 80,000; 13.4 pF

@@ -92,9 +92,9 @@ draws threshold mismatch only, with no current-factor term, so the draw figures 
 | trim word found | 40 draws at slow and 40 at fast | 15 | | 19 | | make fullscale-draws (649a39f) | extracted DAC |
 | gain error after trim | nominal draw, tt, slow and fast | 0.21 | 0.45 | 0.63 | LSB | fullscale, CI | extracted DAC |
 | gain error after trim | 40 draws at slow and 40 at fast | | | 1.008 | LSB | make fullscale-draws (649a39f) | extracted DAC |
-| SNDR | 4096-point coherent sine 0.26 dB below full scale, noise estimated from .noise; 40 draws at each of tt, slow and fast | 46.46 | 48.11 | 48.19 | dB | model, CI (typical: nominal draw at tt) | model |
+| SNDR | 4096-point coherent sine 0.26 dB below full scale, noise estimated from .noise (sampled and DAC noise; not the track-and-hold's and the comparator's own noise while the input is held); 40 draws at each of tt, slow and fast | 46.46 | 48.11 | 48.19 | dB | model, CI (typical: nominal draw at tt) | model |
 | ENOB | (SNDR - 1.76 dB) / 6.02 dB, as SNDR | 7.42 | 7.70 | 7.71 | bit | model, CI | model |
-| noise, rms at the input | nominal draw at tt, estimated from .noise: held 0.171, DAC at full scale 0.100 | | 0.198 | | LSB | model, CI | model parameters from the extracted DAC |
+| noise sampled on the hold capacitor and the DAC's noise, rms at the input | nominal draw at tt, estimated from .noise: sampled 0.171, DAC at full scale 0.100; the track-and-hold's and the comparator's own noise while the input is held is not included | | 0.198 | | LSB | model, CI | model parameters from the extracted DAC |
 | 255th transition, model against transistors | nominal draw, same word, tt, slow and fast | 0.09 | 0.09 | 0.28 | LSB | fullscale, CI | model, extracted DAC |
 | supply current, vdda + vddd | 400 kS/s, averaged over 16 conversions; slow at -40 C, tt at 27 C, fast at 85 C | 169 | 203 | 252 | uA | codes, CI | extracted DAC |
 | comparator decision time | half-LSB difference about the flip point at codes 1, 127 and 254, with and without an overdriven cycle before; tt and slow | | 0 | 52.0 | ns | cmp, sim (tt, first drawing, a0f7ab4), cmp, CI (slow) | extracted DAC |

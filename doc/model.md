@@ -38,7 +38,7 @@ its thresholds and the register keeps its last input.
 | trim_word | | 16 | word at which the bit currents were taken |
 | th_gain, th_offset, th_square | 1, A, 1/A | 1, 0, 0 | held transfer |
 | th_droop | A/s | 0 | change of the held current after hold |
-| noise_rms | A | 0 | noise of the held current, one sample a conversion |
+| noise_rms | A | 0 | noise sampled on the hold capacitor and the DAC's noise, one sample a conversion; not the track-and-hold's and the comparator's own noise while the input is held |
 | noise_seed | | 1 | seed of $dist_normal |
 | cmp_threshold | A | 0 | net current at which the answer turns |
 | cmp_delay_one, cmp_charge_one | s, C | 0, 0 | decision time of a 1 |
@@ -72,6 +72,8 @@ draw and takes every parameter from simulations made in the same run:
   referred to the held current by the memory's gm, as benches/th_loop.sp does. ngspice has no periodic noise
   analysis and its devices are silent in transient, so this and the DAC's noise are estimates. Both are taken at
   full scale and added in power as one sample a conversion, which overstates the noise of a mid-scale input.
+  The noise that the track-and-hold (memory, standing bias and cascode) and the comparator put into x while the
+  input is held is not included.
 
 The track-and-hold and comparator deck draws its mismatch after its unit mirror, from the run's seed, so those
 two blocks get a draw of their own, not the one that the converter's decks give them. The SV model then converts a
