@@ -31,6 +31,7 @@ cxr xr 0 0.7p
 ccmpr cmpr 0 10f
 
 .control
+set num_threads=1
 * least dc loop gain that each loop needs: 1 at every case up to 51.2 ua, since below
 * it x is held by the follower's own gate-source voltage, not by the first inverter
 set minreset = 1

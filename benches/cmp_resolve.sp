@@ -35,6 +35,7 @@ ccmp cmp 0 10f
 xdut vdda 0 x rst rstn cmp ambsar_cmp
 
 .control
+set num_threads=1
 * flip point: bisection on the net current over one cycle, ten steps
 set lo = -1e-6
 set hi = 1e-6

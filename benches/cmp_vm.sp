@@ -15,6 +15,7 @@ ccmp cmp 0 10f
 xdut vdda 0 x rst rstn cmp ambsar_cmp
 
 .control
+set num_threads=1
 tran 0.5n 2250n
 meas tran vd find v(vdda) at=10n
 meas tran vm avg v(x) from=900n to=1100n

@@ -43,6 +43,7 @@ vx x 0 0.55
 xdut vdda 0 itr itr vbn vcasn b0 b1 b2 b3 b4 b5 b6 b7 b0n b1n b2n b3n b4n b5n b6n b7n x dump ambsar_dac
 
 .control
+set num_threads=1
 let vd = 0
 op
 let const.vd = v(vdda)

@@ -48,6 +48,7 @@ xref vdda 0 itrr itrr vbn vcasn b0 b1 b2 b3 b4 b5 b6 b7 b0n b1n b2n b3n b4n b5n 
 vxr xr 0 0.8
 
 .control
+set num_threads=1
 op
 let gline = v(xdut.g1)
 let vitr = v(itr)

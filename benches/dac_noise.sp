@@ -16,6 +16,7 @@ vx x 0 {0.5*vdd} ac 1
 hsense sense 0 vx 1
 .option noopiter
 .control
+set num_threads=1
 op
 noise v(sense) vx dec 10 100 4e6 1
 set n = onoise_total.m.xiunit

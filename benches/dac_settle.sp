@@ -56,6 +56,7 @@ rx xs x 100
 xdut vdda 0 itr itr vbn vcasn b0 b1 b2 b3 b4 b5 b6 b7 b0n b1n b2n b3n b4n b5n b6n b7n x dump ambsar_dac
 
 .control
+set num_threads=1
 save i(vx) i(vdda) v(dump)
 * the trim step's settling is trim_settle's, with the unit mirror
 tran 0.2n 1.6u

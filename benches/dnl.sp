@@ -33,6 +33,7 @@ vn7 b7n 0 {vdd}
 * straight to gmin stepping (the same figures to seven digits, in two thirds of the time)
 .option noopiter
 .control
+set num_threads=1
 * vectors made before the first analysis live in the const plot and outlast each op
 let vd = 0
 let vrow = @vdda[dc]

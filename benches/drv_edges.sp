@@ -25,6 +25,7 @@ crstn rstn 0 30f
 cb7 b7 0 100f
 cb7n b7n 0 100f
 .control
+set num_threads=1
 tran 0.05n 2u
 * the track-and-hold and reset phases swing on vdda, the dac's bits on vddd
 let hv = v(vdda)[0]/2

@@ -16,6 +16,7 @@ xu vdda vddd 0 iref itr trim0 trim1 trim2 trim3 trim4 vbn vcasn ambsar_iunit
 xbuc bu vcasn bum 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xbud bum vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 .control
+set num_threads=1
 dc vword 0 31 1
 let itr = -i(vitr)
 let steps = (itr[1,31] - itr[0,30]) / itr[16] * 100

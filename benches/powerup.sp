@@ -35,7 +35,12 @@ vn5 b5n 0 0
 vn6 b6n 0 0
 vn7 b7n 0 0
 
+* trapezoidal integration leaves i(vx) alternating by about +-0.3 lsb from one time step to the next after the
+* ramp, which the 0.05 lsb band reads as unsettled; gear does not ring
+.option method=gear
+
 .control
+set num_threads=1
 save i(vx)
 tran 10n 201u 0 20n
 let idac = -i(vx)

@@ -36,6 +36,7 @@ vn6 b6n 0 0
 vn7 b7n 0 0
 
 .control
+set num_threads=1
 save i(vx)
 * step capped at 50 ns: at tt, slow and fast the slowest write's settling time came within 8 ns of that under a
 * 5 ns cap, as under 20 ns, and every write within 15 ns, in under half the time

@@ -1201,3 +1201,17 @@ moves; it is on the pending list (cmp_into_vddd).
   the junctions' voltages in 3,000 iterations. A fixed gmin ladder (`gminsteps=5`) halved the iterations on one draw,
   but 4, 6, 7 and 8 steps failed there, so the deck keeps the dynamic stepping.
 
+- ngspice here is built with OpenMP and loads its devices on two threads unless `num_threads` is set. Thirteen of
+  the sixteen bench decks did not set it (dnl, trim_settle, dac_bits, dac_settle and the loops' cmp and dac decks
+  among them), so each of their runs took two cores of the eight that sign-off shares out one run a core, and the
+  threads' order of summation moved figures from run to run: powerup at slow printed 95.95 us in one run and
+  31.49 us in a rerun of the same deck (both on b74e904). The CPU table, which reads each run's span, undercounted
+  them. Every deck now sets `num_threads=1` first in its control section (tests/test_decks.py); the converter,
+  comparator and model decks of the Python benches already did, and the gradient bench writes it in .spiceinit.
+  On one thread the powerup deck at slow took 93 s of CPU against 146 s on two.
+- Trapezoidal integration left the powerup bench's i(vx) alternating by +-0.2 to +-0.3 LSB from one 20 ns step to
+  the next for the whole 190 us after the ramp (slow, b74e904), though its mean settles within 0.005 LSB by 39 us
+  after the ramp; the 0.5 and 0.05 LSB bands then read a moment of that ringing, not the settling. The deck runs
+  with `.option method=gear`, under which the current settles without ringing (slow: within 0.5 LSB 30.6 us after
+  the ramp, within 0.05 LSB 34.7 us). trim_settle, the other bench that reads i(vx) against a small band, shows
+  no ringing (at most 0.0002 LSB over 1 us at tt) and keeps trapezoidal integration.
