@@ -196,4 +196,4 @@ logic's sign-off and the datasheet.
      - high
      - phases level-shifted to vdda
      - ambsar_crossings.toml, row codes_split_supplies
-     - 1 LSB at ff, 0 at ss
+     - CI run of 1e8b2d8: 1 LSB at ff, 0 at ss

@@ -28,7 +28,7 @@ is 32 rather than 128 and every unit can be long enough to match. Gain is trimme
 
 ## Results
 
-Figures are from the CI run: `.ci/run` on a clean clone of commit 72da6c3 with an empty HOME, 31.4 min (1881 s) on 8
+Figures are from the CI run: `.ci/run` on a clean clone of commit 1e8b2d8 with an empty HOME, 44.0 min (2640 s) on 8
 cores, SIGNOFF PASS on all four configurations (ambsar, ambsar_dac, ambsar_crossings, ambsar_gradient) with every
 planted fault caught.
 Every bench that instantiates the DAC (dnl, codes, cmp, fullscale, loops, trim_settle, model) simulates the
@@ -44,7 +44,7 @@ kit draws threshold mismatch only (no current-factor term), so the draw figures 
 | codes_tt | <= 1 LSB | 0 LSB | codes, tt | extracted DAC | met |
 | codes_all | <= 2 LSB | 1 LSB (tt, slow and fast at 85 C); 0 elsewhere, 0 at tt at 8 MHz | codes | extracted DAC | met |
 | supply | <= 400 uA | 203 uA | codes, tt | extracted DAC | met |
-| comparator | <= 200 ns | 52.0 ns | cmp, slow | extracted DAC | met |
+| comparator | <= 200 ns | 66.3 ns | cmp, slow | extracted DAC | met |
 | gain_fast | <= 2 LSB | 0.63 LSB | fullscale, fast | extracted DAC | met |
 | loops: worst phase margin | >= 45 deg | 55.1 deg (fast), every loop's DC gain above its minimum | loops | extracted DAC | met |
 | sndr: worst of 40 draws at each of tt, slow and fast | >= 45 dB | 46.46 dB (slow, draw 9; 120 values 46.46-48.19) | model | model | met |
@@ -62,6 +62,7 @@ kit draws threshold mismatch only (no current-factor term), so the draw figures 
 | dac_area (ambsar_dac.toml) | <= 120,000 um2 | 102,996 um2 (519.5 x 198.3 um) | lvs | layout | met; the aim of 80,000 um2 is missed (pending: dac_area_aim) |
 | gradient_step (ambsar_gradient.toml) | <= 0.05 LSB | 3.8e-05 LSB (1 mV/mm along +x) | gradient, tt | schematic with drawn positions | met |
 | codes_crossings (ambsar_crossings.toml) | <= 2 LSB | 1 LSB at fs/1.98 V/85 C and at sf/1.62 V/-40 C | codes | extracted DAC | met |
+| codes_split_supplies (ambsar_crossings.toml) | <= 2 LSB | 1 LSB at ff/85 C with vdda 1.98 V and vddd 1.62 V, 0 at ss/-40 C with vdda 1.62 V and vddd 1.98 V | codes | extracted DAC | met |
 
 The noise sampled on the hold capacitor and the DAC's noise, rms at the input, is 0.198 LSB in the model at tt,
 nominal draw, estimated from .noise (ngspice has no periodic noise analysis): 0.171 LSB sampled in track and
@@ -86,16 +87,17 @@ process, supply, temperature and passives, run on the circuits before the DAC's 
 memory and cascode in track, the comparator's peak excursion of x, the DAC's supply (now 81-82 uA against 70 with
 the faster follower; dac_bits at tt, slow and fast, schematic) and its reference cascodes' headroom at fs and 85 C
 (now 40 mV into triode at 1.98 V; `signoff sim crossings/sweep.toml dac_headroom` at five crossings, schematic). signoff/ambsar_crossings.toml holds the cases
-that once failed and the whole converter's codes at two crossings. Mismatch over the whole converter
+that once failed, the whole converter's codes at two crossings and its codes with vdda and vddd apart at two more. Mismatch over the whole converter
 (doc/mismatch.md, extracted DAC of the compact drawing): `make fullscale-draws` (on the circuits and benches of
 649a39f) gives a worst gain error after trim of 1.008 LSB at slow (draw 1, trim word 19) and 0.586 LSB at fast over
 40 draws each, within the 2 LSB row everywhere and within the stretch limit of 1 LSB on 79 draws of 80 (pending:
 gain_all_draws; trim words 15-19); `make codes-draws` (on those of 72da6c3) gives a worst code error of 1 LSB at
 slow and at fast over 8 draws each (limit 2). Everything not met is on the pending list
 (signoff/pending), block budgets with their attempts in doc/design-notes.md, and the review findings with their runs
-in doc/design_review.rst. The CI run took 124.7 CPU-min for ambsar.toml's benches (doc/cpu.md; aim 120, pending: cpu_120), 9.4 for
-ambsar_crossings.toml's, 4.5 for ambsar_dac.toml's and 1.7 for ambsar_gradient.toml's (the same table's code on
-their run folders), and a few more for DRC, LVS, extraction and the planted faults' builds.
+in doc/design_review.rst. The CI run took 168.8 CPU-min for ambsar.toml's benches (doc/cpu.md; aim 120), 27.7 for
+ambsar_crossings.toml's, 7.5 for ambsar_dac.toml's and 2.1 for ambsar_gradient.toml's (the same table's code on
+their run folders), and 216.1 CPU-min in all by time(1) around `.ci/run`, over the budget of 200 (pending:
+cpu_120); the same decks' spans move by up to 45 % with the machine's speed (doc/cpu.md, Effect on the table).
 
 ## Getting started
 

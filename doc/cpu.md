@@ -7,17 +7,17 @@ its CPU is about twice the span shown.
 
 | bench | runs | CPU (min) | longest run (min) |
 |---|---|---|---|
-| cmp | 1 | 3.4 | 3.4 |
-| codes | 8 | 38.2 | 7.9 |
-| dnl | 120 | 23.1 | 0.3 |
-| flow | 1 | 1.4 | 1.4 |
-| fullscale | 3 | 16.6 | 6.7 |
+| cmp | 1 | 6.1 | 6.1 |
+| codes | 8 | 64.1 | 13.7 |
+| dnl | 120 | 25.9 | 0.3 |
+| flow | 1 | 1.5 | 1.5 |
+| fullscale | 3 | 25.5 | 8.9 |
 | logic | 1 | 0.0 | 0.0 |
 | logic_reset | 1 | 0.0 | 0.0 |
-| loops | 3 | 1.0 | 0.4 |
-| model | 121 | 39.6 | 0.6 |
-| trim_settle | 3 | 1.4 | 0.5 |
-| all | 262 | 124.7 | |
+| loops | 3 | 1.5 | 0.5 |
+| model | 121 | 42.5 | 0.5 |
+| trim_settle | 3 | 1.8 | 0.7 |
+| all | 262 | 168.8 | |
 
 ## Where the time goes
 
@@ -119,10 +119,27 @@ The figure is 5.34045, 4.70827 and 5.86718 us at tt, slow and fast where it was 
 
 ## Effect on the table
 
-The table above is from the CI run of 72da6c3 (`.ci/run` on a clean clone, empty HOME, 8 cores, 1881 s), the first
-with these changes and with the compact DAC drawing: 124.7 CPU-min against 127.8 for a0f7ab4. Scaling each bench's
-row by the share of CPU saved in the runs above had given about 112 CPU-min, with codes about 33.1, model 33.3, dnl
-22.3, fullscale 17.1, cmp 2.3 and trim_settle 1.4. fullscale (16.6), dnl (23.1) and trim_settle (1.4) came out as
-scaled; codes (38.2), model (39.6) and cmp (3.4) did not, since every bench with the DAC now simulates the compact
-drawing's extraction, 2,810 capacitors against 2,057, and the converter benches spend their time in its transient.
-The aim of 120 CPU-min is missed by 4.7 (pending: cpu_120).
+The table above is from the CI run of 1e8b2d8 (`.ci/run` on a clean clone, empty HOME, 8 cores, 2640 s), the first
+with the track-and-hold's phases level-shifted to vdda, the two codes runs with vdda and vddd apart in
+ambsar_crossings.toml, and every bench deck on one thread: 168.8 CPU-min for ambsar.toml, and by the same code
+27.7 for ambsar_crossings.toml, 7.5 for ambsar_dac.toml and 2.1 for ambsar_gradient.toml, 206.1 in all. time(1)
+around the whole `.ci/run` of that run gave 212.0 CPU-min of user time and 4.2 of system time (216.1), which also
+counts the builds, the tests, DRC, LVS, extraction and the planted faults. The budget of 200 CPU-min for the whole
+run is missed (pending: cpu_120).
+
+The spans follow the machine's speed, which moved by more than any change here:
+
+- Another CI run of 1e8b2d8, an hour earlier, spanned 204.4 for ambsar.toml (dnl 48.6, codes 71.1, model 47.0,
+  fullscale 26.0) and 27.6 for ambsar_crossings.toml: the same decks and the same figures, with dnl taking nearly
+  twice the time.
+- The CI run of b74e904, the same circuits with thirteen decks on ngspice's default of two threads, spanned 149.1
+  (dnl 27.3, codes 53.5, model 38.0, fullscale 21.0, cmp 5.1) and 21.5 for ambsar_crossings.toml; a run on two
+  threads takes more CPU than its span, so that table undercounts.
+- On an otherwise idle machine the dnl deck of draw 1 at tt took 25.9 and 18.6 s of CPU in two runs of 1e8b2d8's
+  deck and 17.9 and 22.0 s in two of a31349c's, each on one thread, with the same 3,549 Newton iterations on both;
+  the netlist's subcircuit and parameter expansion took 4.1 to 4.2 s in two runs and 10.1 to 10.4 s in two others.
+
+The level shift itself costs the converter deck little: codes at tt replayed from its command log on a31349c and on
+b74e904, side by side, took 15,590 and 16,082 time points (3 % more) and 65,075 and 70,634 Newton iterations
+(8.5 % more) by ngspice's rusage; the first 12.5 us of that deck with the shifts replaced by plain inverters on vdda
+took 9,008 iterations against 9,112 with them.

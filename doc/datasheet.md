@@ -69,7 +69,7 @@ The corners are tt (typical process, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C) and 
 word is searched at the corner's process, 1.8 V and 27 C and then held at the corner's supply and temperature.
 Mismatch figures cover the fixed-seed draws named; elsewhere the nominal draw is used. The view "extracted DAC" is
 the DAC simulated from the capacitance extraction of its layout with the other blocks on their schematics. Runs
-named "CI" are the sign-off run of the project's CI on a clean clone of commit 72da6c3. Runs named "BENCH, sim"
+named "CI" are the sign-off run of the project's CI on a clean clone of commit 1e8b2d8. Runs named "BENCH, sim"
 were made for this datasheet, as `signoff sim signoff/ambsar.toml BENCH` at the corners named, on the circuits of
 that commit. The kit
 draws threshold mismatch only, with no current-factor term, so the draw figures leave that term out.
@@ -84,8 +84,9 @@ draws threshold mismatch only, with no current-factor term, so the draw figures 
 | DNL, worst step of a draw | after trim, 40 draws at each of tt, slow and fast | 0.054 | | 0.53 | LSB | dnl, CI | extracted DAC |
 | INL, worst code of a draw | as DNL, endpoint line | 0.053 | | 0.38 | LSB | dnl, CI | extracted DAC |
 | code error, 16 inputs at (k + 0.5) LSB | nominal draw; tt at 27 C, and tt, slow and fast each at -40 and 85 C | | 0 | 1 | LSB | codes, CI | extracted DAC |
+| code error, 16 inputs, crossings | nominal draw; fs at 1.98 V and 85 C, sf at 1.62 V and -40 C; vdda and vddd apart: ff at 85 C with vdda 1.98 V and vddd 1.62 V, ss at -40 C with vdda 1.62 V and vddd 1.98 V | | | 1 | LSB | codes, CI (ambsar_crossings.toml) | extracted DAC |
 | code error, 16 inputs | 8 draws at slow and 8 at fast | | | 1 | LSB | make codes-draws (72da6c3) | extracted DAC |
-| offset, first transition | flip point with code 1 on trial, less 1 LSB; word 16, tt | | -0.11 | | LSB | cmp, sim (first drawing, a0f7ab4) | extracted DAC |
+| offset, first transition | flip point with code 1 on trial, less 1 LSB; word 16, tt | | -0.42 | | LSB | cmp, sim (tt, b74e904) | extracted DAC |
 | comparator flip-point offset | 13 crossings of process, supply and temperature | -0.093 | | 0.083 | LSB | cmp_resolve, make crossings | schematic |
 | gain error before trim | nominal draw, word 16, at the trim point | 0.48 | 0.52 | 0.55 | LSB | fullscale, CI, tt, slow and fast | extracted DAC |
 | trim residual | nominal draw, trimmed word (17), at the trim point | 0.45 | 0.45 | 0.49 | LSB | fullscale, CI, tt, slow and fast | extracted DAC |
@@ -97,9 +98,9 @@ draws threshold mismatch only, with no current-factor term, so the draw figures 
 | noise sampled on the hold capacitor and the DAC's noise, rms at the input | nominal draw at tt, estimated from .noise: sampled 0.171, DAC at full scale 0.100; the track-and-hold's and the comparator's own noise while the input is held is not included | | 0.198 | | LSB | model, CI | model parameters from the extracted DAC |
 | 255th transition, model against transistors | nominal draw, same word, tt, slow and fast | 0.09 | 0.09 | 0.28 | LSB | fullscale, CI | model, extracted DAC |
 | supply current, vdda + vddd | 400 kS/s, averaged over 16 conversions; slow at -40 C, tt at 27 C, fast at 85 C | 169 | 203 | 252 | uA | codes, CI | extracted DAC |
-| comparator decision time | half-LSB difference about the flip point at codes 1, 127 and 254, with and without an overdriven cycle before; tt and slow | | 0 | 52.0 | ns | cmp, sim (tt, first drawing, a0f7ab4), cmp, CI (slow) | extracted DAC |
+| comparator decision time | half-LSB difference about the flip point at codes 1, 127 and 254, with and without an overdriven cycle before; tt and slow | | 0 | 66.3 | ns | cmp, sim (tt, b74e904), cmp, CI (slow) | extracted DAC |
 | feedback loops, least phase margin | every loop, tt, slow and fast | 55.1 | | | deg | loops, CI | extracted DAC |
-| power-up time | 10 us supply ramp; full-scale current within 0.5 LSB | 26.9 | 30.8 | 31.8 | us | powerup, sim, tt, slow and fast (first drawing, a0f7ab4) | extracted DAC |
+| power-up time | 10 us supply ramp; full-scale current within 0.5 LSB (within 0.05 LSB: 32.6, 33.6 and 34.7 us at fast, tt and slow) | 27.0 | 28.7 | 30.6 | us | powerup, sim, tt, slow and fast (1e8b2d8) | extracted DAC |
 | trim settling time | 8-word step; full-scale current within 0.05 LSB | 4.76 | 5.39 | 5.93 | us | trim_settle, CI | extracted DAC |
 | area of the drawn DAC | 519.5 x 198.3 um; the project's row allows 0.12 | | 0.103 | | mm2 | make layout; dac_area, CI | layout |
 | register timing | sky130hd, 4 MHz, 5 % derate; setup and hold slack at ss_n40C_1v60 and ff_n40C_1v95 | 0.195 | | 24.28 | ns | flow, CI | routed register |
@@ -136,7 +137,8 @@ dout    ══════════════ code n-1 ══════ .
 | latency, sample edge to dout | 8 cycles, 2.0 us | 1.0 us |
 
 The comparator's decision must be complete within the low half of a decision cycle, less the logic's setup time.
-Its worst decision time, 49.5 ns at slow, leaves 75 ns of the 125 ns at 4 MHz.
+Its worst decision time, 66.3 ns at slow (cmp, CI), leaves 58 ns of the 125 ns at 4 MHz. At 8 MHz, a stretch held
+at tt only, that decision would not fit the 62.5 ns at slow.
 
 ## Gain trim
 
@@ -152,10 +154,10 @@ lies nearer. The procedure takes six conversions and about 60 us. The report "Ga
 
 ## Power-up and trim settling
 
-After the supply ramps up, the full-scale current of the unit mirror and DAC needs 30.8 us at tt (26.9 us at fast,
-31.8 us at slow) to come within 0.5 LSB of its final value (powerup, sim: a 10 us ramp of vdda from zero with the
-reference current ramped with it, word 16, every bit steered to x, the time counted from the end of the ramp; run
-on the first drawing of the DAC, a0f7ab4, and not run again on the compact drawing).
+After the supply ramps up, the full-scale current of the unit mirror and DAC needs 28.7 us at tt (27.0 us at fast,
+30.6 us at slow) to come within 0.5 LSB of its final value, and 33.6 us (32.6, 34.7) to come within 0.05 LSB
+(powerup, sim on 1e8b2d8: a 10 us ramp of vdda and vddd from zero with the reference current ramped with them, word
+16, every bit steered to x, the time counted from the end of the ramp, gear integration).
 Conversions and the trim search must not start before that time has passed. A new trim word settles to 0.05 LSB
 within 5.93 us (trim_settle, CI, worst of tt, slow and fast); the trim search waits 7.5 us after each write.
 

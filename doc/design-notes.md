@@ -1081,6 +1081,9 @@ current into gs is the likely fix and has not been tried.
 shared path), powerup at tt (schematic, signoff sim) gives 29 us to within 0.5 LSB and 38 us to within 0.05 LSB.
 The follower sink's diode node, now filtered by 3.4 pF, charges from about 0.2 uA and is the next slowest. The plan
 asks for under 10 us; a start-up current has not been tried (pending list, powerup).
+The figures above were taken under trapezoidal integration, whose step-to-step ringing of i(vx) the bands read
+(Tools); under gear integration, on 1e8b2d8, powerup gives 28.7 us to within 0.5 LSB and 33.6 us to within
+0.05 LSB at tt (27.0 and 32.6 us at fast, 30.6 and 34.7 us at slow; signoff sim, extracted DAC).
 
 ## Model and its parameter extraction
 

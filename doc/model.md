@@ -142,6 +142,11 @@ commit 72da6c3 gave, from the model with parameters from that drawing's extracti
 the 120 draws, the worst being draw 9 at slow; the model's 255th transition 0.09, 0.09 and 0.28 LSB from the
 transistors' at tt, slow and fast, all on trim word 17. The long records were not run again.
 
+The track-and-hold's phases and the comparator's reset were then level-shifted to vdda, and every bench deck set to
+one thread (doc/design-notes.md, Supplies apart and Tools). The CI run on a clean clone of commit 1e8b2d8 gave the
+same figures from the model to the digits above: noise 0.198 LSB, SNDR 48.11 dB on the nominal draw at tt and
+46.46-48.19 dB over the 120 draws (worst draw 9 at slow), and the 255th transitions 0.09, 0.09 and 0.28 LSB apart.
+
 ## Not modelled
 
 The held current does not depend on the previous sample (no track settling), the DAC's switching glitches and the comparator's memory of an overdriven cycle are

@@ -26,6 +26,6 @@ bracket of 0.03 LSB). LSB = 200 nA.
 | slow | ss, 1.62 V, -40 C | 17 | 6 | 51.098 | 0.49 | 0.48 | 51.042 | 0.21 | 51.023 | 0.09 |
 | fast | ff, 1.98 V, 85 C | 17 | 6 | 51.089 | 0.45 | 0.55 | 51.127 | 0.63 | 51.183 | 0.28 |
 
-Written by `make trim-report` (python/ambsar/trimreport.py) from the run folders below, the fullscale bench a
+Written by `make trim-report` (python/ambsar/trimreport.py) from the CI run of 1e8b2d8, the fullscale bench a
 corner, one ngspice run each on the nominal draw. Run folders and views: build/signoff/ambsar (extracted
 ambsar_dac; schematic ambsar_cmp, ambsar_drv, ambsar_iunit, ambsar_th).
