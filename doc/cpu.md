@@ -135,11 +135,11 @@ The spans follow the machine's speed, which moved by more than any change here:
 - The CI run of b74e904, the same circuits with thirteen decks on ngspice's default of two threads, spanned 149.1
   (dnl 27.3, codes 53.5, model 38.0, fullscale 21.0, cmp 5.1) and 21.5 for ambsar_crossings.toml; a run on two
   threads takes more CPU than its span, so that table undercounts.
-- On an otherwise idle machine the dnl deck of draw 1 at tt took 25.9 and 18.6 s of CPU in two runs of 1e8b2d8's
+- On an otherwise idle machine the dnl deck of draw 1 at tt (extracted DAC) took 25.9 and 18.6 s of CPU in two runs of 1e8b2d8's
   deck and 17.9 and 22.0 s in two of a31349c's, each on one thread, with the same 3,549 Newton iterations on both;
   the netlist's subcircuit and parameter expansion took 4.1 to 4.2 s in two runs and 10.1 to 10.4 s in two others.
 
-The level shift itself costs the converter deck little: codes at tt replayed from its command log on a31349c and on
+The level shift itself costs the converter deck little: codes at tt (extracted DAC) replayed from its command log on a31349c and on
 b74e904, side by side, took 15,590 and 16,082 time points (3 % more) and 65,075 and 70,634 Newton iterations
 (8.5 % more) by ngspice's rusage; the first 12.5 us of that deck with the shifts replaced by plain inverters on vdda
 took 9,008 iterations against 9,112 with them.

@@ -137,7 +137,7 @@ dout    ══════════════ code n-1 ══════ .
 | latency, sample edge to dout | 8 cycles, 2.0 us | 1.0 us |
 
 The comparator's decision must be complete within the low half of a decision cycle, less the logic's setup time.
-Its worst decision time, 66.3 ns at slow (cmp, CI), leaves 58 ns of the 125 ns at 4 MHz. At 8 MHz, a stretch held
+Its worst decision time, 66.3 ns at slow (cmp, CI, extracted DAC), leaves 58 ns of the 125 ns at 4 MHz. At 8 MHz, a stretch held
 at tt only, that decision would not fit the 62.5 ns at slow.
 
 ## Gain trim

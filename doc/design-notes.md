@@ -1129,37 +1129,37 @@ temperatures. At slow the 40 draws then took words 12-22 (draw 1 22, draw 40 12)
 
 **The track-and-hold's PMOS switches conducted with vddd below vdda.** At ff, 85 C with vdda 1.98 V and vddd
 1.62 V the converter read codes 6, 21 and 37 for 0.5, 17.5 and 34.5 LSB, 6 LSB off against the 2 LSB row
-(codes_split_supplies at ff_1v98_vddd_1v62_85, signoff sim, extracted DAC, trim word 17), and code 31 for
+(codes_split_supplies at ff_1v98_vddd_1v62_85, signoff sim on d3f30c0, extracted DAC, trim word 17), and code 31 for
 0.5 LSB at fs with the same supplies and temperature (schematic, a scratch configuration on the crossings sweep's
 cells). At ss, -40 C with vdda 1.62 V and vddd 1.98 V it read every code right. Cause: the PMOS halves of the gate,
 track, hold and dump switches (lvt, in vdda's well) took their gates from ambsar_drv on vddd. Off, their gate sat
 at 1.62 V while the hold node and the input side sit near 1.67 V at low input, and at fast and hot they leak: a
-scratch operating point of the gate switch at ff, 85 C (gate 1.62 V, hold node 1.67 V, drain 1.2 V) passes 25.6 nA,
+scratch operating point of the gate switch on its schematic at ff, 85 C (gate 1.62 V, hold node 1.67 V, drain 1.2 V) passes 25.6 nA,
 0.13 LSB, against 0.01 nA with its gate at 1.98 V. Every CI corner ties vddd to vdda, and `make crossings` held
 the supplies apart only at tt and 27 C, where the leakage is small. Fix: the drivers level-shift trkl and rstl to
 vdda (pull-downs from the input and its vddd complement, cross-coupled PMOS pull-ups) and make the track-and-hold's
 phases and the comparator's reset on vdda from them. The DAC's bits stay on vddd, since their switches are NMOS.
-After the fix, codes_split_supplies gives 1 LSB at ff_1v98_vddd_1v62_85 (codes 237 and 254 for 238.5 and
-255.5 LSB, as at fast) and 0 LSB at ss_1v62_vddd_1v98_m40, codes at fs with vdda 1.98 V and vddd 1.62 V give
-1 LSB (schematic), and th_hold at ff_1v98_vddd_1v62_85 holds 0.418 LSB above the input at 0.5 LSB (the
+After the fix (signoff sim on 66eb70c), codes_split_supplies gives 1 LSB at ff_1v98_vddd_1v62_85 (codes 237 and 254 for 238.5 and
+255.5 LSB, as at fast) and 0 LSB at ss_1v62_vddd_1v98_m40 (extracted DAC), codes at fs with vdda 1.98 V and vddd 1.62 V give
+1 LSB (schematic), and th_hold at ff_1v98_vddd_1v62_85 (schematic) holds 0.418 LSB above the input at 0.5 LSB (the
 typical offset budget is 0.5).
 
 **Two more vdda PMOS took vddd gates.** The comparator's reset switch has its PMOS half (lvt, 0.42/4 um) between
 x and the first inverter's output y. With y at vdda during a decision, x at 1.0 V and the gate at 1.62 V it passes
-49 nA, 0.24 LSB, into x at ff, 85 C, against 0.2 nA with the gate at 1.98 V (scratch operating point); rstn now
+49 nA, 0.24 LSB, into x at ff, 85 C, against 0.2 nA with the gate at 1.98 V (scratch operating point, schematic); rstn now
 comes from the vdda side of the level shift. The unit mirror's trim-word inverters ran on vdda with the trim pins
 at vddd levels, and each high bit drew 2.5 uA from vdda at ff, 85 C with vddd 1.62 V and vdda 1.98 V (iunit_trim
-idd_ua at word 16, 10.68 uA before and 8.23 uA after). They now run on vddd, the trim pins' own supply, so the unit
+idd_ua at word 16, signoff sim on the schematic of d3f30c0 and of 66eb70c, 10.68 uA before and 8.23 uA after). They now run on vddd, the trim pins' own supply, so the unit
 mirror has a vddd pin. No PMOS on vdda takes a vddd gate now; the DAC's switches and the trim steering are NMOS.
 
-**The phases' timing after the level shift.** drv_edges (signoff sim, schematic) at tt, slow and fast gives the
+**The phases' timing after the level shift.** drv_edges (signoff sim on 66eb70c against d3f30c0, schematic) at tt, slow and fast gives the
 gate switch's lead over the drain 2.29, 3.23 and 1.87 ns (2.38, 3.24 and 1.99 before), the hold's lead back to
 track unchanged, the drain's overlap 0.15-0.17 ns as before and 2.0 uA of drivers' supply at tt (1.8 before). At
 ff/85 C, sf/-40 C, sf/85 C and ss/-40 C with vdda 1.98 V and vddd 1.62 V, and at ss/-40 C the other way round,
 the lead is 1.47-3.23 ns and the overlap 0.12-0.17 ns. The sample edge lags the clock by 0.16 ns more at tt and
 0.30 ns more at slow. The comparator's flip points at codes 127 and 254 came out one and one and a half bisection
 steps (1/32 LSB) higher at slow, and its slowest case, code 254 at 0.5 LSB below the flip point after an overdriven
-cycle, took 66.3 ns against 52.0 (cmp at slow, extracted DAC, before and after on the same extraction); why the
+cycle, took 66.3 ns against 52.0 (cmp at slow, signoff sim on d3f30c0 and 66eb70c, extracted DAC, before and after on the same extraction); why the
 flip points moved has not been taken apart. codes at tt, slow and fast and fullscale at fast gave the figures of
 the CI run before.
 
@@ -1208,13 +1208,13 @@ moves; it is on the pending list (cmp_into_vddd).
   the sixteen bench decks did not set it (dnl, trim_settle, dac_bits, dac_settle and the loops' cmp and dac decks
   among them), so each of their runs took two cores of the eight that sign-off shares out one run a core, and the
   threads' order of summation moved figures from run to run: powerup at slow printed 95.95 us in one run and
-  31.49 us in a rerun of the same deck (both on b74e904). The CPU table, which reads each run's span, undercounted
+  31.49 us in a rerun of the same deck (both on b74e904, extracted DAC). The CPU table, which reads each run's span, undercounted
   them. Every deck now sets `num_threads=1` first in its control section (tests/test_decks.py); the converter,
   comparator and model decks of the Python benches already did, and the gradient bench writes it in .spiceinit.
   On one thread the powerup deck at slow took 93 s of CPU against 146 s on two.
 - Trapezoidal integration left the powerup bench's i(vx) alternating by +-0.2 to +-0.3 LSB from one 20 ns step to
   the next for the whole 190 us after the ramp (slow, b74e904), though its mean settles within 0.005 LSB by 39 us
   after the ramp; the 0.5 and 0.05 LSB bands then read a moment of that ringing, not the settling. The deck runs
-  with `.option method=gear`, under which the current settles without ringing (slow: within 0.5 LSB 30.6 us after
-  the ramp, within 0.05 LSB 34.7 us). trim_settle, the other bench that reads i(vx) against a small band, shows
-  no ringing (at most 0.0002 LSB over 1 us at tt) and keeps trapezoidal integration.
+  with `.option method=gear`, under which the current settles without ringing (slow, b74e904's deck, extracted DAC: within
+  0.5 LSB 30.6 us after the ramp, within 0.05 LSB 34.7 us). trim_settle, the other bench that reads i(vx) against a small band, shows
+  no ringing (at most 0.0002 LSB over 1 us at tt; the CI deck of b74e904, extracted DAC) and keeps trapezoidal integration.
