@@ -96,7 +96,8 @@ slow and at fast over 8 draws each (limit 2). Everything not met is on the pendi
 (signoff/pending), block budgets with their attempts in doc/design-notes.md, and the review findings with their runs
 in doc/design_review.rst. The CI run took 168.8 CPU-min for ambsar.toml's benches (doc/cpu.md; aim 120), 27.7 for
 ambsar_crossings.toml's, 7.5 for ambsar_dac.toml's and 2.1 for ambsar_gradient.toml's (the same table's code on
-their run folders), and 216.1 CPU-min in all by time(1) around `.ci/run`, over the budget of 200 (pending:
+their run folders), and 216.1 CPU-min in all by time(1) around `.ci/run` (274.6 in the later CI run of 774809e, with the same
+figures), over the budget of 200 (pending:
 cpu_120); the same decks' spans move by up to 45 % with the machine's speed (doc/cpu.md, Effect on the table).
 
 ## Getting started

@@ -129,6 +129,9 @@ run is missed (pending: cpu_120).
 
 The spans follow the machine's speed, which moved by more than any change here:
 
+- The CI run of 774809e, whose decks and circuits differ from 1e8b2d8's only in a netlist value that no analysis
+  simulates, gave every figure to the same digits in 3289 s, and 270.1 CPU-min of user and 4.5 of system time by
+  time(1) around `.ci/run` (274.6).
 - Another CI run of 1e8b2d8, an hour earlier, spanned 204.4 for ambsar.toml (dnl 48.6, codes 71.1, model 47.0,
   fullscale 26.0) and 27.6 for ambsar_crossings.toml: the same decks and the same figures, with dnl taking nearly
   twice the time.
